@@ -52,14 +52,14 @@ run
 * write TOP of both sides for scripts/measure.py
 wrdata tops.txt v(xdut.xana.topp) v(xdut.xana.topn)
 
-* check that calibration ended before the trials
+* check that calibration ended before the trials, and take it as the end of the window
 let first = v(trelease_s)[0]
-let last = v(tcal_s)[0]
 meas tran cal_done_at when v(cal_done)=0.9 rise=1
-if cal_done_at > last
+if cal_done_at > v(tcal_s)[0]
   echo "ginkgo: calibration ended late"
   quit 1
 end
+let last = cal_done_at
 
 * find the range of MID, LOW and the C_C plates during calibration
 meas tran mid_p_min min v(xdut.xana.midp) from=$&first to=$&last

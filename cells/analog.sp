@@ -20,6 +20,9 @@ XBQ q VSS VSS VDDD VDDD COMP sky130_fd_sc_hd__buf_2
 XDAC TOPP MIDP LOWP H9P_PLATE H8P_PLATE H7P_PLATE H6P_PLATE SAP_PLATE SBP_PLATE M5P_PLATE M4P_PLATE M3P_PLATE L2P_PLATE L1P_PLATE L0P_PLATE DP_PLATE C4P_PLATE C3P_PLATE C2P_PLATE C1P_PLATE C0P_PLATE TOPN MIDN LOWN H9N_PLATE H8N_PLATE H7N_PLATE H6N_PLATE SAN_PLATE SBN_PLATE M5N_PLATE M4N_PLATE M3N_PLATE L2N_PLATE L1N_PLATE L0N_PLATE DN_PLATE C4N_PLATE C3N_PLATE C2N_PLATE C1N_PLATE C0N_PLATE VSS cdac
 
 * side P: controller lines through kit buffers
+* The C_C lines go through delay gates, so that a unit changes state after MID has
+* followed the new pattern under its reset. Switched together, the plate of a unit
+* turning off was kicked 0.17 V below VSS by the falling MID.
 XBH9P H9P VSS VSS VDDD VDDD b_h9p sky130_fd_sc_hd__buf_2
 XBH8P H8P VSS VSS VDDD VDDD b_h8p sky130_fd_sc_hd__buf_2
 XBH7P H7P VSS VSS VDDD VDDD b_h7p sky130_fd_sc_hd__buf_2
@@ -33,11 +36,11 @@ XBL2P L2P VSS VSS VDDD VDDD b_l2p sky130_fd_sc_hd__buf_2
 XBL1P L1P VSS VSS VDDD VDDD b_l1p sky130_fd_sc_hd__buf_2
 XBL0P L0P VSS VSS VDDD VDDD b_l0p sky130_fd_sc_hd__buf_2
 XBDP DP VSS VSS VDDD VDDD b_dp sky130_fd_sc_hd__buf_2
-XBCC4P CC4P VSS VSS VDDD VDDD b_cc4p sky130_fd_sc_hd__buf_2
-XBCC3P CC3P VSS VSS VDDD VDDD b_cc3p sky130_fd_sc_hd__buf_2
-XBCC2P CC2P VSS VSS VDDD VDDD b_cc2p sky130_fd_sc_hd__buf_2
-XBCC1P CC1P VSS VSS VDDD VDDD b_cc1p sky130_fd_sc_hd__buf_2
-XBCC0P CC0P VSS VSS VDDD VDDD b_cc0p sky130_fd_sc_hd__buf_2
+XBCC4P CC4P VSS VSS VDDD VDDD b_cc4p sky130_fd_sc_hd__dlygate4sd3_1
+XBCC3P CC3P VSS VSS VDDD VDDD b_cc3p sky130_fd_sc_hd__dlygate4sd3_1
+XBCC2P CC2P VSS VSS VDDD VDDD b_cc2p sky130_fd_sc_hd__dlygate4sd3_1
+XBCC1P CC1P VSS VSS VDDD VDDD b_cc1p sky130_fd_sc_hd__dlygate4sd3_1
+XBCC0P CC0P VSS VSS VDDD VDDD b_cc0p sky130_fd_sc_hd__dlygate4sd3_1
 XBMIDCMP MIDCMP VSS VSS VDDD VDDD b_midcmp sky130_fd_sc_hd__buf_2
 XBMIDLOP MIDLOP VSS VSS VDDD VDDD b_midlop sky130_fd_sc_hd__buf_2
 XBMIDHIP MIDHIP VSS VSS VDDD VDDD b_midhip sky130_fd_sc_hd__buf_2
@@ -110,11 +113,11 @@ XBL2N L2N VSS VSS VDDD VDDD b_l2n sky130_fd_sc_hd__buf_2
 XBL1N L1N VSS VSS VDDD VDDD b_l1n sky130_fd_sc_hd__buf_2
 XBL0N L0N VSS VSS VDDD VDDD b_l0n sky130_fd_sc_hd__buf_2
 XBDN DN VSS VSS VDDD VDDD b_dn sky130_fd_sc_hd__buf_2
-XBCC4N CC4N VSS VSS VDDD VDDD b_cc4n sky130_fd_sc_hd__buf_2
-XBCC3N CC3N VSS VSS VDDD VDDD b_cc3n sky130_fd_sc_hd__buf_2
-XBCC2N CC2N VSS VSS VDDD VDDD b_cc2n sky130_fd_sc_hd__buf_2
-XBCC1N CC1N VSS VSS VDDD VDDD b_cc1n sky130_fd_sc_hd__buf_2
-XBCC0N CC0N VSS VSS VDDD VDDD b_cc0n sky130_fd_sc_hd__buf_2
+XBCC4N CC4N VSS VSS VDDD VDDD b_cc4n sky130_fd_sc_hd__dlygate4sd3_1
+XBCC3N CC3N VSS VSS VDDD VDDD b_cc3n sky130_fd_sc_hd__dlygate4sd3_1
+XBCC2N CC2N VSS VSS VDDD VDDD b_cc2n sky130_fd_sc_hd__dlygate4sd3_1
+XBCC1N CC1N VSS VSS VDDD VDDD b_cc1n sky130_fd_sc_hd__dlygate4sd3_1
+XBCC0N CC0N VSS VSS VDDD VDDD b_cc0n sky130_fd_sc_hd__dlygate4sd3_1
 XBMIDCMN MIDCMN VSS VSS VDDD VDDD b_midcmn sky130_fd_sc_hd__buf_2
 XBMIDLON MIDLON VSS VSS VDDD VDDD b_midlon sky130_fd_sc_hd__buf_2
 XBMIDHIN MIDHIN VSS VSS VDDD VDDD b_midhin sky130_fd_sc_hd__buf_2

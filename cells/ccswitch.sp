@@ -8,7 +8,8 @@ xinvert_p on_bar ON VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 
 * Tie the plate to VSS
 * Every NMOS that can leak out of MID has L = 0.3 um, which cuts its off current at ff_hot
-* about twenty times against L = 0.15 um.
+* about twenty times against L = 0.15 um. A wider device (1.5 um) held an on plate
+* closer to VSS under fast MID edges, but its junction made MID more nonlinear.
 xground PLATE ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Tie the plate to MID

@@ -24,6 +24,10 @@ LOW_WIRE_FF = 10.0
 BRIDGE_WIRE_FF = 2.0
 PLATE_WIRE_FF_PER_UNIT = 2.5
 
+# correction of the upper bridge for the code 16 at tt: the bridge bench stored 17
+# (flips 23 and 11) with the estimates above
+BRIDGE_TRIM_FF = -0.6
+
 # junction loads of the reset switches on MID and LOW, used only to size the bridges
 MID_SWITCH_FF = 8.0
 LOW_SWITCH_FF = 4.0
@@ -48,7 +52,7 @@ def side(tag, lines):
     c_bl = (8 * UNIT_FF + p_low) / 7
     # C_C at code 16: bit 4 on, the 15 units of bits 3 to 0 off
     p_mid = MID_WIRE_FF + MID_SWITCH_FF + 16 * CC_SWITCH_ON_FF + 15 * CC_SWITCH_OFF_FF
-    c_bu = (8 * UNIT_FF + p_mid + 16 * CC_UNIT_FF) / 7 - BRIDGE_WIRE_FF
+    c_bu = (8 * UNIT_FF + p_mid + 16 * CC_UNIT_FF) / 7 - BRIDGE_WIRE_FF + BRIDGE_TRIM_FF
 
     lines.append(f"* side {tag}")
     lines.append("")
@@ -63,7 +67,7 @@ def side(tag, lines):
     lines.append("")
     lines.append("* upper bridge")
     lines.append(mim(f"BU{tag}", top, mid, side_um(c_bu),
-                     f"(8C + C_P1 {p_mid:g}f + C_C at code 16)/7 - C_P2 = {c_bu:.1f} fF"))
+                     f"(8C + C_P1 {p_mid:.1f}f + C_C at code 16)/7 - C_P2 {BRIDGE_TRIM_FF:+g}f = {c_bu:.1f} fF"))
     lines.append("")
     lines.append("* M groups on MID, bits 5 to 3")
     for bit, count in ((5, 4), (4, 2), (3, 1)):

@@ -45,7 +45,7 @@ The hand noise figure is 2kT(2ID/gm)/Q for about 130 fC integrated a side, or 0.
 
 ## Results
 
-All figures are from the schematic. Each was made with `signoff sim CONFIG BENCH --corner CORNER` on a development configuration that lists the comparator cell and these benches.
+All figures are from the schematic. Each was made with `signoff sim CONFIG BENCH --corner CORNER`, where CONFIG is signoff/ginkgo.toml for the comparator testbench and benches/blocks/blocks.toml for comparator_delay and comparator_noise.
 
 | Figure | Value | Bench, corner, samples |
 |---|---|---|

@@ -69,7 +69,9 @@ ON high ties PLATE to VSS with an NMOS. ON low ties PLATE to MID through a minim
 | PLATE | out | VSS or MID | Bottom plates of the units that it serves |
 | MID | inout | 0.06 to 1.54 V | Middle node of the side |
 
-An off switch adds its plate node and the channel of its transmission gate to MID. In the tt run this is 2.7 fF against 0.55 fF in the on state, a residue of 2.15 fF at MID = 0.8 V, which is close to the 3 fF unit itself. For that reason you must give every 3 fF unit its own `ccswitch` (1, 2, 4, 8 and 16 instances for the five bits, plates of a bit joined). The residue then scales with the bit and the steps stay binary, but the net step of a unit is only about 0.85 fF at MID = 0.8 V and varies by about 0.7 fF over the MID range. With one switch per bit the weights would be 0.85, 3.85, 9.85, 21.85 and 45.85 fF, and the step from code 15 to 16 would be about three nominal steps. One instance a unit also keeps the plate time constant short in the dead band of the gate near MID = 0.85 V at ss_cold, where a minimum transmission gate of regular devices reaches 1 to 2 Mohm (an estimate from device sweeps, not simulated on the cell).
+An off switch adds its plate node and the channel of its transmission gate to MID. In the tt run this is 2.70 fF against 0.55 fF in the on state, a residue of 2.15 fF at MID = 0.8 V, which is close to the 3 fF step itself. For that reason every unit has its own `ccswitch` (1, 2, 4, 8 and 16 instances for the five bits, plates of a bit joined), so the residue scales with the bit and the steps stay binary. The MIM unit is enlarged by the residue to keep a net step of 3 fF (doc/dac.md). The residue varies by about 0.8 fF over the MID range. One instance a unit also keeps the plate time constant short in the dead band of the gate near MID = 0.85 V at ss_cold, where a minimum transmission gate of regular devices reaches 1 to 2 Mohm (an estimate from device sweeps, not simulated on the cell).
+
+The ground NMOS is 0.42/0.3 um. A 1.5 um device was tried to hold the plates of an on bit nearer VSS when MID falls by a full step in 0.15 ns under its reset, and it was taken out again because its junction made MID more nonlinear (doc/dac.md).
 
 ## Testbenches
 
@@ -86,7 +88,7 @@ The bootstrap testbench integrates with Gear and a 0.1 ns step limit. With the t
 
 ## Results
 
-Every figure is from the schematic, made with `signoff sim CONFIG BENCH --corner CORNER` on a development configuration that lists the cells bootstrap, driver, topreset and ccswitch with `schematic = "cells/{cell}.sp"` and these testbenches.
+Every figure is from the schematic, made with `signoff sim CONFIG BENCH --corner CORNER`, where CONFIG is signoff/ginkgo.toml for the bootstrap testbench and benches/blocks/blocks.toml for driver, ccswitch and topreset.
 
 ### Bootstrapped switch
 
@@ -162,7 +164,7 @@ The leakage figures at tt are set with gmin at 1e-15 S, since the default 1e-12 
 
 - The driver, reset and compensation testbenches were run at tt only. The ss_cold and ff_hot figures quoted for them are estimates from single-device operating points.
 - MID leakage at ff_hot was not simulated on the cells. From the device figures, the MID to VCM switch leaks about 18 pA when MID sits at 0.06 V, which would move 13 fC (about 0.2 LSB) over 0.7 us. It leaks only while MID is well below VCM. Two 8 um devices in series would halve it at the same on-resistance.
-- The compensation switch residue (2.15 fF at 0.8 V) is close to the 3 fF unit, as described above.
+- The compensation switch residue (2.15 fF at 0.8 V) is close to the 3 fF step. It is carried by one switch a unit and a larger MIM unit, but its variation with the MID level differs between the calibration searches and the conversion.
 - A full-scale input step between frames kicks the floating plates and TOP when the switches turn on, since TOP is held by a finite resistance. An earlier version of the bootstrap testbench, which switched on into a plate code far from the input, took the SA plate to 2.28 V and TOP to 1.52 V at tt for about 1 ns. That is reverse bias on the plate junctions, not gate stress, and tracking recovers from it.
 
 ## Design failures
@@ -179,7 +181,7 @@ The leakage figures at tt are set with gmin at 1e-15 S, since the default 1e-12 
 | The kick and the release of the capacitor bottom came together at turn-on | The kick was an AND of two taps with an output inverter, as slow as the later tap | The kick is a single NOR of taps 3 and 5 |
 | 1.98 V on a NAND device in a design run at 1.89 V and 85 C | Trapezoidal ringing on the small stack node, -89 mV against -16 mV with Gear | Gear integration in the bootstrap testbench |
 | 1.93 V on the boosted path in a design run at 1.89 V and 85 C (tt devices), with the boost at 0.95 VDDA for a low input | The boost left too little room for the turn-off transient | Boost capacitor cut from 70 um2 to 30 um2 (0.9 VDDA). 1.915 V at ff_hot after all fixes |
-| The first compensation switch added 7.4 fF to MID when off | A 1.5/0.35 um low-threshold PMOS in the gate, whose channel loads MID | Minimum regular devices, 2.7 fF. The residue is still close to the unit (open point) |
+| The first compensation switch added 7.4 fF to MID when off | A 1.5/0.35 um low-threshold PMOS in the gate, whose channel loads MID | Minimum regular devices, 2.7 fF. One switch a unit carries the residue |
 | A regular transmission gate sized for 48 fF reaches about 1 Mohm near 0.85 V at ss_cold | Both devices are near threshold at mid-range on 1.71 V | One switch for each 3 fF unit. The estimate is then a 5 to 10 ns time constant at the worst point (1 to 2 Mohm against 3 fF and the plate node), against 35 ns of settling |
 | Leakage read as 4.3 pA at tt | gmin of 1e-12 S across each junction | gmin 1e-15 S in the leakage testbenches |
 | Regular devices could not reset TOP to VCM in a few hundred ohm at ss_cold | 44 kohm um for the NMOS and far more for the PMOS at 0.8 V on 1.71 V | Low-threshold NMOS. At L = 0.15 um it leaked 29 pA/um at ff_hot, so L = 0.25 um (4.5 pA/um, same on-resistance) |
