@@ -30,11 +30,11 @@ The blocks are described in doc/comparator.md, doc/switches.md, doc/dac.md and d
 
 You need the sign-off tool `signoff`, ngspice with its d_cosim code model for Icarus, Icarus Verilog, GNU make, Python 3 and the sky130A PDK under `PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items that are listed in signoff/pending.
 
-Run a conversion at the typical corner (about 9 minutes):
+Run a conversion at the typical corner (about 17 minutes):
 
     make convert
 
-Run the tests and the whole sign-off (about TBD minutes on 8 cores):
+Run the tests and the whole sign-off (about 18 minutes on 8 cores):
 
     make test
 
@@ -59,7 +59,32 @@ Run the tests and the whole sign-off (about TBD minutes on 8 cores):
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), made by `signoff run signoff/ginkgo.toml` in a clean clone through `.ci/run` on 2026-12-23. The bridge rows draw 5 fixed mismatch seeds at each corner and the comparator row 30. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high) and ff_hot (1.89 V, 85 C, passives low).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| dc_fit_typical, fit error of six DC inputs | 1 LSB at tt | 0.21 LSB | | | met |
+| dc_fit | 1.5 LSB | 0.21 LSB | 0.21 LSB | 0.21 LSB | met |
+| bridge_error, worst of 5 seeds | 0.25 LSB | 0.15 LSB | 0.13 LSB | 0.23 LSB | met |
+| offset_sigma, 30 seeds | 6 mV | 2.56 mV | 2.55 mV | 2.57 mV | met |
+| power, VDDA and VREF at 1 MS/s | 100 uW at tt | 27.4 uW | | | met |
+| Model, agreement, logic and flow rows | | | | | not built yet |
+
+The six inputs convert to 53, 232, 418, 584, 770 and 949 at every corner, two conversions each. The stored C_C codes are 16 at tt, 14 at ss_cold and 18 at ff_hot on both sides.
+
+The project's own rows cover findings of the design review (doc/design_review.rst).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| convert_node_floor, lowest MID or LOW in conversion | -0.1 V | -0.054 V | -0.058 V | -0.056 V | met |
+| convert_node_headroom, VDDA less the highest | 0 V | 0.151 V | 0.055 V | 0.243 V | met |
+| calibration_node_floor, lowest MID or LOW in calibration | -0.1 V | -0.088 V | -0.093 V | -0.090 V | met |
+| calibration_node_headroom | 0 V | 0.126 V | 0.039 V | 0.215 V | met |
+| calibration_plate_floor, lowest C_C plate in calibration | -0.1 V | -0.120 V | -0.321 V | -0.109 V | missed, listed in signoff/pending |
+| sampling_lag, tracking lag at 0.1 to 1.6 V | 2 ns | 0.71 ns | 1.05 ns | 0.54 ns | met |
+| bootstrap_device_voltage | 1.95 V | 1.83 V | 1.76 V | 1.91 V | met |
+
+signoff/pending lists every row that is missed or not measured yet and every part that is not built yet, each with its reason. `make test` prints it at the end.
 
 ## Testbenches
 
@@ -72,4 +97,16 @@ RESULTS_TABLE
 
 The block testbenches in benches/blocks/ are run by hand while designing; each design note gives the command and the figures.
 
-RUN_TIMES
+## Run times
+
+Measured on 8 cores in the sign-off run above. Each ngspice run uses one thread.
+
+| Run | Time |
+|---|---|
+| convert testbench, one corner | 16 to 17 minutes (984 to 1037 s) |
+| bridge testbench, one seed at one corner | 5 to 6 minutes (307 to 360 s) |
+| comparator testbench, one seed | 5 s |
+| bootstrap testbench, one corner | 4 to 5 s |
+| `make test` as a whole (`.ci/run`) | 17 minutes 47 s |
+
+The convert testbench alone at tt took 9 minutes before each C_C unit got its own switch, which added 300 transistors.
