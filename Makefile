@@ -17,7 +17,7 @@ cdac:
 rtl:
 	@mkdir -p build
 	iverilog -g2012 -Wall -o build/ginkgo_cosim.vvp rtl/ginkgo_ctrl.sv benches/cosim/ginkgo_cosim.sv
-	iverilog -g2012 -Wall -o build/bridge_cosim.vvp rtl/ginkgo_ctrl.sv benches/cosim/bridge_cosim.sv
+	iverilog -g2012 -Wall -o build/bridge_cosim.vvp rtl/ginkgo_ctrl.sv benches/cosim/ginkgo_cosim.sv benches/cosim/bridge_cosim.sv
 
 # Run the controller testbench; a failure not listed in signoff/pending fails
 test-rtl:

@@ -7,52 +7,17 @@
 // wider one. Each port maps to its nodes most significant bit first.
 module bridge_cosim (input [2:0] din, output [16:0] q_status, output [22:0] q_side_p, output [22:0] q_side_n);
 
-  wire [62:0] q;
-  assign {q_status, q_side_p, q_side_n} = q;
+  // Run the calibration through the conversion wrapper, which also reports it
+  wire [16:0] ctrl_status;
+  wire [22:0] ctrl_side_p, ctrl_side_n;
+
+  ginkgo_cosim conversion (.din, .q_status(ctrl_status), .q_side_p(ctrl_side_p), .q_side_n(ctrl_side_n));
 
   wire clk = din[2];
-  wire comp = din[0];
-
-  // Give the controller a reset edge at 1 ps. RST_N may start low with no
-  // edge, and the asynchronous reset of the RTL acts only on an edge.
-  logic power_up = 1'b1;
-  logic power_reset = 1'b0;
-
-  initial begin
-    #0.001 {power_up, power_reset} = 2'b01;
-    #0.001 power_reset = 1'b0;
-  end
-
-  wire rst_n = power_up | (din[1] & !power_reset);
-
-  wire [9:0] dout;
-  wire drdy, cal_done, cal_err, sample, drv_on, rst_top, cmp_en;
-  wire [3:0] h_p, h_n;
-  wire [1:0] cs_p, cs_n;
-  wire [2:0] m_p, m_n, l_p, l_n;
-  wire dmy_p, dmy_n;
-  wire [4:0] cc_p, cc_n;
-  wire mid_cm_p, mid_lo_p, mid_hi_p, low_lo_p, low_hi_p;
-  wire mid_cm_n, mid_lo_n, mid_hi_n, low_lo_n, low_hi_n;
-
-  ginkgo_ctrl ctrl (.*);
-
-  wire [22:0] ctrl_side_p = {h_p, cs_p, m_p, l_p, dmy_p, cc_p, mid_cm_p, mid_lo_p, mid_hi_p, low_lo_p, low_hi_p};
-  wire [22:0] ctrl_side_n = {h_n, cs_n, m_n, l_n, dmy_n, cc_n, mid_cm_n, mid_lo_n, mid_hi_n, low_lo_n, low_hi_n};
-
-  // Report the calibration. Each report starts on a new line because the
-  // progress count of ngspice in batch mode ends in a bare carriage return.
-  always @(posedge cal_done) begin
-    $strobe("\ntrim_p = %0d", ctrl.trim_p);
-    $strobe("flip_a_p = %0d", ctrl.flip_a_p);
-    $strobe("flip_b_p = %0d", ctrl.flip_b_p);
-    $strobe("stored_p = %0d", cc_p);
-    $strobe("trim_n = %0d", ctrl.trim_n);
-    $strobe("flip_a_n = %0d", ctrl.flip_a_n);
-    $strobe("flip_b_n = %0d", ctrl.flip_b_n);
-    $strobe("stored_n = %0d", cc_n);
-    $strobe("cal_err = %0d", cal_err);
-  end
+  wire cal_done = ctrl_status[5];
+  wire cal_err = ctrl_status[4];
+  wire [4:0] cc_p = ctrl_side_p[9:5];
+  wire [4:0] cc_n = ctrl_side_n[9:5];
 
   // Trial sequencer: a set-up cycle, then pre, test and hold cycles of
   // trials P1, P2, N1 and N2, then everything stays where it is
@@ -96,7 +61,7 @@ module bridge_cosim (input [2:0] din, output [16:0] q_status, output [22:0] q_si
     resets_on = (phase == 0) && !cut;
     cc_s = side ? cc_n : cc_p;
     cc_o = side ? cc_p : cc_n;
-    trim = side ? ctrl.trim_n : ctrl.trim_p;
+    trim = side ? conversion.ctrl.trim_n : conversion.ctrl.trim_p;
     if (phase == 0) begin
       h_s = 4'b0001;
       lower_s = 6'b000000;
@@ -120,8 +85,8 @@ module bridge_cosim (input [2:0] din, output [16:0] q_status, output [22:0] q_si
   // Sample low, drivers on, comparator idle so that it does not kick TOP
   wire [6:0] trial_flags = {1'b0, 1'b1, cal_err, 1'b0, 1'b1, resets_on, 1'b0};
 
-  assign q = cal_done ? {10'd0, trial_flags, trial_p, trial_n}
-                      : {dout, drdy, cal_done, cal_err, sample, drv_on, rst_top, cmp_en, ctrl_side_p, ctrl_side_n};
+  assign {q_status, q_side_p, q_side_n} = cal_done ? {10'd0, trial_flags, trial_p, trial_n}
+                                                   : {ctrl_status, ctrl_side_p, ctrl_side_n};
 
   // Report the edges of each trial
   always @(posedge clk)

@@ -24,7 +24,7 @@ The design is in these files.
 | Controller | rtl/ginkgo_ctrl.sv |
 | Macro with the controller in co-simulation | benches/ginkgo_bridge.sp |
 
-The blocks are described in doc/comparator.md, doc/switches.md, doc/dac.md and doc/controller.md. The findings of the design review and the test or run that covers each are in doc/design_review.rst.
+The blocks are described in doc/comparator.md, doc/switches.md, doc/dac.md and doc/controller.md, and the testbenches in doc/testbenches.md. The findings of the design review and the test or run that covers each are in doc/design_review.rst.
 
 ## Getting started
 

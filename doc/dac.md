@@ -36,7 +36,7 @@ Fix: one switch for each 3 fF unit (1, 2, 4, 8 and 16 switches, with the plates 
 
 ### C_C plates kicked below VSS during calibration
 
-The pre edge of every calibration trial applies the new pattern, the new C_C trial code and the resets at once. In search A, MID falls from about 1.2 V to VSS as the lower part drops, and a unit that turned off at the same instant had its plate still held at VSS by the turning-off NMOS. The falling MID coupled through the unit and took the plate to -0.17 V (bridge testbench, nominal, tt), beyond the VSS - 0.1 V that the plan allows. Three attempts were made, each read from the nominal bridge testbench at tt.
+The pre edge of every calibration trial applies the new pattern, the new C_C trial code and the resets at once. In search A, MID falls from about 1.2 V to VSS as the lower part drops, and a unit that turned off at the same instant had its plate still held at VSS by the turning-off NMOS. The falling MID coupled through the unit and took the plate to -0.17 V at tt, beyond the VSS - 0.1 V that the plan allows for MID and LOW. Three attempts were made. Each figure here and in the next section comes from a copy of benches/bridge.sp without its mismatch line, run at tt with `signoff sim`, which is the nominal circuit.
 
 | Attempt | Lowest C_C plate | Other effect |
 |---|---|---|
@@ -48,4 +48,4 @@ What is left is a dip of about 0.1 V for under 0.3 ns on the plates of units tha
 
 ### Stored code 17 at tt
 
-With the switch residues estimated as above, the nominal bridge testbench at tt stored 17 on both sides (flips 23 and 11). C_BU was made 0.6 fF smaller, about 1.5 steps of bridge weight, so that the stored code at tt is 16 (Design review of the architecture, R9). The drawn array will need the same correction from the extracted C_P1 and C_P2.
+With the switch residues estimated as above, the nominal bridge testbench at tt stored 17 on both sides (flips 23 and 11). After the change below it stores 16 (flips 21 and 10), and in the sign-off run with mismatch it stores 16 at tt, 14 or 15 at ss_cold and 18 or 19 at ff_hot (README.md). C_BU was made 0.6 fF smaller, about 1.5 steps of bridge weight, so that the stored code at tt is 16 (Design review of the architecture, R9). The drawn array will need the same correction from the extracted C_P1 and C_P2.
