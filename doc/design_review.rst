@@ -70,5 +70,5 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - C2
      - No testbench measured the sampling of a moving input, so a switch whose boost is weak at high input could add input-dependent lag that the DC testbenches and the model miss.
      - serious
-     - The bootstrap testbench measures the tracking lag of the largest and smallest groups at four input levels at every corner (rows sampling_lag and lag_spread printed beside it). Applying the measured lag in the model's sampling waits for the model.
+     - The bootstrap testbench measures the tracking lag of the largest and smallest groups at four input levels at every corner (row sampling_lag, with lag_spread_ns printed beside it). Applying the measured lag in the model's sampling waits for the model.
      - bootstrap testbench, every corner. The model part is listed in signoff/pending.

@@ -91,11 +91,11 @@ The lines leave the wrapper in three ports, in the order of q: q_status (17 bits
 
 tests/cases/cosim_order.sp checks this map in ngspice. It decodes the three ports from the idle lines and from the first set-up cycle, and prints `order_errors`, which must be 0.
 
-Both wrappers (ginkgo_cosim and bridge_cosim) give the controller a reset edge at 1 ps, because RST_N may start low with no edge. At CAL_DONE they print `trim_p`, `flip_a_p`, `flip_b_p`, `stored_p`, the same four for side N, and `cal_err`, one "name = number" line each. `trim_p` is the trim code found while side P is calibrated, which is applied on side N's lines. ginkgo_cosim also prints `ginkgo: code N at T` at every DRDY, with T the time in ns of the rising edge that updated DOUT. Every report starts on a new line, because the progress count of ngspice in batch mode ends in a bare carriage return. The printed times agree with the ngspice time of the CLK crossing within 0.03 ns (6335.796 ns printed against a crossing at 6335.764 ns plus the 10 ps bridge delay).
+ginkgo_cosim gives the controller a reset edge at 1 ps, because RST_N may start low with no edge. At CAL_DONE it prints `trim_p`, `flip_a_p`, `flip_b_p`, `stored_p`, the same four for side N, and `cal_err`, one "name = number" line each. `trim_p` is the trim code found while side P is calibrated, which is applied on side N's lines. ginkgo_cosim also prints `ginkgo: code N at T` at every DRDY, with T the time in ns of the rising edge that updated DOUT. Every report starts on a new line, because the progress count of ngspice in batch mode ends in a bare carriage return. The printed times agree with the ngspice time of the CLK crossing within 0.03 ns (6335.796 ns printed against a crossing at 6335.764 ns plus the 10 ps bridge delay).
 
 ### Bridge trials
 
-bridge_cosim runs the same controller. From CAL_DONE on, it drives the lines itself with drv_on high, SAMPLE and cmp_en low (so the comparator cannot kick TOP), C_S at 10 and both sides at their stored C_C codes. Edge 71 starts a set-up cycle with the resets high. Four trials follow, side P then side N, each made of a pre cycle, a test cycle and one hold cycle.
+bridge_cosim instantiates ginkgo_cosim, so the calibration and its report are the same as in a conversion run. From CAL_DONE on, it drives the lines itself with drv_on high, SAMPLE and cmp_en low (so the comparator cannot kick TOP), C_S at 10 and both sides at their stored C_C codes. Edge 71 starts a set-up cycle with the resets high. Four trials follow, side P then side N, each made of a pre cycle, a test cycle and one hold cycle.
 
 | Trial | Pre pattern of S | Test pattern of S |
 |---|---|---|
