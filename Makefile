@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 
-.PHONY: setup rtl test-rtl test-python convert bridge comparator bootstrap signoff test cdac
+.PHONY: setup rtl test-rtl test-python convert bridge comparator bootstrap array sweep signoff test cdac layout layout-plot
 
 # Install the Python test runner
 setup:
@@ -12,6 +12,14 @@ setup:
 # Regenerate the DAC netlist
 cdac:
 	$(PYTHON) scripts/gen_cdac.py
+
+# Draw the DAC array into build/layout/cdac.gds with KLayout's Python
+layout:
+	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/cdac.py
+
+# Plot the DAC array into doc/cdac_layout.png
+layout-plot: layout
+	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/plot_cdac.py
 
 # Compile the controller for d_cosim
 rtl:
@@ -31,11 +39,20 @@ test-python: setup
 	$(PYTHON) -m pytest -q tests
 
 # Run one conversion bench at the typical corner
-convert: rtl
+convert: rtl layout
 	$(SIGNOFF) sim signoff/ginkgo.toml convert --corner tt
 
-bridge: rtl
-	$(SIGNOFF) sim signoff/ginkgo.toml bridge --corner tt
+bridge: rtl layout
+	$(SIGNOFF) sim signoff/ginkgo.toml bridge --corner tt --samples 2
+
+# Step the C_C codes of the drawn array at the typical corner
+array: layout
+	$(SIGNOFF) sim signoff/cdac.toml cdac --corner tt
+
+# Sweep the input over the whole range at tt and ff_hot, too long for CI
+sweep: rtl layout
+	$(SIGNOFF) sim benches/long.toml sweep --corner tt
+	$(SIGNOFF) sim benches/long.toml sweep --corner ff_hot
 
 comparator:
 	$(SIGNOFF) sim signoff/ginkgo.toml comparator --corner tt
@@ -43,10 +60,11 @@ comparator:
 bootstrap:
 	$(SIGNOFF) sim signoff/ginkgo.toml bootstrap --corner tt
 
-# Run every check of the configuration and print what is still open
-signoff: rtl
+# Run every check of both configurations and print what is still open
+signoff: rtl layout
+	$(SIGNOFF) run signoff/cdac.toml
 	$(SIGNOFF) run signoff/ginkgo.toml
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: setup rtl test-python test-rtl signoff
+test: setup rtl layout test-python test-rtl signoff

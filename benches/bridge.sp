@@ -10,7 +10,7 @@ ginkgo-bridge upper-bridge weight after calibration
 .param tclock=100n
 .param trelease={tclock + 2.25*period}
 .param tcal={tclock + 74*period}
-.param tend={tclock + 92*period}
+.param tend={tclock + 103.5*period}
 
 * supplies from the operating point
 vvdda vdda 0 {vdd}

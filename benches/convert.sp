@@ -5,9 +5,9 @@ ginkgo-bridge conversion of six DC inputs
 * timing, cycles of the 14 MHz clock
 .param period=71.428571n
 .param tclock=300n
-.param trelease={tclock + 10.25*period}
-.param tframes={tclock + 81*period}
-.param tend={tframes + 12*1u + 2*period}
+.param trelease={tclock + 3.25*period}
+.param tframes={tclock + 74*period}
+.param tend={tframes + 6*1u + 2*period}
 
 * supplies, ramped from zero
 vvdda vdda 0 pwl(0 0 200n {vdd})
@@ -25,10 +25,10 @@ rclk clk_pin clk 50
 vrst rst_pin 0 pwl(0 0 {trelease} 0 {trelease + 200p} {vddd})
 rrst rst_pin rst_n 50
 
-* six differential inputs, two frames each, changed half a frame before their first frame
+* six differential inputs, one frame each, changed half a frame before their frame
 .param vd0=-1.43 vd1=-0.87 vd2=-0.29 vd3=0.23 vd4=0.81 vd5=1.37
-.param tc1={tframes + 2*1u - 500n} tc2={tframes + 4*1u - 500n} tc3={tframes + 6*1u - 500n}
-.param tc4={tframes + 8*1u - 500n} tc5={tframes + 10*1u - 500n}
+.param tc1={tframes + 1*1u - 500n} tc2={tframes + 2*1u - 500n} tc3={tframes + 3*1u - 500n}
+.param tc4={tframes + 4*1u - 500n} tc5={tframes + 5*1u - 500n}
 vinp inp_src 0 pwl(0 {vcm + vd0/2} {tc1} {vcm + vd0/2} {tc1 + 1n} {vcm + vd1/2} {tc2} {vcm + vd1/2} {tc2 + 1n} {vcm + vd2/2}
 + {tc3} {vcm + vd2/2} {tc3 + 1n} {vcm + vd3/2} {tc4} {vcm + vd3/2} {tc4 + 1n} {vcm + vd4/2} {tc5} {vcm + vd4/2} {tc5 + 1n} {vcm + vd5/2})
 vinn inn_src 0 pwl(0 {vcm - vd0/2} {tc1} {vcm - vd0/2} {tc1 + 1n} {vcm - vd1/2} {tc2} {vcm - vd1/2} {tc2 + 1n} {vcm - vd2/2}
@@ -50,26 +50,12 @@ run
 let frames = v(tframes_ns)[0]
 let vdiff = v(inp_src) - v(inn_src)
 
-* print the input schedule for scripts/measure.py
-let index = 0
-while index < 6
-  let start = frames + 2000*index - 500
-  if index = 0
-    let start = 0
-  end
-  let stop = frames + 2000*index + 1500
-  if index = 5
-    let stop = frames + 12000 + 100
-  end
-  let middle = (frames + 2000*index + 500)*1e-9
-  meas tran input_vdiff find vdiff at=$&middle
-  echo "ginkgo: input $&index vdiff $&input_vdiff from $&start to $&stop"
-  let index = index + 1
-end
+* write the input for scripts/measure.py, which finds the schedule in it
+wrdata inputs.txt vdiff
 
-* measure power over the twelve conversion frames
+* measure power over the six conversion frames
 let first = frames*1e-9
-let last = (frames + 12000)*1e-9
+let last = (frames + 6000)*1e-9
 let supply_power = -v(vdda)*i(vvdda) - v(vref_pin)*i(vvref)
 meas tran average_power avg supply_power from=$&first to=$&last
 let power_uw = average_power*1e6

@@ -5,7 +5,11 @@
 * shared lines
 XBSMP SAMPLE VSS VSS VDDD VDDD smp sky130_fd_sc_hd__buf_4 $ two bootstrap generators, about 40 fF
 XBDRV DRV_ON VSS VSS VDDD VDDD drv sky130_fd_sc_hd__buf_4 $ enables of twelve drivers
-XBRST RST_TOP VSS VSS VDDD VDDD rsttop sky130_fd_sc_hd__buf_4 $ two 24 um TOP switches, one buffer so both sides sample together
+* TOP reset, behind a delay gate so that it opens after the MID and LOW resets. Opened
+* together, the charge of a MID reset switch reached TOP through C_BU after TOP floated,
+* -0.2 mV under the VSS reset and +0.1 mV under the VREF reset, which no offset cancels.
+XDRST RST_TOP VSS VSS VDDD VDDD rst_late sky130_fd_sc_hd__dlygate4sd3_1
+XBRST rst_late VSS VSS VDDD VDDD rsttop sky130_fd_sc_hd__buf_4 $ two 24 um TOP switches, one buffer so both sides sample together
 XBCLK CLK VSS VSS VDDD VDDD clkb sky130_fd_sc_hd__buf_2
 XBEN CMP_EN VSS VSS VDDD VDDD en_n sky130_fd_sc_hd__inv_2
 
@@ -20,9 +24,10 @@ XBQ q VSS VSS VDDD VDDD COMP sky130_fd_sc_hd__buf_2
 XDAC TOPP MIDP LOWP H9P_PLATE H8P_PLATE H7P_PLATE H6P_PLATE SAP_PLATE SBP_PLATE M5P_PLATE M4P_PLATE M3P_PLATE L2P_PLATE L1P_PLATE L0P_PLATE DP_PLATE C4P_PLATE C3P_PLATE C2P_PLATE C1P_PLATE C0P_PLATE TOPN MIDN LOWN H9N_PLATE H8N_PLATE H7N_PLATE H6N_PLATE SAN_PLATE SBN_PLATE M5N_PLATE M4N_PLATE M3N_PLATE L2N_PLATE L1N_PLATE L0N_PLATE DN_PLATE C4N_PLATE C3N_PLATE C2N_PLATE C1N_PLATE C0N_PLATE VSS cdac
 
 * side P: controller lines through kit buffers
-* The C_C lines go through delay gates, so that a unit changes state after MID has
-* followed the new pattern under its reset. Switched together, the plate of a unit
-* turning off was kicked 0.17 V below VSS by the falling MID.
+* The C_C lines go through buf_4, so that a unit changes state before the drivers move
+* MID at a calibration edge. A unit that changed state while MID was falling had its
+* plate kicked to -0.13 V at tt; behind delay gates it did so once the VSS reset of MID
+* was slowed.
 XBH9P H9P VSS VSS VDDD VDDD b_h9p sky130_fd_sc_hd__buf_2
 XBH8P H8P VSS VSS VDDD VDDD b_h8p sky130_fd_sc_hd__buf_2
 XBH7P H7P VSS VSS VDDD VDDD b_h7p sky130_fd_sc_hd__buf_2
@@ -36,11 +41,11 @@ XBL2P L2P VSS VSS VDDD VDDD b_l2p sky130_fd_sc_hd__buf_2
 XBL1P L1P VSS VSS VDDD VDDD b_l1p sky130_fd_sc_hd__buf_2
 XBL0P L0P VSS VSS VDDD VDDD b_l0p sky130_fd_sc_hd__buf_2
 XBDP DP VSS VSS VDDD VDDD b_dp sky130_fd_sc_hd__buf_2
-XBCC4P CC4P VSS VSS VDDD VDDD b_cc4p sky130_fd_sc_hd__dlygate4sd3_1
-XBCC3P CC3P VSS VSS VDDD VDDD b_cc3p sky130_fd_sc_hd__dlygate4sd3_1
-XBCC2P CC2P VSS VSS VDDD VDDD b_cc2p sky130_fd_sc_hd__dlygate4sd3_1
-XBCC1P CC1P VSS VSS VDDD VDDD b_cc1p sky130_fd_sc_hd__dlygate4sd3_1
-XBCC0P CC0P VSS VSS VDDD VDDD b_cc0p sky130_fd_sc_hd__dlygate4sd3_1
+XBCC4P CC4P VSS VSS VDDD VDDD b_cc4p sky130_fd_sc_hd__buf_4
+XBCC3P CC3P VSS VSS VDDD VDDD b_cc3p sky130_fd_sc_hd__buf_4
+XBCC2P CC2P VSS VSS VDDD VDDD b_cc2p sky130_fd_sc_hd__buf_4
+XBCC1P CC1P VSS VSS VDDD VDDD b_cc1p sky130_fd_sc_hd__buf_4
+XBCC0P CC0P VSS VSS VDDD VDDD b_cc0p sky130_fd_sc_hd__buf_4
 XBMIDCMP MIDCMP VSS VSS VDDD VDDD b_midcmp sky130_fd_sc_hd__buf_2
 XBMIDLOP MIDLOP VSS VSS VDDD VDDD b_midlop sky130_fd_sc_hd__buf_2
 XBMIDHIP MIDHIP VSS VSS VDDD VDDD b_midhip sky130_fd_sc_hd__buf_2
@@ -62,38 +67,12 @@ XDL1P b_l1p VDDA L1P_PLATE VREF VDDA VSS driver size=2
 XDL0P b_l0p VDDA L0P_PLATE VREF VDDA VSS driver size=1
 XDDP b_dp VDDA DP_PLATE VREF VDDA VSS driver size=1
 
-* side P: C_C switches, one for each 3 fF unit so the residue of an off switch scales with the bit
-XS4P_0 b_cc4p C4P_PLATE MIDP VDDA VSS ccswitch
-XS4P_1 b_cc4p C4P_PLATE MIDP VDDA VSS ccswitch
-XS4P_2 b_cc4p C4P_PLATE MIDP VDDA VSS ccswitch
-XS4P_3 b_cc4p C4P_PLATE MIDP VDDA VSS ccswitch
-XS4P_4 b_cc4p C4P_PLATE MIDP VDDA VSS ccswitch
-XS4P_5 b_cc4p C4P_PLATE MIDP VDDA VSS ccswitch
-XS4P_6 b_cc4p C4P_PLATE MIDP VDDA VSS ccswitch
-XS4P_7 b_cc4p C4P_PLATE MIDP VDDA VSS ccswitch
-XS4P_8 b_cc4p C4P_PLATE MIDP VDDA VSS ccswitch
-XS4P_9 b_cc4p C4P_PLATE MIDP VDDA VSS ccswitch
-XS4P_10 b_cc4p C4P_PLATE MIDP VDDA VSS ccswitch
-XS4P_11 b_cc4p C4P_PLATE MIDP VDDA VSS ccswitch
-XS4P_12 b_cc4p C4P_PLATE MIDP VDDA VSS ccswitch
-XS4P_13 b_cc4p C4P_PLATE MIDP VDDA VSS ccswitch
-XS4P_14 b_cc4p C4P_PLATE MIDP VDDA VSS ccswitch
-XS4P_15 b_cc4p C4P_PLATE MIDP VDDA VSS ccswitch
-XS3P_0 b_cc3p C3P_PLATE MIDP VDDA VSS ccswitch
-XS3P_1 b_cc3p C3P_PLATE MIDP VDDA VSS ccswitch
-XS3P_2 b_cc3p C3P_PLATE MIDP VDDA VSS ccswitch
-XS3P_3 b_cc3p C3P_PLATE MIDP VDDA VSS ccswitch
-XS3P_4 b_cc3p C3P_PLATE MIDP VDDA VSS ccswitch
-XS3P_5 b_cc3p C3P_PLATE MIDP VDDA VSS ccswitch
-XS3P_6 b_cc3p C3P_PLATE MIDP VDDA VSS ccswitch
-XS3P_7 b_cc3p C3P_PLATE MIDP VDDA VSS ccswitch
-XS2P_0 b_cc2p C2P_PLATE MIDP VDDA VSS ccswitch
-XS2P_1 b_cc2p C2P_PLATE MIDP VDDA VSS ccswitch
-XS2P_2 b_cc2p C2P_PLATE MIDP VDDA VSS ccswitch
-XS2P_3 b_cc2p C2P_PLATE MIDP VDDA VSS ccswitch
-XS1P_0 b_cc1p C1P_PLATE MIDP VDDA VSS ccswitch
-XS1P_1 b_cc1p C1P_PLATE MIDP VDDA VSS ccswitch
-XS0P_0 b_cc0p C0P_PLATE MIDP VDDA VSS ccswitch
+* side P: C_C switches, each the unit switch repeated once for each 3 fF unit of its bit
+XS4P b_cc4p C4P_PLATE MIDP VDDA VSS ccswitch units=16
+XS3P b_cc3p C3P_PLATE MIDP VDDA VSS ccswitch units=8
+XS2P b_cc2p C2P_PLATE MIDP VDDA VSS ccswitch units=4
+XS1P b_cc1p C1P_PLATE MIDP VDDA VSS ccswitch units=2
+XS0P b_cc0p C0P_PLATE MIDP VDDA VSS ccswitch units=1
 
 * side P: resets and sampling switch
 XRP TOPP MIDP LOWP rsttop b_midcmp b_midlop b_midhip b_lowlop b_lowhip VCM VREF VDDA VSS topreset
@@ -113,11 +92,11 @@ XBL2N L2N VSS VSS VDDD VDDD b_l2n sky130_fd_sc_hd__buf_2
 XBL1N L1N VSS VSS VDDD VDDD b_l1n sky130_fd_sc_hd__buf_2
 XBL0N L0N VSS VSS VDDD VDDD b_l0n sky130_fd_sc_hd__buf_2
 XBDN DN VSS VSS VDDD VDDD b_dn sky130_fd_sc_hd__buf_2
-XBCC4N CC4N VSS VSS VDDD VDDD b_cc4n sky130_fd_sc_hd__dlygate4sd3_1
-XBCC3N CC3N VSS VSS VDDD VDDD b_cc3n sky130_fd_sc_hd__dlygate4sd3_1
-XBCC2N CC2N VSS VSS VDDD VDDD b_cc2n sky130_fd_sc_hd__dlygate4sd3_1
-XBCC1N CC1N VSS VSS VDDD VDDD b_cc1n sky130_fd_sc_hd__dlygate4sd3_1
-XBCC0N CC0N VSS VSS VDDD VDDD b_cc0n sky130_fd_sc_hd__dlygate4sd3_1
+XBCC4N CC4N VSS VSS VDDD VDDD b_cc4n sky130_fd_sc_hd__buf_4
+XBCC3N CC3N VSS VSS VDDD VDDD b_cc3n sky130_fd_sc_hd__buf_4
+XBCC2N CC2N VSS VSS VDDD VDDD b_cc2n sky130_fd_sc_hd__buf_4
+XBCC1N CC1N VSS VSS VDDD VDDD b_cc1n sky130_fd_sc_hd__buf_4
+XBCC0N CC0N VSS VSS VDDD VDDD b_cc0n sky130_fd_sc_hd__buf_4
 XBMIDCMN MIDCMN VSS VSS VDDD VDDD b_midcmn sky130_fd_sc_hd__buf_2
 XBMIDLON MIDLON VSS VSS VDDD VDDD b_midlon sky130_fd_sc_hd__buf_2
 XBMIDHIN MIDHIN VSS VSS VDDD VDDD b_midhin sky130_fd_sc_hd__buf_2
@@ -139,38 +118,12 @@ XDL1N b_l1n VDDA L1N_PLATE VREF VDDA VSS driver size=2
 XDL0N b_l0n VDDA L0N_PLATE VREF VDDA VSS driver size=1
 XDDN b_dn VDDA DN_PLATE VREF VDDA VSS driver size=1
 
-* side N: C_C switches, one for each 3 fF unit so the residue of an off switch scales with the bit
-XS4N_0 b_cc4n C4N_PLATE MIDN VDDA VSS ccswitch
-XS4N_1 b_cc4n C4N_PLATE MIDN VDDA VSS ccswitch
-XS4N_2 b_cc4n C4N_PLATE MIDN VDDA VSS ccswitch
-XS4N_3 b_cc4n C4N_PLATE MIDN VDDA VSS ccswitch
-XS4N_4 b_cc4n C4N_PLATE MIDN VDDA VSS ccswitch
-XS4N_5 b_cc4n C4N_PLATE MIDN VDDA VSS ccswitch
-XS4N_6 b_cc4n C4N_PLATE MIDN VDDA VSS ccswitch
-XS4N_7 b_cc4n C4N_PLATE MIDN VDDA VSS ccswitch
-XS4N_8 b_cc4n C4N_PLATE MIDN VDDA VSS ccswitch
-XS4N_9 b_cc4n C4N_PLATE MIDN VDDA VSS ccswitch
-XS4N_10 b_cc4n C4N_PLATE MIDN VDDA VSS ccswitch
-XS4N_11 b_cc4n C4N_PLATE MIDN VDDA VSS ccswitch
-XS4N_12 b_cc4n C4N_PLATE MIDN VDDA VSS ccswitch
-XS4N_13 b_cc4n C4N_PLATE MIDN VDDA VSS ccswitch
-XS4N_14 b_cc4n C4N_PLATE MIDN VDDA VSS ccswitch
-XS4N_15 b_cc4n C4N_PLATE MIDN VDDA VSS ccswitch
-XS3N_0 b_cc3n C3N_PLATE MIDN VDDA VSS ccswitch
-XS3N_1 b_cc3n C3N_PLATE MIDN VDDA VSS ccswitch
-XS3N_2 b_cc3n C3N_PLATE MIDN VDDA VSS ccswitch
-XS3N_3 b_cc3n C3N_PLATE MIDN VDDA VSS ccswitch
-XS3N_4 b_cc3n C3N_PLATE MIDN VDDA VSS ccswitch
-XS3N_5 b_cc3n C3N_PLATE MIDN VDDA VSS ccswitch
-XS3N_6 b_cc3n C3N_PLATE MIDN VDDA VSS ccswitch
-XS3N_7 b_cc3n C3N_PLATE MIDN VDDA VSS ccswitch
-XS2N_0 b_cc2n C2N_PLATE MIDN VDDA VSS ccswitch
-XS2N_1 b_cc2n C2N_PLATE MIDN VDDA VSS ccswitch
-XS2N_2 b_cc2n C2N_PLATE MIDN VDDA VSS ccswitch
-XS2N_3 b_cc2n C2N_PLATE MIDN VDDA VSS ccswitch
-XS1N_0 b_cc1n C1N_PLATE MIDN VDDA VSS ccswitch
-XS1N_1 b_cc1n C1N_PLATE MIDN VDDA VSS ccswitch
-XS0N_0 b_cc0n C0N_PLATE MIDN VDDA VSS ccswitch
+* side N: C_C switches, each the unit switch repeated once for each 3 fF unit of its bit
+XS4N b_cc4n C4N_PLATE MIDN VDDA VSS ccswitch units=16
+XS3N b_cc3n C3N_PLATE MIDN VDDA VSS ccswitch units=8
+XS2N b_cc2n C2N_PLATE MIDN VDDA VSS ccswitch units=4
+XS1N b_cc1n C1N_PLATE MIDN VDDA VSS ccswitch units=2
+XS0N b_cc0n C0N_PLATE MIDN VDDA VSS ccswitch units=1
 
 * side N: resets and sampling switch
 XRN TOPN MIDN LOWN rsttop b_midcmn b_midlon b_midhin b_lowlon b_lowhin VCM VREF VDDA VSS topreset

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and again later by reading the plan and the specification. Each finding is listed below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R1 to R10 are those of the design review of the architecture. C1 and C2 come from the second reading of the plan.
+The plan was reviewed before design work by reviewers who had no part in it, and again later by reading the plan and the specification. Each finding is listed below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R1 to R10 are those of the design review of the architecture. C1 and C2 come from the second reading of the plan. V1 to V6 come from the review of the first circuit.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - Every section sampled the input, so at +1.37 V MID fell to -0.48 V and LOW_N rose to 2.23 V, the reset switches conducted and the fit bent.
      - serious
      - Only H and C_S sample. M, L and the dummy hold 32 LSB, MID is reset to VCM and LOW to VREF (P) or VSS (N), and C_S goes to VREF/2.
-     - The convert testbench prints node_min_v and node_headroom_v over the frames (rows convert_node_floor and convert_node_headroom). The input sweep to +/-1.6 V at tt and ff_hot is not built yet.
+     - The convert testbench prints node_min_v and node_headroom_v over the frames (rows convert_node_floor and convert_node_headroom). The sweep testbench takes the input to +/-1.6 V at tt and ff_hot (`make sweep`, results in doc/dac.md).
    * - R2
      - Calibration steps took MID and LOW to 2.33 V and -0.73 V, and floating C_C plates were pulled below VSS.
      - serious
@@ -56,12 +56,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - Off C_C switches add capacitance that extraction of the array alone does not show, so the stored code moves from 16.
      - minor
      - C_BU is trimmed from the code that the bridge testbench stores at tt with the real switches (doc/dac.md).
-     - The bridge testbench prints the stored codes at every corner. The resizing from the extracted array is not done yet.
+     - C_BU of each side was resized from the extracted C_P1 and C_P2 and the code that the bridge testbench stores at tt (doc/dac.md). The bridge testbench prints the stored codes at every corner.
    * - R10
      - A bit group written as one capacitor with m draws one mismatch value.
      - minor
      - One instance per unit in cells/cdac.sp.
-     - cells/cdac.sp holds 130 cap_mim_m3_1 instances and no m. The count in the extracted netlist is not built yet.
+     - cells/cdac.sp holds 130 cap_mim_m3_1 instances and no m. The cdac testbench of signoff/cdac.toml counts the units in the extracted netlist (row layout_unit_count, 130).
    * - C1
      - Claimed that both searches return the first code past the balance, so (c_A + c_B + 1) >> 1 rounds up twice and biases the code by up to 1.5 steps (balance 15.55, offset 2.5 steps, flips 19 and 14, stored 17).
      - wrong for this design
@@ -72,3 +72,34 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - serious
      - The bootstrap testbench measures the tracking lag of the largest and smallest groups at four input levels at every corner (row sampling_lag, with lag_spread_ns printed beside it). Applying the measured lag in the model's sampling waits for the model.
      - bootstrap testbench, every corner. The model part is listed in signoff/pending.
+   * - V1
+     - The weight of the lower part moves with the level of MID (-0.22 to +0.26 LSB from MID = 0.1 V to 1.5 V at tt), and the bridge testbench measured it only in search A's condition.
+     - serious
+     - The bridge testbench measures the weight in search A's, search B's and the conversion's condition on each side, with mismatch, and weight_error_lsb is the worst of the six. The residual is accounted for in doc/dac.md.
+     - The bridge testbench, every corner, 5 seeds (row bridge_error). Carrying the capacitance of MID against its level into the model waits for the model.
+   * - V2
+     - Comparator noise is about three quarters of a C_C step, and no transistor testbench can show it.
+     - serious
+     - The model calibrates through the real controller with noise on every decision.
+     - Not built yet: the model and its DNL and SNDR rows are listed in signoff/pending.
+   * - V3
+     - The plates of on C_C units dip below VSS during calibration because MID falls in 0.15 ns.
+     - moderate
+     - The VSS resets of MID and LOW turn on over 2 ns, and the C_C lines switch ahead of the drivers. The dip in the test step of search B remains (-0.108 V at tt), so the row stays listed, with six attempts in doc/dac.md.
+     - Row calibration_plate_floor, every corner, 5 seeds.
+   * - V4
+     - The convert testbench took 16 to 39 minutes a corner, which leaves no room for the agreement testbench.
+     - serious
+     - One C_C switch a bit with its devices repeated by m on the kit devices, checked equal to the repeated unit switches, and a convert testbench of one frame an input with an earlier release of RST_N.
+     - The run times of the old and new convert testbench side by side in README.md; the ccswitch block testbench (repeat_error_pct) and the bridge testbench.
+   * - V5
+     - The corners had not met the crossings.
+     - moderate
+     - Each block's shortest testbench was run at slow and cold, fast and hot at low supply, and passives against transistors. The VREF reset switches leaked 11 nA at fast, hot and 1.71 V and became high-threshold devices.
+     - doc/crossings.md, run outside CI.
+   * - V6
+     - The convert testbench stated its input schedule twice.
+     - minor
+     - The schedule is stated once, in the sources. measure.py finds it in the input waveform.
+     - tests/test_measure.py and the convert testbench.
+

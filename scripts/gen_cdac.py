@@ -17,20 +17,26 @@ CC_SWITCH_ON_FF = 0.55
 # each unit has its own switch, so the MIM is enlarged by the off-minus-on residue to keep a 3 fF step
 CC_UNIT_FF = CC_STEP_FF + CC_SWITCH_OFF_FF - CC_SWITCH_ON_FF
 
-# estimated wire loads, fF
-TOP_WIRE_FF = 30.0
-MID_WIRE_FF = 15.0
-LOW_WIRE_FF = 10.0
-BRIDGE_WIRE_FF = 2.0
-PLATE_WIRE_FF_PER_UNIT = 2.5
-
-# correction of the upper bridge for the code 16 at tt: the bridge bench stored 17
-# (flips 23 and 11) with the estimates above
-BRIDGE_TRIM_FF = -0.6
+# parasitics read back from the extracted array by scripts/parasitics.py, fF
+# C_P1 is all that MID sees but TOP and the units, C_P2 runs beside C_BU, C_P,LOW is
+# all that LOW sees but MID and the units, C_PBL runs beside C_BL.
+READ_BACK = {
+    "P": {"c_p1": 127.6, "c_p2": 13.0, "c_plow": 80.8, "c_pbl": 11.3},
+    "N": {"c_p1": 139.7, "c_p2": 12.8, "c_plow": 84.9, "c_pbl": 11.6},
+}
 
 # junction loads of the reset switches on MID and LOW, used only to size the bridges
 MID_SWITCH_FF = 8.0
 LOW_SWITCH_FF = 4.0
+
+# Corrections on the extracted array at tt, fF. The upper one puts the code that the
+# bridge bench stores at 16 (R9). The lower one makes L, the dummy and C_BL weigh one
+# M unit in the bit weights of benches/blocks/cdac.sp. Part of C_P1 and C_P,LOW is the
+# fringe of the units' own plates, which moves with them, so the formulas alone overshoot.
+TRIM = {
+    "P": {"upper": -0.7, "lower": -7.7},
+    "N": {"upper": -0.5, "lower": -7.7},
+}
 
 
 def side_um(capacitance_ff):
@@ -48,11 +54,12 @@ def side(tag, lines):
     half = side_um(UNIT_FF / 2)
     cc_unit = side_um(CC_UNIT_FF)
 
-    p_low = LOW_WIRE_FF + LOW_SWITCH_FF
-    c_bl = (8 * UNIT_FF + p_low) / 7
+    read, trim = READ_BACK[tag], TRIM[tag]
+    p_low = read["c_plow"] + LOW_SWITCH_FF
+    c_bl = (8 * UNIT_FF + p_low) / 7 - read["c_pbl"] + trim["lower"]
     # C_C at code 16: bit 4 on, the 15 units of bits 3 to 0 off
-    p_mid = MID_WIRE_FF + MID_SWITCH_FF + 16 * CC_SWITCH_ON_FF + 15 * CC_SWITCH_OFF_FF
-    c_bu = (8 * UNIT_FF + p_mid + 16 * CC_UNIT_FF) / 7 - BRIDGE_WIRE_FF + BRIDGE_TRIM_FF
+    p_mid = read["c_p1"] + MID_SWITCH_FF + 16 * CC_SWITCH_ON_FF + 15 * CC_SWITCH_OFF_FF
+    c_bu = (8 * UNIT_FF + p_mid + 16 * CC_UNIT_FF) / 7 - read["c_p2"] + trim["upper"]
 
     lines.append(f"* side {tag}")
     lines.append("")
@@ -67,7 +74,7 @@ def side(tag, lines):
     lines.append("")
     lines.append("* upper bridge")
     lines.append(mim(f"BU{tag}", top, mid, side_um(c_bu),
-                     f"(8C + C_P1 {p_mid:.1f}f + C_C at code 16)/7 - C_P2 {BRIDGE_TRIM_FF:+g}f = {c_bu:.1f} fF"))
+                     f"(8C + C_P1 and switches {p_mid:.1f}f + C_C at code 16)/7 - C_P2 {read['c_p2']:g}f {trim['upper']:+g}f = {c_bu:.1f} fF"))
     lines.append("")
     lines.append("* M groups on MID, bits 5 to 3")
     for bit, count in ((5, 4), (4, 2), (3, 1)):
@@ -81,7 +88,8 @@ def side(tag, lines):
             lines.append(mim(f"C{bit}{tag}_{index}", mid, f"C{bit}{tag}", cc_unit, why))
     lines.append("")
     lines.append("* lower bridge")
-    lines.append(mim(f"BL{tag}", mid, low, side_um(c_bl), f"(8C + C_P,LOW {p_low:g}f)/7 = {c_bl:.1f} fF"))
+    lines.append(mim(f"BL{tag}", mid, low, side_um(c_bl),
+                     f"(8C + C_P,LOW and switches {p_low:.1f}f)/7 - C_PBL {read['c_pbl']:g}f {trim['lower']:+g}f = {c_bl:.1f} fF"))
     lines.append("")
     lines.append("* L groups and dummy on LOW, bits 2 to 0")
     for bit, count in ((2, 4), (1, 2), (0, 1)):
@@ -89,15 +97,6 @@ def side(tag, lines):
             lines.append(mim(f"L{bit}{tag}_{index}", low, f"L{bit}{tag}", unit))
     lines.append(mim(f"D{tag}", low, f"D{tag}", unit))
     lines.append("")
-    lines.append("* estimated wire loads")
-    lines.append(f"CWT{tag} {top} VSS {TOP_WIRE_FF:g}f")
-    lines.append(f"CWM{tag} {mid} VSS {MID_WIRE_FF:g}f $ wire part of C_P1")
-    lines.append(f"CWB{tag} {top} {mid} {BRIDGE_WIRE_FF:g}f $ C_P2 across the upper bridge")
-    lines.append(f"CWL{tag} {low} VSS {LOW_WIRE_FF:g}f")
-    plates = [(f"H{b}", n) for b, n in ((9, 8), (8, 4), (7, 2), (6, 1))] + [("SA", 0.5), ("SB", 0.5)]
-    plates += [(f"M{b}", n) for b, n in ((5, 4), (4, 2), (3, 1))] + [(f"L{b}", n) for b, n in ((2, 4), (1, 2), (0, 1))] + [("D", 1)]
-    for name, units in plates:
-        lines.append(f"CWP{name}{tag} {name}{tag} VSS {units * PLATE_WIRE_FF_PER_UNIT:g}f")
     lines.append("")
 
 

@@ -12,9 +12,13 @@ CLOCK_NS = 1e3 / 14.0
 SAMPLE_TO_CODE_CYCLES = 11
 TRACK_CYCLES = 3
 
-INPUT_LINE = re.compile(r"^ginkgo: input (\d+) vdiff (\S+) from (\S+) to (\S+)\s*$")
 CODE_LINE = re.compile(r"^ginkgo: code (\d+) at (\S+)\s*$")
-TRIAL_LINE = re.compile(r"^ginkgo: trial ([PNpn]) ([12]) pre (\S+) test (\S+)\s*$")
+TRIAL_LINE = re.compile(r"^ginkgo: trial ([PNpn]) ([a-z0-9_]+) pre (\S+) test (\S+)\s*$")
+TRIALS = ("a_lower", "a_bit6", "b_lower", "b_bit6", "c_up", "c_down", "c_bit6")
+
+# an input counts as held while it stays within this of its first value, for this long at least
+PLATEAU_TOLERANCE_V = 1e-3
+PLATEAU_LEAST_NS = 100.0
 
 
 class MeasureError(Exception):
@@ -47,21 +51,31 @@ def ginkgo_lines(text, pattern, kind):
 
 # DC fit of the convert bench
 
-def read_conversions(text):
-    inputs = []
-    for index, vdiff, start, stop in ginkgo_lines(text, INPUT_LINE, "input"):
-        inputs.append((int(index), number(vdiff, "vdiff"), number(start, "input start"), number(stop, "input stop")))
+def input_schedule(times, values, tolerance=PLATEAU_TOLERANCE_V, least_ns=PLATEAU_LEAST_NS):
+    """Each stretch over which the differential input holds still: (index, vdiff, start ns, stop ns)."""
+    plateaus = []
+    first = 0
+    for position in range(1, len(times) + 1):
+        if position < len(times) and abs(values[position] - values[first]) <= tolerance:
+            continue
+        start, stop = times[first] * 1e9, times[position - 1] * 1e9
+        if stop - start >= least_ns:
+            held = values[first:position]
+            plateaus.append((len(plateaus), sum(held) / len(held), start, stop))
+        first = position
+    if not plateaus:
+        raise MeasureError("the input waveform holds no input")
+    return plateaus
+
+
+def read_codes(text):
     codes = [(int(code), number(time, "code time")) for code, time in ginkgo_lines(text, CODE_LINE, "code")]
-    if not inputs:
-        raise MeasureError("the log holds no input schedule")
     if not codes:
         raise MeasureError("the log holds no conversion")
-    if sorted(index for index, *_ in inputs) != list(range(len(inputs))):
-        raise MeasureError("the input schedule is not numbered 0 to N-1")
     for code, _ in codes:
         if not 0 <= code <= 1023:
             raise MeasureError(f"code {code} is outside 0 to 1023")
-    return sorted(inputs), codes
+    return codes
 
 
 def assign(inputs, codes):
@@ -86,8 +100,9 @@ def line_fit(xs, ys):
     return slope, mean_y - slope * mean_x
 
 
-def fit_figures(text, least_per_input=2):
-    inputs, codes = read_conversions(text)
+def fit_figures(text, times, vdiffs, least_per_input=1):
+    inputs = input_schedule(times, vdiffs)
+    codes = read_codes(text)
     per_input = assign(inputs, codes)
     for index, found in per_input.items():
         if len(found) < least_per_input:
@@ -139,26 +154,31 @@ def value_at(times, values, when):
 
 
 def weight_figures(text, times, tops, before_ns=2.0, after_ns=30.0):
-    """64 times the step of the lower part against bit 6 over the step of bit 6 alone, per side."""
+    """Weight error of the lower part against bit 6, per side, in the two search conditions and the conversion's."""
     trials = {}
-    for side, trial, pre, test in ginkgo_lines(text, TRIAL_LINE, "trial"):
-        trials[side.upper(), int(trial)] = number(test, "test time") * 1e-9
+    for side, name, pre, test in ginkgo_lines(text, TRIAL_LINE, "trial"):
+        trials[side.upper(), name] = number(test, "test time") * 1e-9
     figures = {}
     for position, side in enumerate("PN"):
-        steps = []
-        for trial in (1, 2):
-            if (side, trial) not in trials:
-                raise MeasureError(f"the log holds no trial {trial} of side {side}")
-            edge = trials[side, trial]
+        steps = {}
+        for name in TRIALS:
+            if (side, name) not in trials:
+                raise MeasureError(f"the log holds no trial {name} of side {side}")
+            edge = trials[side, name]
             before = value_at(times, tops[position], edge - before_ns * 1e-9)
             after = value_at(times, tops[position], edge + after_ns * 1e-9)
-            steps.append(after - before)
-        if abs(steps[1]) < 1e-3:
-            raise MeasureError(f"bit 6 alone moved TOP of side {side} by {steps[1] * 1e3:.3f} mV, too little to measure")
-        figures[f"step_lower_{side.lower()}_mv"] = steps[0] * 1e3
-        figures[f"step_bit6_{side.lower()}_mv"] = steps[1] * 1e3
-        figures[f"weight_error_{side.lower()}_lsb"] = -64.0 * steps[0] / steps[1]
-    figures["weight_error_lsb"] = max(abs(figures["weight_error_p_lsb"]), abs(figures["weight_error_n_lsb"]))
+            steps[name] = after - before
+        for name in ("a_bit6", "b_bit6", "c_bit6"):
+            if abs(steps[name]) < 1e-3:
+                raise MeasureError(f"bit 6 alone ({name}) moved TOP of side {side} by {steps[name] * 1e3:.3f} mV, too little to measure")
+        tag = side.lower()
+        figures[f"step_bit6_{tag}_mv"] = steps["c_bit6"] * 1e3
+        # lower part and bit 6 step against each other, so a heavier lower part reads positive
+        figures[f"weight_error_a_{tag}_lsb"] = -64.0 * steps["a_lower"] / steps["a_bit6"]
+        figures[f"weight_error_b_{tag}_lsb"] = -64.0 * steps["b_lower"] / steps["b_bit6"]
+        # bits 5 to 0 swing from the held 32 LSB up and down; the dummy stays still
+        figures[f"weight_error_c_{tag}_lsb"] = 64.0 * (steps["c_up"] - steps["c_down"]) / steps["c_bit6"] - 63.0
+    figures["weight_error_lsb"] = max(abs(value) for name, value in figures.items() if name.startswith("weight_error_"))
     return figures
 
 
@@ -172,7 +192,8 @@ def main(argv=None):
     parser.add_argument("figure", choices=["fit", "weight"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--log", default="run.log")
-    parser.add_argument("--waves", default="tops.txt", help="wrdata file with TOP_P and TOP_N (weight)")
+    parser.add_argument("--least", type=int, default=1, help="whole conversions needed for each input (fit)")
+    parser.add_argument("--waves", help="wrdata file: the differential input (fit, default inputs.txt) or TOP_P and TOP_N (weight, default tops.txt)")
     options = parser.parse_args(argv)
     folder = Path(options.dir)
     try:
@@ -180,13 +201,14 @@ def main(argv=None):
         if not log.is_file():
             raise MeasureError(f"{log} is missing")
         text = log.read_text(errors="replace")
+        waves = folder / (options.waves or ("inputs.txt" if options.figure == "fit" else "tops.txt"))
+        if not waves.is_file():
+            raise MeasureError(f"{waves} is missing")
         if options.figure == "fit":
-            print(f"measure: reading conversions from {log}")
-            figures = fit_figures(text)
+            print(f"measure: reading conversions from {log} and the input from {waves}")
+            times, (vdiffs,) = read_waveforms(waves, 1)
+            figures = fit_figures(text, times, vdiffs, options.least)
         else:
-            waves = folder / options.waves
-            if not waves.is_file():
-                raise MeasureError(f"{waves} is missing")
             print(f"measure: reading trials from {log} and TOP waveforms from {waves}")
             times, tops = read_waveforms(waves, 2)
             figures = weight_figures(text, times, tops)

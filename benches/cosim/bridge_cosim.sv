@@ -19,13 +19,27 @@ module bridge_cosim (input [2:0] din, output [16:0] q_status, output [22:0] q_si
   wire [4:0] cc_p = ctrl_side_p[9:5];
   wire [4:0] cc_n = ctrl_side_n[9:5];
 
-  // Trial sequencer: a set-up cycle, then pre, test and hold cycles of
-  // trials P1, P2, N1 and N2, then everything stays where it is
-  localparam int LAST_STEP = 13;
+  // Trials of each side, in the conditions of search A, search B and a conversion
+  localparam int TRIALS = 7;
+  localparam int LAST_STEP = 4 * TRIALS + 1;
+
+  function automatic string trial_name(input int number);
+    case (number)
+      0: trial_name = "a_lower";
+      1: trial_name = "a_bit6";
+      2: trial_name = "b_lower";
+      3: trial_name = "b_bit6";
+      4: trial_name = "c_up";
+      5: trial_name = "c_down";
+      default: trial_name = "c_bit6";
+    endcase
+  endfunction
+
+  // Count a set-up cycle, then a pre and a test cycle for each trial, P first
   int step;
   int trial;
-  int phase;
   logic side;
+  logic pre;
   logic cut;
   real pre_time;
 
@@ -36,9 +50,9 @@ module bridge_cosim (input [2:0] din, output [16:0] q_status, output [22:0] q_si
       step <= step + 1;
 
   always_comb begin
-    trial = (step == 0) ? 0 : (step >= LAST_STEP) ? 3 : (step - 1) / 3;
-    phase = (step == 0) ? 0 : (step >= LAST_STEP) ? 2 : (step - 1) % 3;
-    side = (trial >= 2);
+    trial = (step == 0 || step >= LAST_STEP) ? TRIALS - 1 : ((step - 1) / 2) % TRIALS;
+    side = (step > 2 * TRIALS);
+    pre = (step == 0) || (step < LAST_STEP && (step - 1) % 2 == 0);
   end
 
   // Cut the resets at the falling edge of a pre cycle
@@ -46,39 +60,65 @@ module bridge_cosim (input [2:0] din, output [16:0] q_status, output [22:0] q_si
     if (!cal_done)
       cut <= 1'b0;
     else
-      cut <= (step >= 1) && (step < LAST_STEP) && (phase == 0);
+      cut <= (step >= 1) && (step < LAST_STEP) && pre;
 
-  // Lines of the side under test and of the other side
+  // Patterns of the side under test: H bits, lower six bits and dummy
+  // The conversion holds 32 LSB while MID is reset to VCM, with the dummy
+  // at 1 on side P and 0 on side N, and the dummy never moves.
   logic [3:0] h_s;
-  logic [5:0] lower_s, lower_o;
-  logic dmy_s;
-  logic [4:0] resets_s, resets_o;
+  logic [5:0] lower_s, lower_o, held;
+  logic dmy_s, dmy_held;
+  logic [4:0] resets_s, resets_o, resets_trial;
   logic [4:0] cc_s, cc_o;
   logic [5:0] trim;
   logic resets_on;
 
   always_comb begin
-    resets_on = (phase == 0) && !cut;
+    resets_on = pre && !cut;
     cc_s = side ? cc_n : cc_p;
     cc_o = side ? cc_p : cc_n;
     trim = side ? conversion.ctrl.trim_n : conversion.ctrl.trim_p;
-    if (phase == 0) begin
-      h_s = 4'b0001;
-      lower_s = 6'b000000;
-      dmy_s = 1'b0;
-      lower_o = 6'b100000;
-    end else begin
-      h_s = 4'b0000;
-      lower_s = (trial % 2 == 0) ? 6'b111111 : 6'b000000;
-      dmy_s = (trial % 2 == 0);
-      lower_o = trim;
-    end
-    resets_s = resets_on ? 5'b01010 : 5'b00000;
-    resets_o = resets_on ? 5'b10010 : 5'b00000;
+    held = side ? 6'b100000 : 6'b011111;
+    dmy_held = !side;
+
+    // Resets: {mid_cm, mid_lo, mid_hi, low_lo, low_hi}
+    case (trial)
+      0, 1:    resets_trial = 5'b01010;
+      2, 3:    resets_trial = 5'b00101;
+      default: resets_trial = side ? 5'b10010 : 5'b10001;
+    endcase
+
+    case (trial)
+      0, 1: begin
+        h_s = pre ? 4'b0001 : 4'b0000;
+        lower_s = (!pre && trial == 0) ? 6'b111111 : 6'b000000;
+        dmy_s = !pre && trial == 0;
+      end
+      2, 3: begin
+        h_s = pre ? 4'b0000 : 4'b0001;
+        lower_s = (!pre && trial == 2) ? 6'b000000 : 6'b111111;
+        dmy_s = !(!pre && trial == 2);
+      end
+      default: begin
+        h_s = (!pre && trial == 6) ? 4'b0001 : 4'b0000;
+        lower_s = pre ? held : (trial == 4) ? 6'b111111 : (trial == 5) ? 6'b000000 : held;
+        dmy_s = dmy_held;
+      end
+    endcase
+
+    // The other side steps its trim as in calibration, and holds still in the conversion trials
+    if (trial <= 3)
+      lower_o = pre ? 6'b100000 : trim;
+    else
+      lower_o = side ? 6'b011111 : 6'b100000;
+
+    resets_s = resets_on ? resets_trial : 5'b00000;
+    resets_o = resets_on ? ((trial <= 3) ? 5'b10010 : (side ? 5'b10001 : 5'b10010)) : 5'b00000;
   end
 
+  wire dmy_o = (trial <= 3) ? 1'b0 : side;
   wire [22:0] trial_s = {h_s, 2'b10, lower_s, dmy_s, cc_s, resets_s};
-  wire [22:0] trial_o = {4'b0000, 2'b10, lower_o, 1'b0, cc_o, resets_o};
+  wire [22:0] trial_o = {4'b0000, 2'b10, lower_o, dmy_o, cc_o, resets_o};
   wire [22:0] trial_p = side ? trial_o : trial_s;
   wire [22:0] trial_n = side ? trial_s : trial_o;
 
@@ -88,13 +128,11 @@ module bridge_cosim (input [2:0] din, output [16:0] q_status, output [22:0] q_si
   assign {q_status, q_side_p, q_side_n} = cal_done ? {10'd0, trial_flags, trial_p, trial_n}
                                                    : {ctrl_status, ctrl_side_p, ctrl_side_n};
 
-  // Report the edges of each trial
-  always @(posedge clk)
-    if (cal_done && step < LAST_STEP) begin
-      if (step % 3 == 0)
-        pre_time = $realtime;
-      if (step % 3 == 1)
-        $display("\nginkgo: trial %s %0d pre %0.3f test %0.3f", (step >= 6) ? "n" : "p", (step / 3) % 2 + 1, pre_time, $realtime);
-    end
+  // Report the edges of each trial, at the edge that ends its pre cycle
+  always @(posedge clk) begin
+    if (cal_done && step >= 1 && step < LAST_STEP && pre)
+      $display("\nginkgo: trial %s %s pre %0.3f test %0.3f", side ? "n" : "p", trial_name(trial), pre_time, $realtime);
+    pre_time = $realtime;
+  end
 
 endmodule

@@ -10,11 +10,27 @@ cells/cdac.sp is written by scripts/gen_cdac.py (`make cdac`). Change the genera
 |---|---|---|
 | Unit C | 130 fF, 7.91 um square | The kit's model gives 2 fF/um2 over the drawn side plus 0.15 um. The worst transition (511 to 512) carries 18 unit errors after calibration, and a sigma of 0.47 %·um over the square root of the area keeps three sigma of it inside 0.34 LSB (Design of a 12-bit 1 MSps SAR ADC Based on Capacitor Mismatch Analysis, section 3.1) |
 | C_S | two half units of 65 fF | One half goes to VREF and one to VSS after sampling, which cancels the 32 LSB that M, L and the dummy hold while sampling |
-| C_BL | (8 C + C_P,LOW) / 7 = 150.6 fF | Makes the lower section weigh one unit on MID. C_P,LOW is 10 fF of wire and 4 fF of reset switch |
-| C_BU | (8 C + C_P1 + C_C at code 16) / 7 - C_P2 - 0.6 fF = 168.1 fF | Makes M and the lower section weigh one unit on TOP with C_C at mid-range. The last term comes from the bridge testbench (below) |
-| C_C unit | 5.15 fF (1.46 um square), 1, 2, 4, 8 and 16 copies | A step of 3 fF net of its switch, 0.14 LSB of bridge weight, range about +/-2.2 LSB |
+| C_BL | (8 C + C_P,LOW) / 7 - C_PBL + trim = 141.7 fF (P), 142.0 fF (N) | Makes the lower section weigh one M unit on MID. C_P,LOW is read back from the extraction with 4 fF of reset switch added, C_PBL is the extracted wiring beside C_BL, and the trim (-7.7 fF) comes from the bit weights of the extracted array (below) |
+| C_BU | (8 C + C_P1 + C_C at code 16) / 7 - C_P2 + trim = 173.1 fF (P), 175.2 fF (N) | Makes M and the lower section weigh one unit on TOP with C_C at mid-range. C_P1 and C_P2 are read back, with 57.3 fF of reset and C_C switches added to C_P1, and the trim (-0.7 and -0.5 fF) comes from the code that the bridge testbench stores at tt (Design review of the architecture, R9) |
+| C_C unit | 5.15 fF (1.46 um square), 1, 2, 4, 8 and 16 copies | A step of 3 fF net of its switch, 0.12 to 0.13 LSB of bridge weight at tt on the drawn array, range about +/-2 LSB |
 
-C_P1 is the capacitance from MID to ground other than the units. It holds 15 fF of estimated wire, 8 fF of reset switch junctions and the C_C switches at code 16 (16 on at 0.55 fF each and 15 off at 2.70 fF each), 72.3 fF in all. C_P2 is an estimated 2 fF of wire across C_BU. TOP carries 30 fF of estimated wire and each bottom plate 2.5 fF a unit. All of these are estimates until the array is drawn and extracted.
+The sizes of the two sides differ because MID_N carries 12 fF more wiring than MID_P in the drawn array (doc/layout.md).
+
+## Parasitics read back from the extraction
+
+scripts/parasitics.py reads the extracted netlist of the drawn array (build/extracted/cdac.spice, written by `signoff extract signoff/cdac.toml cdac`) and prints, per side, C_P1 (all that MID sees but TOP and the MIM units), C_P2 (TOP to MID beside C_BU), C_P,LOW (all that LOW sees but MID and the units) and C_PBL (MID to LOW beside C_BL), and the count of MIM units. The cdac testbench of signoff/cdac.toml prints C_P1, C_P2 and the count at every corner. These are the values of the array as it is now drawn.
+
+| Read back | Side P | Side N | First estimate |
+|---|---|---|---|
+| C_P1 | 127.5 fF | 139.7 fF | 15 fF |
+| C_P2 | 12.9 fF | 12.7 fF | 2 fF |
+| C_P,LOW | 80.8 fF | 84.9 fF | 10 fF |
+| C_PBL | 11.3 fF | 11.6 fF | none |
+| MIM units | 65 | 65 | 65 |
+
+About 42 fF of C_P1 and 47 fF of C_P,LOW is the capacitance that the extraction adds between the top plate and the bottom plate of every unit (about 5.7 fF a unit). It moves with the plates, so it acts as part of the units, and the formulas count it as load. That is why the C_BL trim is large. The units of every group carry the same share, so the binary ratios hold.
+
+The resize was made in two steps on the extracted array at tt. First the bit weights of benches/blocks/cdac.sp (`signoff sim benches/long.toml weights --corner tt`) showed L, the dummy and C_BL weighing 8.48 LSB against 8.09 LSB for the M3 unit (4.8 % heavy) with the sizes of the schematic, and 8.32 against 8.33 LSB after the trim. Then the bridge testbench (`signoff sim signoff/ginkgo.toml bridge --corner tt --samples 2`) stored codes 22 to 23 with the upper trims at +5.3 and +5.6 fF, and 15 to 16 with -0.7 and -0.5 fF.
 
 ## Block testbench
 
@@ -44,7 +60,16 @@ The pre edge of every calibration trial applies the new pattern, the new C_C tri
 | Two delay gates in series (about 1 ns) | -0.114 V | none; taken out |
 | Ground NMOS of the C_C switch widened from 0.42 to 1.5 um | -0.111 V (bit 4 -0.034 V, bits 1 and 0 still -0.11 V) | off residue 2.15 to 2.94 fF, weight error -0.148 to -0.170 LSB; taken out |
 
-What is left is a dip of about 0.1 V for under 0.3 ns on the plates of units that stay on, while MID falls by a full step in 0.15 ns under its reset. The second attempt shows that it is not the order of switching. The junctions stay below 0.12 V of forward bias, which passes no charge that the bridge weight can see, but the row calibration_plate_floor stays listed as missed. A slower edge on the M and L drivers during calibration, or a stronger plate pull-down that does not load MID, are the ways left open.
+What was left after these three is a dip of about 0.1 V for under 0.3 ns on the plates of units that stay on, while MID falls by a full step in 0.2 ns. Three more attempts followed the finding that MID fell under its VSS reset (Design review of the architecture, first circuit, V3). Each figure is the lowest C_C plate from the release of RST_N to CAL_DONE in a copy of benches/bridge.sp without mismatch at tt, run with ngspice and the controller of the same commit.
+
+| Attempt | Lowest C_C plate | Other effect |
+|---|---|---|
+| 4. The MID and LOW resets to VSS get their gate through a local inverter fed by a 0.42/2 um PMOS, a 2 ns turn-on (cells/topreset.sp) | -0.074 V over the first trials of search A, -0.127 V over the whole calibration | MID's lowest level -0.063 V to -0.022 V, LOW's unchanged; kept |
+| 5. The C_C lines on buf_4 instead of a delay gate, so that a unit changes state before the drivers move MID (cells/analog.sp) | -0.108 V | the dip of a unit changing state while MID falls is gone; kept |
+| 5b. As 4, with three delay gates on each C_C line instead of one | -0.107 V | the same effect as 5, with 20 more cells; not kept |
+| 6. As 5, with the pre-inverters of the M, L and dummy drivers slowed (0.42/1 um) | -0.102 V | MID fell to -0.090 V under its reset, because the reset now acts before the plates have fallen; not kept |
+
+Attempt 4 alone moved the worst dip to a unit that turns on or off at a trial's pre edge. The delay gate let it change state 0.3 ns after the edge, while the slower MID was still falling, and its plate fell to -0.127 V. Attempt 5 removes that. What remains is the dip of units that stay on in the test step of search B, where the lower part falls by VREF and MID, which floats then, falls with the drivers' edge. No reset acts there, so the slowed reset cannot help it, and slowing the drivers moves the undershoot to MID itself (attempt 6). The row calibration_plate_floor stays listed as missed. A stronger ground device that does not load MID when the bit is off, or a falling edge of the M and L drivers slowed in calibration alone, are the ways left open.
 
 ### Stored code 17 at tt
 

@@ -128,42 +128,54 @@ SA lags H9 by up to 0.15 ns at ss_cold, because the fixed parasitics of the driv
 
 ### Reset switches
 
-| Figure (tt) | Value | Target |
-|---|---|---|
-| TOP to VCM from 0.05 V and 1.55 V, settle_top_ns | 4.13 ns | 30 ns at ss_cold |
-| MID to VCM from 0.06 V and 1.54 V | 11.91 ns | 30 ns at ss_cold |
-| MID to VSS from 1.54 V | 10.26 ns | 30 ns at ss_cold |
-| MID to VREF from 0.06 V | 11.64 ns | 30 ns at ss_cold |
-| LOW to VSS from 1.68 V | 9.68 ns | 30 ns at ss_cold |
-| LOW to VREF from -0.08 V | 10.92 ns | 30 ns at ss_cold |
-| TOP switch resistance at VCM, top_on_ohm | 126 ohm | a few hundred ohm |
-| TOP drift over 1 us, TOP at 0.05 V, top_drift_uv | 0.96 uV | 150 uV at ff_hot |
-| TOP step at the fall of RTOP, top_injection_mv | -9.1 mV | |
+Every figure in this table is from `signoff sim -j 1 benches/blocks/blocks.toml topreset --corner CORNER`, run at tt, ss_cold and ff_hot. The settling figures run from the edge at the input of the reset buffer. The turn-on of the MID to VSS switch runs from the RMLO edge at the buffer output, at half VDDD.
 
-The reset testbench was run at tt only. The ff_hot leakage is an estimate from a single-device operating point at ff_hot (low-threshold NMOS, L = 0.25 um, drain at VCM, source at 0.05 V, gate at VSS), which gave 4.5 pA/um. That is 107 pA for the TOP switch, a drift of 49 uV (0.03 LSB) over 1 us. The same figures put the TOP switch at about 290 ohm at ss_cold. The -9.1 mV step is common to both sides, since one buffer drives both TOP resets.
+| Figure | tt | ss_cold | ff_hot | Target |
+|---|---|---|---|---|
+| TOP to VCM from 0.05 V and 1.55 V, settle_top_ns | 4.02 ns | 7.83 ns | 2.92 ns | 30 ns at ss_cold |
+| MID to VCM from 0.06 V and 1.54 V, settle_mid_vcm_ns | 11.87 ns | 24.85 ns | 8.24 ns | 30 ns at ss_cold |
+| MID to VSS from 1.54 V, settle_mid_vss_ns | 11.35 ns | 12.04 ns | 10.35 ns | 30 ns at ss_cold |
+| MID to VREF from 0.06 V, settle_mid_vref_ns | 10.38 ns | 14.01 ns | 8.53 ns | 30 ns at ss_cold |
+| LOW to VSS from 1.68 V, settle_low_vss_ns | 10.78 ns | 11.50 ns | 9.82 ns | 30 ns at ss_cold |
+| LOW to VREF from -0.08 V, settle_low_vref_ns | 9.79 ns | 13.25 ns | 8.03 ns | 30 ns at ss_cold |
+| RMLO edge to MID within 0.05 LSB of VSS, from 1.54 V, mid_vss_turn_on_ns | 11.04 ns | 11.59 ns | 10.07 ns | |
+| RMLO edge to the gate of the MID to VSS switch at 90 % of VDDA, mid_vss_gate_ns | 1.78 ns | 2.13 ns | 1.54 ns | |
+| TOP switch resistance at VCM, top_on_ohm | 126 ohm | 187 ohm | 108 ohm | a few hundred ohm |
+| TOP drift over 1 us, TOP at 0.05 V or 1.55 V, top_drift_uv | 0.96 uV | 0.0006 uV | 67.4 uV | 150 uV at ff_hot |
+| Charge onto a floating MID at 0.06 V in 1 us, mid_charge_low_fc | 0.00045 fC | 0.00009 fC | 0.0134 fC | |
+| MID to VREF leakage into MID at 0.06 V, leak_mid_0v06_pa | < 0.001 pA | < 0.001 pA | 0.004 pA | |
+| MID to VREF leakage into MID at 1.54 V, leak_mid_1v54_pa | < 0.001 pA | < 0.001 pA | < 0.001 pA | |
+| LOW to VREF leakage into LOW at -0.08 V, leak_low_m0v08_pa | < 0.001 pA | < 0.001 pA | 0.005 pA | |
+| LOW to VREF leakage into LOW at 1.68 V, leak_low_1v68_pa | < 0.001 pA | < 0.001 pA | -0.006 pA | |
+| TOP step at the fall of RTOP, top_injection_mv | -9.1 mV | -6.5 mV | -12.3 mV | |
+
+Every target is met. The TOP drift at ff_hot is 0.04 LSB, against 49 uV estimated earlier from a single-device operating point. The leakage figures are the channel current of each VREF switch, positive into its node. Each case has its own VREF source, and the testbench subtracts a case with both nodes at VREF, which removes the current from the n-well into VREF. The run resolves about 0.0001 pA, so smaller figures are given as < 0.001. The high-threshold switches leak most at 1.71 V, where their off gate is closest to VREF (1.04 pA at ff_hot_low, Corner crossings, Reset switches). The -9.1 mV step is common to both sides, since one buffer drives both TOP resets.
 
 ### Compensation switch
 
-| Figure (tt) | MID = 0.1 V | MID = 0.8 V | MID = 1.5 V |
-|---|---|---|---|
-| Added to MID, bit on (added_on_ff) | 0.59 fF | 0.55 fF | 0.57 fF |
-| Added to MID, bit off (added_off_ff) | 2.69 fF | 2.70 fF | 2.02 fF |
+Every figure in this table is from `signoff sim -j 1 benches/blocks/blocks.toml ccswitch --corner CORNER`, run at tt, ss_cold and ff_hot. The 16-unit figures are for one `ccswitch` with `units=16`, as the converter builds its largest bit.
 
-| Figure (tt) | Value |
-|---|---|
-| Unit capacitor, 1.07 x 1.07 um MIM | 2.98 fF |
-| Plate to MID = 0.9 V within 1 mV, one unit | 0.67 ns |
-| Plate to MID = 0.9 V within 1 mV, 16 units | 6.34 ns |
-| Plate to VSS within 1 mV, 16 units | 1.40 ns |
-| Leakage out of MID, bit on, MID = 1.54 V | 0.20 pA |
-| Leakage out of MID, bit off, MID = 1.54 V and 0.06 V | 0.20 pA, 0.07 pA |
+| Figure | tt | ss_cold | ff_hot | Target |
+|---|---|---|---|---|
+| Added to MID, bit on, at MID = 0.1, 0.8 and 1.5 V (added_on_ff) | 0.59, 0.55, 0.57 fF | 0.63, 0.59, 0.61 fF | 0.55, 0.52, 0.55 fF | |
+| Added to MID, bit off, at MID = 0.1, 0.8 and 1.5 V (added_off_ff) | 2.69, 2.70, 2.02 fF | 2.80, 2.50, 2.10 fF | 2.58, 2.75, 2.01 fF | |
+| Residue at MID = 0.8 V, residue_ff_0v8 | 2.15 fF | 1.92 fF | 2.23 fF | |
+| Unit capacitor, 1.07 x 1.07 um MIM, unit_ff_0v8 | 2.98 fF | 3.86 fF | 2.25 fF | |
+| Plate to MID = 0.9 V within 1 mV, one unit, link_settle_unit_ns | 0.66 ns | 7.68 ns | 0.30 ns | 35 ns |
+| Plate to MID = 0.9 V within 1 mV, 16 units, link_settle_bit_ns | 0.78 ns | 7.82 ns | 0.41 ns | 35 ns |
+| Plate to VSS within 1 mV, 16 units, ground_settle_bit_ns | 0.61 ns | 0.77 ns | 0.56 ns | |
+| Charge drawn from MID while 16 units link, link_charge_bit_fc | 12.67 fC | 14.81 fC | 11.30 fC | |
+| The same from 16 unit switches, difference repeat_error_pct | 1.0e-7 % | 8.4e-8 % | 1.1e-7 % | 0.1 % |
+| Leakage out of MID, bit on, MID = 1.54 V, leak_on_1v54_pa | 0.20 pA | 0.0016 pA | 12.3 pA | |
+| Leakage out of MID, bit off, MID = 1.54 V, leak_off_1v54_pa | 0.20 pA | 0.0045 pA | 12.1 pA | |
+| Leakage out of MID, bit off, MID = 0.06 V, leak_off_0v06_pa | 0.071 pA | -0.003 pA | 4.6 pA | |
 
-The leakage figures at tt are set with gmin at 1e-15 S, since the default 1e-12 S posed as several picoamperes.
+The plate settles slowest at ss_cold, in the dead band of the transmission gate near MID = 0.85 V. A bit on one `units=16` switch settles within 0.2 ns of a single unit, and it draws the same charge from MID as 16 unit switches, so the `m` on the kit devices acts as repeated instances. The leakage figures are set with gmin at 1e-15 S, since the default 1e-12 S posed as several picoamperes. A unit leaks most with the bit on at 1.71 V with fast devices (73.7 pA, Corner crossings, Compensation switch).
 
 ## Open points
 
-- The driver, reset and compensation testbenches were run at tt only. The ss_cold and ff_hot figures quoted for them are estimates from single-device operating points.
-- MID leakage at ff_hot was not simulated on the cells. From the device figures, the MID to VCM switch leaks about 18 pA when MID sits at 0.06 V, which would move 13 fC (about 0.2 LSB) over 0.7 us. It leaks only while MID is well below VCM. Two 8 um devices in series would halve it at the same on-resistance.
+- The reset and compensation testbenches have been run at tt, ss_cold and ff_hot with benches/blocks/blocks.toml and at the eight corners of benches/blocks/crossings.toml (Corner crossings). The driver testbench has been run at tt and at those eight corners, but not at ss_cold or ff_hot. The bootstrap testbench runs at the three corners of the sign-off and at the crossings.
+- MID leakage is far too small to move a code. An earlier estimate here put 18 pA through the MID to VCM switch with MID at 0.06 V at ff_hot and took it to move 13 fC over 0.7 us, but 18 pA moves only 0.0126 fC in that time, about 0.0005 LSB. The reset testbench now measures the whole cell. At ff_hot 0.0134 fC reaches a floating MID at 0.06 V in 1 us (mid_charge_low_fc in the table above), a net 13 pA.
 - The compensation switch residue (2.15 fF at 0.8 V) is close to the 3 fF step. It is carried by one switch a unit and a larger MIM unit, but its variation with the MID level differs between the calibration searches and the conversion.
 - A full-scale input step between frames kicks the floating plates and TOP when the switches turn on, since TOP is held by a finite resistance. An earlier version of the bootstrap testbench, which switched on into a plate code far from the input, took the SA plate to 2.28 V and TOP to 1.52 V at tt for about 1 ns. That is reverse bias on the plate junctions, not gate stress, and tracking recovers from it.
 

@@ -1,14 +1,32 @@
 # Testbenches
 
-The transistor testbenches are plain ngspice decks that signoff runs at each corner of signoff/ginkgo.toml. The convert and bridge testbenches instantiate the macro of benches/ginkgo_bridge.sp, which joins the analog top to the controller in co-simulation (doc/controller.md). The controller prints one line for each conversion (`ginkgo: code N at T`) and one for each weight trial, and the decks print their input schedule in the same form. scripts/measure.py reads these lines after the run and prints the figures, and tests/test_measure.py holds its known-answer tests.
+The transistor testbenches are plain ngspice decks that signoff runs at each corner of signoff/ginkgo.toml. The convert and bridge testbenches instantiate the macro of benches/ginkgo_bridge.sp, which joins the analog top to the controller in co-simulation (doc/controller.md). The controller prints one line for each conversion (`ginkgo: code N at T`) and one for each weight trial. The convert and sweep decks write their differential input to inputs.txt, and scripts/measure.py finds the input schedule in that waveform, so the schedule is stated once, in the deck's sources. scripts/measure.py reads these files after the run and prints the figures, and tests/test_measure.py holds its known-answer tests.
 
 ## Convert
 
-The supplies ramp from zero in 200 ns, the clock starts at 300 ns and RST_N is released a quarter cycle into cycle 10. Calibration ends at the 71st rising edge after the release, where the first frame starts. Each of the six inputs is applied half a frame before its first frame and held for two frames. A conversion counts for an input only if its whole tracking window (cycles 0 to 3) lies inside the time that input was applied. The fit error is the largest distance of the six codes (the mean of each input's conversions) from their least-squares line. Power is the mean of VDDA and VREF power over the twelve frames, taken at the sources.
+The supplies ramp from zero in 200 ns, the clock starts at 300 ns and RST_N is released a quarter cycle into cycle 3. Calibration ends at the 71st rising edge after the release, where the first frame starts. Each of the six inputs is applied half a frame before its frame and held for one frame. measure.py takes every stretch over which the input holds within 1 mV for at least 100 ns as one input. A conversion counts for an input only if its whole tracking window (cycles 0 to 3) lies inside that stretch. The fit error is the largest distance of the six codes from their least-squares line. Power is the mean of VDDA and VREF power over the six frames, taken at the sources.
 
 ## Bridge
 
-The bridge testbench starts from the operating point, runs the real calibration, and then benches/cosim/bridge_cosim.sv takes over the controller lines for two trials a side at the stored code. TOP of each side is written to tops.txt, and the step is read 2 ns before and 30 ns after each test edge. The weight error is -64 times the step of trial 1 (lower part up, bit 6 down) over the step of trial 2 (bit 6 down alone), so a heavier lower part reads positive. The node and plate ranges are taken from the release of RST_N to CAL_DONE.
+The bridge testbench starts from the operating point, runs the real calibration, and then benches/cosim/bridge_cosim.sv takes over the controller lines for seven trials a side at the stored code, side P first. Each trial is a pre cycle, with the resets on until its falling edge, and a test cycle. TOP of each side is written to tops.txt, and the step is read 2 ns before and 30 ns after each test edge.
+
+| Trial | Resets of the side under test | Pre pattern | Test pattern |
+|---|---|---|---|
+| a_lower | MID and LOW to VSS (search A) | lower part 0, bit 6 = 1 | lower part all 1, bit 6 = 0 |
+| a_bit6 | MID and LOW to VSS | lower part 0, bit 6 = 1 | lower part 0, bit 6 = 0 |
+| b_lower | MID and LOW to VREF (search B) | lower part all 1, bit 6 = 0 | lower part 0, bit 6 = 1 |
+| b_bit6 | MID and LOW to VREF | lower part all 1, bit 6 = 0 | lower part all 1, bit 6 = 1 |
+| c_up | MID to VCM, LOW to VREF (P) or VSS (N), as while sampling | the 32 LSB held while sampling | bits 5 to 0 all 1 |
+| c_down | as c_up | the 32 LSB held while sampling | bits 5 to 0 all 0 |
+| c_bit6 | as c_up | the 32 LSB held while sampling | the same, bit 6 = 1 |
+
+The lower part is M, L and the dummy. In the conversion trials the dummy stays where it is held (1 on side P, 0 on side N), as it does in a conversion. The other side steps its trim code as in calibration during the search trials and holds its sampling pattern during the conversion trials.
+
+The weight error of each condition is printed per side, and a heavier lower part reads positive. In the search conditions it is -64 times the step of the lower trial over the step of the bit-6 trial. In the conversion's condition the two swings of bits 5 to 0 add to their whole weight, so the error is 64 (c_up - c_down) / c_bit6 - 63. weight_error_lsb is the largest magnitude of the six. The node and plate ranges are taken from the release of RST_N to CAL_DONE.
+
+## Sweep
+
+benches/sweep.sp runs like the convert testbench with a staircase of 17 differential inputs from -1.6 V to +1.6 V in steps of 0.2 V, one frame each, and prints the lowest and highest MID and LOW of either side over the frames. It is too long for CI. Run it with `make sweep`, which simulates it at tt and at ff_hot through benches/long.toml.
 
 ## Failures of the testbenches
 
@@ -17,3 +35,4 @@ The bridge testbench starts from the operating point, runs the real calibration,
 | The first whole-converter run printed nothing after 25 minutes | The controller's 63-bit output port hung the Icarus shim of ngspice (doc/controller.md) | Three output ports of at most 23 bits |
 | Calibration node floor read -0.103 V at tt | The window ran 70 ns past CAL_DONE into the first frame, where LOW_P is reset to VREF from a calibration level | The window ends at CAL_DONE, measured in the run |
 | The input schedule could not be printed from .param values | A .control block cannot read .param values | The deck carries the frame start on a voltage source and computes the schedule from it |
+| The trial report named the pre edge of each trial as its test edge, so every step was read one cycle late | The wrapper compared the step counter before its update | The report is made at the edge that ends the pre cycle |

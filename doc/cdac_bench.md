@@ -1,0 +1,99 @@
+# Drawn DAC array benches
+
+The drawn DAC array holds both sides, their bridges and C_C in one common-centroid layout. Its configuration signoff/cdac.toml simulates the extracted array on one bench, `cdac`, which measures the step of the upper bridge's weight between adjacent C_C codes and reads C_P1, C_P2 and the unit count back from the extraction.
+
+## C_C step bench
+
+scripts/cdac_steps.py is a command bench. For each corner it writes one ngspice deck in the run folder, which includes the corner's header, the netlist that signoff supplies and cells/ccswitch.sp when that netlist does not define the switch already. The C_C bottom plates of each side go through five `ccswitch` instances with units = 16, 8, 4, 2 and 1, as in the converter. Their ON lines step both sides through codes 0 to 31 together.
+
+At each code, bit 6 (H6) alone steps up by VREF and back, and then the lower part (M5, M4, M3, L2, L1, L0 and the dummy) steps up by VREF and back. Side P steps first and side N after it, so the coupling between the sides never enters a reading. Every step has its own 20 ns slot with 0.3 ns edges, and a whole run is one transient of 5.8 us.
+
+| Node | Held at | Through |
+|---|---|---|
+| H6 and the lower part | 0 V, stepping to VREF | 100 ohm each |
+| H9, H8, H7, SA, SB | VSS | 100 ohm each |
+| C_C lines | 0 V or VDDD, with the code | 100 ohm each |
+| TOP | VCM | 1 Gohm |
+| MID and LOW | VSS | 1 Gohm |
+
+MID starts at VSS and rises by about 1.3 V when the lower part steps up, which is what search A of the calibration sees. The 1 Gohm holds have a time constant of 1 to 2 ms, so they do not move a reading. The deck sets gmin to 1e-15 S, because the default gmin across the switch junctions drove about 100 pA through the MID hold and lifted MID to 96 mV. It also integrates with Gear, because the trapezoidal rule stopped with too small a timestep on the C_C lines at tt. Gear and a tenfold tighter tolerance agreed within 1e-6 LSB.
+
+The weight of the lower part is 64 times its step of TOP over the step of bit 6 at the same code. Each step is read 0.5 ns before its edge and 0.5 ns before the next edge. The run fails when a step still moves by more than 10 uV over the last 9.5 ns of its slot, when MID stands more than 0.1 V from VSS before a lower step, when the weight does not fall at every code, or when ngspice reports an error.
+
+| Figure | Meaning |
+|---|---|
+| cc_step_lsb | Largest change of the weight between two adjacent codes, either side |
+| balance_code_p, balance_code_n | Code at which the weight less 64 crosses zero, interpolated |
+| weight_error_code16_p_lsb, weight_error_code16_n_lsb | Weight less 64 at code 16 |
+| c_p1_p_ff, c_p1_n_ff, c_p2_p_ff, c_p2_n_ff, mim_units | Read from the netlist (next section) |
+
+Run the bench at one corner with
+
+    signoff sim signoff/cdac.toml cdac --corner tt
+
+and add `--schematic` to run it on cells/cdac.sp. ngspice takes 8 to 9 s a corner on the schematic and 12 to 14 s on the extracted array. The log prints the weight less 64 at every code, the largest step and the codes where the weight does not fall.
+
+### Results
+
+The schematic meets the row at every corner, from `signoff sim signoff/cdac.toml cdac --corner tt,ss_cold,ff_hot --schematic`. Both sides agree within 0.001 LSB.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| cc_step_lsb | 0.165 | 0.212 | 0.117 |
+| balance_code_p and _n | 18.14 | 16.49 | 20.92 |
+| weight_error_code16_p_lsb and _n_lsb | +0.320 | +0.092 | +0.533 |
+| mim_units | 130 | 130 | 130 |
+
+The largest step of the schematic lies between codes 0 and 1 at every corner. At ss_cold it is 0.212 LSB, which leaves 0.038 LSB to the limit of 0.25 LSB. The schematic carries no wiring and no reset switches, so its balance codes sit above the stored code 16 of the converter.
+
+The extracted array fails at every corner, from `signoff sim signoff/cdac.toml cdac --corner tt,ss_cold,ff_hot`, because its weight does not fall at every code. The figures below come from the progress lines of those runs. No balance code and no cc_step_lsb were printed.
+
+| Reading | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Largest step, side P | 1.028 LSB, codes 23 to 24 | 0.952 LSB, codes 23 to 24 | 1.124 LSB, codes 23 to 24 |
+| Largest step, side N | 1.046 LSB, codes 23 to 24 | 0.969 LSB, codes 23 to 24 | 1.143 LSB, codes 23 to 24 |
+| Weight less 64 at code 16, side P | -0.612 LSB | -0.718 LSB | -0.537 LSB |
+| Weight less 64 at code 16, side N | -1.262 LSB | -1.293 LSB | -1.273 LSB |
+| Adjacent codes where the weight rises, side P | 13 | 8 | 14 |
+
+The cause is the coupling between the bottom plates of different C_C bits. While one bit is on and another is off, the capacitance between their plates loads MID. While both are on or both are off, it does not. The capacitance of C_C at a code is then no longer the sum of its bits. From code 5 to code 6, for example, bits 1 and 2 come to be both on, which removes their 5.8 fF of coupling (about two C_C steps) while bit 1 adds only one step, so the weight rises by 0.39 LSB at tt. The couplings in the extracted array are listed below, equal within 0.15 fF on both sides.
+
+| Bits | 2 and 4 | 1 and 2 | 0 and 3 | 1 and 4 | 3 and 4 | 0 and 4 | 2 and 3 | 0 and 1 |
+|---|---|---|---|---|---|---|---|---|
+| Coupling, fF | 10.2 | 5.8 | 3.7 | 1.6 | 1.4 | 0.6 | 0.4 | 0.2 |
+
+Each C_C bit must add its own capacitance whatever the other bits do. Route the plates of different bits apart, or with a shield on VSS between them, and keep the coupling between any two bits well under one 3 fF step.
+
+## Parasitics read back from the extraction
+
+scripts/parasitics.py reads a flat netlist of the cdac subcircuit, as Magic's extraction writes it, and prints for each side these figures.
+
+| Figure | Definition |
+|---|---|
+| c_p1_p_ff, c_p1_n_ff | Parasitic capacitance from MID to every node but TOP of the same side |
+| c_p2_p_ff, c_p2_n_ff | Parasitic capacitance directly between TOP and MID, beside C_BU |
+| mim_units | cap_mim_m3_1 devices whose plates are on two different nets |
+
+Only the C elements that the extraction adds count as parasitic. The MIM devices do not, and a MIM with both plates on one net is a dummy, which LVS drops too. Net names are read in either case, and the pieces NET__n of a resistance extraction join their net. The reader follows `.include` lines, takes the first `cdac` subcircuit as ngspice does, and fails on a missing file, an empty netlist, a capacitor value that does not parse, a missing subcircuit, or a missing TOP or MID net. Run it on its own with
+
+    python3 scripts/parasitics.py build/extracted/cdac.spice
+
+The extracted array of the runs above gives these figures at every corner, since the extraction does not change with the corner.
+
+| Figure | Side P | Side N |
+|---|---|---|
+| C_P1 | 95.4 fF | 109.2 fF |
+| C_P2 | 11.6 fF | 11.9 fF |
+| MIM units | 65 | 65 |
+
+mim_units is 130, and the array holds 82 dummies besides. C_P1 divides as follows.
+
+| Part of C_P1 | Side P | Side N |
+|---|---|---|
+| To the M bottom plates | 41.0 fF | 41.0 fF |
+| To VSS and the substrate | 28.0 fF | 41.9 fF |
+| To the C_C bottom plates | 11.7 fF | 11.7 fF |
+| To LOW | 11.1 fF | 11.0 fF |
+| To the H, C_S, L and dummy plates and the other side | 3.6 fF | 3.7 fF |
+
+Note that the 41 fF to the M bottom plates steps with the lower part, so it adds to the weight of M rather than loading MID. C_BU was sized with an estimated 15 fF of wiring on MID and 2 fF across C_BU (doc/dac.md). Side N has 14 fF more to ground than side P, so its weight lies about 0.65 LSB lower at tt and the two sides need different C_C codes.

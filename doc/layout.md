@@ -1,0 +1,172 @@
+# DAC array layout
+
+The DAC array of both sides is one hard layout of 130 cap_mim_m3_1 units, drawn by layout/cdac.py on klayout.db into build/layout/cdac.gds. The script reads the instances, their nets and their sizes from cells/cdac.sp each time it runs. When the bridges are resized you rerun it, and nothing else changes. With the bridges of cells/cdac.sp now (9.227 and 9.279 um upper, 8.279 um lower) it measures 118.44 x 107.75 um.
+
+![DAC array](cdac_layout.png)
+
+Every unit is a square of capm over its own met3 bottom plate. The plate extends 0.14 um beyond capm on three sides and 0.45 um on the bottom side, where it carries a via2 to its bottom-plate track. A met4 pad 0.35 um inside capm carries the via3 array of the top plate. Drawn sizes are the schematic's rounded to the 5 nm grid (7.910 um for 7.912 um), which is 0.05 % of a unit.
+
+## Placement
+
+The active units sit on a grid of 12 columns and 9 rows. The columns are 9.39 um apart (capm 1.48 um apart) and the rows 9.70 um apart (1.79 um, which includes the tab). Each column is one top-plate net. From the centre outwards the columns are:
+
+| Columns, pitches from the centre | Net | Contents |
+|---|---|---|
+| +-0.5 | TOPP | H9P, H8P, H7P, H6P, SAP, SBP |
+| +-1.5 | MIDP | M5P, M4P, M3P, C_BU of P, C_C block of P |
+| +-2.5 | LOWP | L2P, L1P, L0P, DP, C_BL of P |
+| +-3.5 | LOWN | L2N, L1N, L0N, DN, C_BL of N |
+| +-4.5 | MIDN | M5N, M4N, M3N, C_BU of N, C_C block of N |
+| +-5.5 | TOPN | H9N, H8N, H7N, H6N, SAN, SBN |
+
+Every group of two or more units is placed in pairs that are point-symmetric about the array's centre, a unit at (x, y) and its partner at (-x, -y). Its centroid is therefore the centre, and a linear gradient in any direction moves no group of either side. The single units (H6, M3, L0 and the dummy unit D) sit in the centre row or next to it. SA and SB of a side form one such pair, so C_S is centred as well. The N side is the mirror image of the P side in x, with its columns one section further out, so the two LOW pairs are neighbours. The inside of every left-half column (its tracks and spine) is mirrored too, which makes the drawing symmetric about the centre line. The C_C columns are the exception described below.
+
+The bridges sit in the centre row, each in the column of its bottom-plate net. Its top plate is reached by a met4 finger from the neighbouring column of its top net. A bridge larger than a unit grows towards that neighbour, whose centre-row slot holds a dummy that shrinks by as much, and the centre row is made taller by the largest growth (1.37 um now). A bridge may be up to 3 um larger than a unit. Beyond that the script stops with an error.
+
+### C_C block
+
+Each side's C_C block fills the lower four slots of one MID column. It is 3 sub-columns by 11 rows of the 1.455 um unit, 3.225 um apart across and 3.555 um apart up, so it spans the whole column. The third sub-column is the first turned over, which makes the block common-centroid about its own middle, with C0 at the exact centre.
+
+| Row of the block, from the bottom | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Sub-column 0, beside the TOP column | dummy | C4 | C2 | C4 | C4 | C4 | C4 | C4 | C2 | C4 | C4 |
+| Sub-column 1 | C1 | C3 | C3 | C3 | C3 | C0 | C3 | C3 | C3 | C3 | C1 |
+| Sub-column 2, beside the LOW column | C4 | C4 | C2 | C4 | C4 | C4 | C4 | C4 | C2 | C4 | dummy |
+
+The two dummies are shorted to MID. They sit in the corners beside the C1 units, so that each C1 unit faces one C4 unit and C0 faces two.
+
+A C_C column is laid out from its TOP side on both sides of the array, so the N block is the P block moved, not mirrored. The met4 row strips join the pads of each block row, and met4 covers the pads of every sub-column up the whole block. Above the middle sub-column this cover is the column spine, which continues up to the strap. Every unit therefore has the same MID over its tab.
+
+## Dummies
+
+A ring of VSS dummies surrounds the active grid with the same 1.48 um and 1.79 um gaps as between units, so every active unit sees the same neighbours. The side and top dummies are 2 um wide, because only their facing edge matters. The bottom row is as tall as the channel described below (5.80 um for 14 rungs) and covers it. The ring's plates are tied by via3 to a met4 VSS strip along the sides and bottom. The top dummies are tied through a met2 line under their tabs, because the column spines rise between their pads.
+
+Free grid slots hold inner dummies. A slot with no bottom-plate track below it is shorted to its column's net (both plates), otherwise it is tied to VSS so that it shields the tracks under it. The C_C columns short all of theirs to MID, so that no VSS track has to cross the C_C block. LVS drops all dummies because both plates are on one net.
+
+## Tracks
+
+Top plates are joined on met4 only. Each column has a 1.4 um spine over its units, which rises through the top dummy row to its own strap. The spine of a C_C column is as wide as a C_C pad (0.755 um). The six straps are nested U shapes above the array, the innermost columns lowest. A 0.3 um VSS shield line runs between every two straps, so that straps of different nets and sides do not couple. The TOP and LOW straps are 0.5 um wide. The MID straps are 0.3 um wide and 0.4 um from their shields, which lowers what MID carries. Each shield drops to a top dummy's pad. The bridges' bottom plates are joined to their column spines by via3 on a tab above and below the bridge.
+
+Bottom plates are joined on met2 lanes of 0.14 um, which run down under their own column and widen only at vias. A lane runs under the column's own units and plates, which shield it from met4. Where it crosses a row gap, the spine above it is its own section's top net. The spine sits over lane positions that no lane uses. In the centre TOP columns the lanes keep to the side of the other TOP column, and in the outer TOP columns to the side of the ring. In the other columns they run in the middle of the column, away from foreign neighbours. Lanes of one net in several columns are joined by met1 rungs under the bottom dummy row. One lane of each net continues to the bottom edge, where its port label is.
+
+The M units above a C_C block keep their lanes out of it. Below the lowest M unit both lanes turn on met2 into the two free lanes of the neighbouring TOP column nearest to the block, and run down under its H units. The lane that turns higher takes the farther lane, so the two do not cross.
+
+| Port | Layer | Place |
+|---|---|---|
+| TOPP, MIDP, LOWP, TOPN, MIDN, LOWN | met4 | left end of its strap, reached from above |
+| 36 bottom-plate nets | met2 | bottom edge |
+| VSS | met4 | left side of the ring |
+
+### C_C channels
+
+An off C_C unit ties its bottom plate to MID through its switch (cells/ccswitch.sp), and an on unit ties it to VSS. Any capacitance between the plates of two bits therefore loads MID only while one of them is on and the other off, which makes the step depend on the code. A capacitance from one bit's plate to VSS or to MID only changes that bit's own step. So every C_C trunk runs between a VSS line and a MID line, and never beside another bit's plate, trunk or stub.
+
+The block has four channels of met2 lines. Each line is 0.14 um wide. The VSS lines sit 0.25 um inside the plate edges, so every plate sees a VSS line under both of its sides. The lines of a channel are 0.495 um apart.
+
+| Channel | Lines, from the TOP side |
+|---|---|
+| Beside the TOP column | MID, C4 of sub-column 0, VSS |
+| Between sub-columns 0 and 1 | VSS, C2, MID, C0, VSS |
+| Between sub-columns 1 and 2 | VSS, C3, MID, C1, VSS |
+| Beside the LOW column | VSS, C4 of sub-column 2, MID |
+
+Each unit reaches its trunk from a via2 0.6 um inside its tab, by a met1 stub 0.5 um below the via2 that passes under the VSS line. The C2 units of sub-column 2 reach their trunk by a met1 link 1 um below the via2, which runs between the rows of the middle sub-column. The two C4 trunks are joined by a met1 link below the block, and only the one beside the LOW column goes on to the port. Two bits meet only where one of these crosses a trunk. The C2 links cross C3, C1 and C0, the stub of the C1 unit in row 0 crosses C3, and the C4 link crosses the four other trunks, each over 0.036 um2.
+
+The VSS lines are tied to the tab of the bottom dummy. The MID lines are joined by a met2 bus above the block, which is fed from the tab of the MID dummy in the centre row. All lines run down to the bottom dummy's tab, so the trunks stay shielded where they cross the rungs.
+
+Equal spacing still leaves each bit a little off its share of the units. Every trunk also sees the substrate, the bottom dummy and the rungs, C2 and C4 have their links, and the outer sub-columns face the plates of the neighbouring columns. Each trunk is therefore moved towards its MID line or its VSS line by the amount in TRUNK_TRIM (C4 20 nm, C3 -100 nm, C2 120 nm, C1 20 nm, C0 75 nm, towards MID when positive). These values come from fits of the weights that the C_C step bench prints at tt. They bring the steps of all bits, per unit, within 5 % of each other on both sides (0.121 to 0.128 LSB at tt).
+
+## Commands and results
+
+| Step | Command | Result | Time |
+|---|---|---|---|
+| Draw | `make layout` | 130 units, 36 inner dummies, 118.44 x 107.75 um | 0.4 s |
+| Extract while working | `signoff extract signoff/cdac.toml cdac` | circuits match, build/extracted/cdac.spice | 1.4 s |
+| DRC, LVS and extraction | `signoff run signoff/cdac.toml --only drc,lvs,pex` | drc: no violation in the KLayout deck and Magic's full rules; lvs: 130 devices and 43 ports match; cdac.area_um2 = 12762; cdac.wiring_fF = 1355.2 | 4.6 s |
+| C_C step bench | `signoff sim signoff/cdac.toml cdac --corner tt` | see below | 15 s |
+| Planted fault | `signoff run signoff/cdac.toml --only faults` | caught by lvs | 4.2 s |
+| Plot | `make layout-plot` | doc/cdac_layout.png, 50 kB | 0.6 s |
+
+The targets run `$PYTHON_EXE`, or /opt/eda/bin/python3 when it is unset, because klayout.db and klayout.lay come with that interpreter.
+
+The C_C step bench gives these figures on the extracted array, once at each corner, with the bridges of cells/cdac.sp named above.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| cc_step_lsb (limit 0.25 LSB) | 0.165 | 0.209 | not printed |
+| Largest step, side P | 0.162 LSB, codes 23 to 24 | 0.207 LSB, codes 0 to 1 | 0.130 LSB, codes 23 to 24 |
+| Largest step, side N | 0.165 LSB, codes 0 to 1 | 0.209 LSB, codes 0 to 1 | 0.123 LSB, codes 0 to 1 |
+| balance_code_p and _n | 27.1 and 27.0 | 23.7 and 24.0 | none |
+
+The weight falls at every code on both sides and at every corner. At tt and ss_cold the largest step lies where the schematic has it (codes 0 to 1), or is within 0.002 LSB of that step. At ff_hot the bench stops before it prints cc_step_lsb, because the weight of both sides stays above 64 LSB up to code 31 (by 0.26 LSB on side P and 0.16 LSB on side N). That is set by the size of the upper bridges, not by the array, and the row stays unmet at ff_hot until the bridges are sized for it.
+
+The extraction gives these capacitances, in fF. Ground means VSS and the substrate together.
+
+| Net | Side P | Side N |
+|---|---|---|
+| TOP to ground | 13.4 | 41.0 |
+| TOP to MID, beside C_BU | 13.0 | 12.8 |
+| MID to ground | 33.2 | 45.5 |
+| MID to LOW, beside C_BL | 11.3 | 11.6 |
+| LOW to ground | 25.0 | 29.2 |
+| LOWP to LOWN | 5.3 | |
+| MID to the M bottom plates | 42.1 | 43.0 |
+| C_P1, from the bench | 127.6 | 139.8 |
+| C_P2, from the bench | 13.0 | 12.8 |
+
+The top plate to bottom plate capacitance that Magic adds to each unit (about 5.7 fF for a 130 fF unit, from the pad over the plate) scales with the units and moves no weight. It is 40 fF of the 42 fF between MID and the M bottom plates, and the M lanes add the rest. The LOW and bridge figures match between sides within 4.2 fF, which is what the uncalibrated lower bridge needs. MID and TOP differ more between sides, because the N straps are longer. MID to VSS is 11 fF higher on side N, which is what the longer MIDN strap adds. The calibration absorbs MID, and TOP only scales the gain of its side.
+
+The C_C channels put about 8 fF more on MID to ground than the earlier drawing and about 21 fF more between MID and the C_C plates. This is the price of shielding every trunk. At about 23 fF a LSB it lowers the weight at every code by about 1.3 LSB, which the upper bridge has to make up.
+
+The C_C plate nets of each side couple as follows, equal within 0.01 fF on both sides. Most of what is left is between neighbouring plates of the block, 1.5 um apart.
+
+| Bits | 3 and 4 | 2 and 4 | 2 and 3 | 1 and 4 | 0 and 3 | 1 and 3 | 0 and 4 | 1 and 2 | 0 and 2 | 0 and 1 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Coupling, fF | 1.06 | 1.02 | 0.75 | 0.67 | 0.32 | 0.30 | 0.21 | 0.15 | 0.06 | 0.03 |
+
+A coupling from a higher bit to each lower bit in proportion to the lower bit's units would move no step. The couplings of C1 and C2 to C4 are larger than that, and the couplings together change a step by at most 0.84 fF (codes 23 to 24 and 7 to 8), about 0.036 LSB at tt.
+
+Each bit's plate net carries this much to MID and to ground, side P, in fF.
+
+| Bit | Units | To MID | To ground | To other bottom plates and TOP |
+|---|---|---|---|---|
+| C4 | 16 | 12.9 | 17.3 | 1.7 |
+| C3 | 8 | 6.7 | 8.8 | 0.0 |
+| C2 | 4 | 5.4 | 6.5 | 0.0 |
+| C1 | 2 | 4.9 | 5.2 | 0.0 |
+| C0 | 1 | 2.8 | 2.9 | 0.0 |
+
+A bit's step grows with its capacitance to MID and shrinks with its capacitance to ground. The table does not give the step itself, because the switch and the unit's own plate add to it as well. The bench shows that the steps are in proportion to the units.
+
+To check a resize, you can draw the array from a netlist with 10.2 um upper and 7.5 um lower bridges. It passes DRC at 118.44 x 108.67 um. With the largest bridge that the script accepts (10.91 um, 3 um over a unit) the array is 109.38 um tall.
+
+## Planted fault
+
+tests/faults/layout_unit_on_neighbour_track.patch lands the via2 of XH8P_0 on the H9P lane of the same column. After `make layout`, LVS finds nine H9P units and three H8P units and fails, which the faults check confirms.
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| 26 met4 spacing errors in the C_C block | The tie of a shorted C_C dummy was narrower than its pad and left 0.08 um notches | The tie has the pad's width |
+| Met4 spacing errors between the middle C_C pads and the spine | The spine started 0.195 um from the pads | The spine of a C_C column is exactly as wide as the pads it covers |
+| Off-grid shapes in Magic's read | The tie of a shorted C_C dummy was centred on a 1.455 um unit and left the 5 nm grid | Every via and tie is snapped to the grid |
+| MID to LOW coupling of 12.3 fF on P against 18.2 fF on N | With LOW in the centre and at the edge, the nested LN and MN straps ran side by side for 85 um | The columns were reordered so that the LOW pairs are neighbours, and VSS shields were put between the straps (11.3 and 11.6 fF now) |
+| C_C steps of the extracted array out of order, up to 1 LSB | Three lanes of different bits ran 0.5 um apart under each sub-column and gave 10 fF between C4 and C2 | One thin trunk a bit in the plate-free gaps, with the M lanes between them. The largest coupling between two bits fell from 10.2 to 2.6 fF |
+| C_C step of 0.305 LSB at tt, and the weight rising at four codes | The trunks of C0, C1 and C3 still ran side by side, with 1.7 and 1.6 fF from C0 to C1 and C3, against a step of about 3 fF. A fit of the weights also gave C3 an 8 % larger and C0 a 24 % smaller step per unit than C1 and C2 | The channels, trims and block described above. 0.165 LSB at tt and 0.209 LSB at ss_cold now |
+
+### Attempts on the C_C step
+
+The table lists each drawing of the C_C block that was extracted and simulated at tt. The per-unit steps come from a least-squares fit of the 32 weights that the bench prints to one step a bit and one term a pair of bits.
+
+| Drawing | Largest coupling between two bits | C_P1, P and N | Largest step at tt | Per-unit step, bits 0 to 4, side P |
+|---|---|---|---|---|
+| Trunks in the plate-free gaps, M lanes between them | 2.6 fF | 97 and 110 fF | 0.305 LSB, codes 23 to 24 | 0.100, 0.133, 0.131, 0.143, 0.130 LSB |
+| A VSS and a MID line beside every trunk, the M lanes in the channel beside the TOP column, 2.935 um sub-column pitch | 1.25 fF | 135 and 148 fF | 0.250 LSB on side P, none on side N, whose weight stayed below 64 LSB | 0.112, 0.114, 0.103, 0.125, 0.111 LSB |
+| The M lanes in free lanes of the TOP column, 3.225 um pitch, the C4 rung replaced by a link | 1.06 fF | 125 and 139 fF | 0.292 LSB, codes 23 to 24 | 0.103, 0.110, 0.101, 0.124, 0.112 LSB |
+| Met4 over the pads of all three sub-columns | 1.06 fF | 129 and 143 fF | 0.271 LSB, codes 23 to 24 | 0.102, 0.111, 0.106, 0.124, 0.117 LSB |
+| The VSS lines 0.5 um inside the plate edges | 1.37 fF | 127 and 140 fF | 0.302 LSB, codes 23 to 24 | 0.095, 0.106, 0.103, 0.121, 0.115 LSB, not kept because C2 and C1 came closer to the C4 plates |
+| Trunks trimmed towards MID or VSS | 1.06 fF | 130 and 144 fF | 0.165 LSB, codes 1 to 2 | 0.117, 0.119, 0.118, 0.119, 0.118 LSB |
+| The dummies moved to the block corners, trims set again | 1.06 fF | 130 and 143 fF | 0.158 LSB, codes 23 to 24 | 0.117, 0.118, 0.118, 0.119, 0.118 LSB |
+
+The last drawing is the one described above. With the larger bridges of cells/cdac.sp now, its largest step is 0.164 LSB at tt. The bottom row was then cut to the rung channel and the MID straps narrowed, which took 2.2 fF off C_P1 of side P and 3.5 fF off side N, and moved no largest step by more than 0.005 LSB.
