@@ -85,7 +85,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - V3
      - The plates of on C_C units dip below VSS during calibration because MID falls in 0.15 ns.
      - moderate
-     - The VSS resets of MID and LOW turn on over 2 ns, and the C_C lines switch ahead of the drivers. The dip in the test step of search B remains (-0.108 V at tt), so the row stays listed, with six attempts in doc/dac.md.
+     - The VSS resets of MID and LOW turn on over 2 ns, and the C_C lines switch ahead of the drivers (six attempts in doc/dac.md). On the drawn array the lowest plate is -0.092 V at ff_hot.
      - Row calibration_plate_floor, every corner, 5 seeds.
    * - V4
      - The convert testbench took 16 to 39 minutes a corner, which leaves no room for the agreement testbench.

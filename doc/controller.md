@@ -95,14 +95,7 @@ ginkgo_cosim gives the controller a reset edge at 1 ps, because RST_N may start 
 
 ### Bridge trials
 
-bridge_cosim instantiates ginkgo_cosim, so the calibration and its report are the same as in a conversion run. From CAL_DONE on, it drives the lines itself with drv_on high, SAMPLE and cmp_en low (so the comparator cannot kick TOP), C_S at 10 and both sides at their stored C_C codes. Edge 71 starts a set-up cycle with the resets high. Four trials follow, side P then side N, each made of a pre cycle, a test cycle and one hold cycle.
-
-| Trial | Pre pattern of S | Test pattern of S |
-|---|---|---|
-| 1 | lower part 0, bit 6 = 1 | lower part all 1, bit 6 = 0 |
-| 2 | lower part 0, bit 6 = 1 | lower part 0, bit 6 = 0 |
-
-O steps from trim 100000 to S's trim code at the test edge, as in calibration. S's MID and LOW are reset to VSS and O's MID to VCM and LOW to VSS, with the resets cut at the falling edge of the pre cycle. Each trial prints `ginkgo: trial p 1 pre T1 test T2` at its test edge, where T1 and T2 are the times in ns of the pre and test edges. After trial N2, every line stays still.
+bridge_cosim instantiates ginkgo_cosim, so the calibration and its report are the same as in a conversion run. From CAL_DONE on, it drives the lines itself with drv_on high, SAMPLE and cmp_en low (so the comparator cannot kick TOP), C_S at 10 and both sides at their stored C_C codes. Edge 71 starts a set-up cycle with the resets high. Seven trials follow on side P and then seven on side N, each made of a pre cycle, with the resets high until its falling edge, and a test cycle. The trials and their resets are tabled in doc/testbenches.md. In the search trials O steps from trim 100000 to S's trim code at the test edge, as in calibration, with its MID reset to VCM and LOW to VSS. In the conversion trials O holds its sampling pattern under the conversion's resets. Each trial prints `ginkgo: trial p a_lower pre T1 test T2` at the edge that ends its pre cycle, where T1 and T2 are the times in ns of the pre and test edges. After the last trial of side N, every line stays still.
 
 ## Verification
 

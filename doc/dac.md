@@ -42,6 +42,30 @@ benches/blocks/cdac.sp steps the bottom plates of side P one group at a time wit
 
 One LSB moves TOP by 1.445 mV. The lower part weighed 64.45 LSB against bit 6, so the bridge error before calibration was +0.45 LSB. With the present sizes the same testbench gives +2.54 LSB, because C_BU now allows for the 46 fF that the C_C switches add to MID and this testbench ties the off units to MID without switches. The bridge testbench, with the real switches, is the one that sets C_BU.
 
+## Bridge weight in three conditions
+
+The capacitance on MID depends on its level, through the junctions and channels of the C_C and reset switches, so the weight of the lower part depends on where MID swings. Search A resets MID to VSS and swings it up by about 1.2 V, search B resets it to VREF and swings it down, and a conversion resets it to VCM with the held 32 LSB and swings it over about 0.2 to 1.4 V. The bridge testbench therefore measures the weight at the stored code in all three conditions on each side (doc/testbenches.md), and weight_error_lsb is the worst of the six.
+
+The residual at the stored code splits into four parts. The figures are from `signoff sim signoff/ginkgo.toml bridge --corner tt --samples 2` on the extracted array, and the step is 0.12 to 0.13 LSB of bridge weight at tt.
+
+| Part | Size at tt | Systematic | What was done |
+|---|---|---|---|
+| Disagreement between searches and trial | 1.8 steps before the fix, both searches low | yes | The TOP reset now opens after the MID and LOW resets (design failure below) |
+| Step quantization | up to one step, half a step on average | yes, +0.06 LSB on average | Both searches return the last code before the flip, and the rounding of the stored code is fixed by the design review (R4). It is left |
+| Level dependence | search B reads 0.03 to 0.13 LSB above search A, the conversion between them | partly, the mean of the searches tracks the conversion | It cancels in the mean of the two searches to within about 0.03 LSB |
+| Offset residual | the trim leaves up to 6.7 steps, which moves the two flips apart | no | It drops out of the mean of the flips |
+
+Before the fix, every seed read +0.11 to +0.29 LSB, the worst in search B's condition (0.293 LSB, side N). TOP_P minus TOP_N read just before each test edge of side P's calibration showed why. It sat at -0.166 mV in search A and +0.129 mV in search B against +0.031 mV in the offset null, so the searches saw the lower part about one step lighter than the trials did. After the fix the same two seeds read:
+
+| Seed | Side | Flips A and B | Stored | Search A | Search B | Conversion |
+|---|---|---|---|---|---|---|
+| 1 | P | 19, 14 | 17 | +0.001 | +0.033 | +0.047 |
+| 1 | N | 22, 11 | 17 | +0.009 | +0.111 | +0.089 |
+| 2 | P | 21, 11 | 16 | +0.052 | +0.034 | +0.077 |
+| 2 | N | 20, 13 | 17 | +0.008 | +0.143 | +0.110 |
+
+The conversion's condition reads +0.05 to +0.11 LSB, which is the half-step bias of the rounding and the level dependence. The figures at the other corners are in README.md.
+
 ## Design failures
 
 ### Off C_C switches broke the binary steps
@@ -69,8 +93,17 @@ What was left after these three is a dip of about 0.1 V for under 0.3 ns on the 
 | 5b. As 4, with three delay gates on each C_C line instead of one | -0.107 V | the same effect as 5, with 20 more cells; not kept |
 | 6. As 5, with the pre-inverters of the M, L and dummy drivers slowed (0.42/1 um) | -0.102 V | MID fell to -0.090 V under its reset, because the reset now acts before the plates have fallen; not kept |
 
-Attempt 4 alone moved the worst dip to a unit that turns on or off at a trial's pre edge. The delay gate let it change state 0.3 ns after the edge, while the slower MID was still falling, and its plate fell to -0.127 V. Attempt 5 removes that. What remains is the dip of units that stay on in the test step of search B, where the lower part falls by VREF and MID, which floats then, falls with the drivers' edge. No reset acts there, so the slowed reset cannot help it, and slowing the drivers moves the undershoot to MID itself (attempt 6). The row calibration_plate_floor stays listed as missed. A stronger ground device that does not load MID when the bit is off, or a falling edge of the M and L drivers slowed in calibration alone, are the ways left open.
+Attempt 4 alone moved the worst dip to a unit that turns on or off at a trial's pre edge. The delay gate let it change state 0.3 ns after the edge, while the slower MID was still falling, and its plate fell to -0.127 V. Attempt 5 removes that. What remains is the dip of units that stay on in the test step of search B, where the lower part falls by VREF and MID, which floats then, falls with the drivers' edge. No reset acts there, so the slowed reset cannot help it, and slowing the drivers moves the undershoot to MID itself (attempt 6). With attempts 4 and 5 and the drawn array, the row calibration_plate_floor is met at every corner with 5 seeds: the lowest plate is -0.092 V at ff_hot, -0.089 V at tt and -0.083 V at ss_cold, in the sign-off run of README.md. The extraction adds capacitance from each C_C plate net to VSS, which divides the kick of the falling MID further than the schematic did (-0.108 V at tt). The margin is small, so a stronger ground device that does not load MID when the bit is off, or a falling edge of the M and L drivers slowed in calibration alone, remain the ways to widen it.
 
 ### Stored code 17 at tt
 
 With the switch residues estimated as above, the nominal bridge testbench at tt stored 17 on both sides (flips 23 and 11). After the change below it stores 16 (flips 21 and 10), and in the sign-off run with mismatch it stores 16 at tt, 14 or 15 at ss_cold and 18 or 19 at ff_hot (README.md). C_BU was made 0.6 fF smaller, about 1.5 steps of bridge weight, so that the stored code at tt is 16 (Design review of the architecture, R9). The drawn array will need the same correction from the extracted C_P1 and C_P2.
+
+### MID reset charge reached TOP after TOP floated
+
+With the array extracted and C_BU resized to store 16 at tt, every seed still read +0.11 to +0.29 LSB at its stored code, and search B missed 0.25 LSB on side N. All resets opened at the same falling edge. The charge of the MID switch that opened (the NMOS to VSS in search A, the PMOS to VREF in search B) reached TOP through C_BU once TOP floated, which shifted TOP by -0.2 mV in search A and +0.1 mV in search B. A shift of opposite sign in the two searches moves both flips the same way, so it does not cancel as an offset does. The fix puts a kit delay gate (sky130_fd_sc_hd__dlygate4sd3_1) ahead of the buffer of the TOP reset, so that TOP opens after MID and LOW. The residual fell to +0.00 to +0.14 LSB at tt.
+
+### The lower section weighed 4.8 % too much on the drawn array
+
+The bit weights of the extracted array at tt gave L, the dummy and C_BL 8.48 LSB against 8.09 LSB for the M3 unit, which would have put a DNL of -0.36 LSB at every eighth code. The extraction adds 11.3 fF of wiring beside C_BL and about 5.7 fF between the plates of every unit, which the first formula did not know. The fix sizes C_BL from the read-back values with a trim of -7.7 fF, checked with the same testbench (8.32 against 8.33 LSB).
+

@@ -52,12 +52,14 @@ The driver is a tri-state inverter on VREF and VSS behind a pre-inverter on VDDA
 |---|---|---|
 | TOP to VCM | low-threshold NMOS 24 / 0.25 | RTOP |
 | MID to VCM | low-threshold NMOS 4 / 0.25 | RMCM |
-| MID to VSS | NMOS 2 / 0.3 | RMLO |
-| MID to VREF | PMOS 5 / 0.15, gate from a local inverter | RMHI |
-| LOW to VSS | NMOS 2 / 0.3 | RLLO |
-| LOW to VREF | PMOS 5 / 0.15, gate from a local inverter | RLHI |
+| MID to VSS | NMOS 2 / 0.3, gate from a local inverter with a slow pull-up | RMLO |
+| MID to VREF | high-threshold PMOS 7 / 0.15, gate from a local inverter | RMHI |
+| LOW to VSS | NMOS 2 / 0.3, gate from a local inverter with a slow pull-up | RLLO |
+| LOW to VREF | high-threshold PMOS 7 / 0.15, gate from a local inverter | RLHI |
 
-All lines are active high on VDDD levels. At VCM a regular NMOS gives 44 kohm um at ss_cold and the PMOS is weaker still, so both VCM switches use the low-threshold NMOS, whose 7 kohm um gives 290 ohm for the TOP switch at ss_cold. At L = 0.25 um it leaks six times less at ff_hot than at L = 0.15 um for the same on-resistance. The TOP switch leaks only while TOP is below VCM, since above VCM its source is the VCM side and its gate sits 0.8 V below it.
+All lines are active high on VDDD levels. At VCM a regular NMOS gives 44 kohm um at ss_cold and the PMOS is weaker still, so both VCM switches use the low-threshold NMOS, which gives 187 ohm for the TOP switch at ss_cold. At L = 0.25 um it leaks six times less at ff_hot than at L = 0.15 um for the same on-resistance. The TOP switch leaks only while TOP is below VCM, since above VCM its source is the VCM side and its gate sits 0.8 V below it.
+
+The VREF switches are high-threshold devices because their off gate sits at VDDA, only 0.11 V above VREF when VDDA is 1.71 V. A regular 5 um PMOS leaked 11 nA there at ff and 85 C (doc/crossings.md), and the high-threshold 7 um device leaks about 1 pA. The VSS switches of MID and LOW turn on over about 2 ns, because the pull-up of their local inverter is fed through a 0.42/2 um PMOS. At a calibration edge the lower plates fall and these resets turn on together, and a fast reset pulled MID below VSS on top of the plates' own fall (doc/dac.md). Their turn-off stays fast. The TOP reset is driven through a kit delay gate in the analog top, so that TOP opens after MID and LOW and the charge of their switches stays out of TOP.
 
 ## Compensation switch
 
@@ -67,9 +69,10 @@ ON high ties PLATE to VSS with an NMOS. ON low ties PLATE to MID through a minim
 |---|---|---|---|
 | ON | in | 0 to VDDD | High ties PLATE to VSS, low ties it to MID |
 | PLATE | out | VSS or MID | Bottom plates of the units that it serves |
+| units | parameter | 16, 8, 4, 2, 1 | Units of the bit, each with its own repeated switch devices |
 | MID | inout | 0.06 to 1.54 V | Middle node of the side |
 
-An off switch adds its plate node and the channel of its transmission gate to MID. In the tt run this is 2.70 fF against 0.55 fF in the on state, a residue of 2.15 fF at MID = 0.8 V, which is close to the 3 fF step itself. For that reason every unit has its own `ccswitch` (1, 2, 4, 8 and 16 instances for the five bits, plates of a bit joined), so the residue scales with the bit and the steps stay binary. The MIM unit is enlarged by the residue to keep a net step of 3 fF (doc/dac.md). The residue varies by about 0.8 fF over the MID range. One instance a unit also keeps the plate time constant short in the dead band of the gate near MID = 0.85 V at ss_cold, where a minimum transmission gate of regular devices reaches 1 to 2 Mohm (an estimate from device sweeps, not simulated on the cell).
+An off switch adds its plate node and the channel of its transmission gate to MID. In the tt run this is 2.70 fF against 0.55 fF in the on state, a residue of 2.15 fF at MID = 0.8 V, which is close to the 3 fF step itself. For that reason every unit has its own switch, so the residue scales with the bit and the steps stay binary. A bit's switches are one `ccswitch` instance whose `units` parameter (16, 8, 4, 2 or 1) repeats every device with m on the kit device, and mult scales its mismatch draw to that of the repeated devices. This cut the convert testbench's time by a quarter, and its charge from MID equals that of 16 separate unit switches within 1e-7 % at every corner (repeat_error_pct of the ccswitch testbench). The MIM unit is enlarged by the residue to keep a net step of 3 fF (doc/dac.md). The residue varies by about 0.8 fF over the MID range. One instance a unit also keeps the plate time constant short in the dead band of the gate near MID = 0.85 V at ss_cold, where a minimum transmission gate of regular devices reaches 1 to 2 Mohm (an estimate from device sweeps, not simulated on the cell).
 
 The ground NMOS is 0.42/0.3 um. A 1.5 um device was tried to hold the plates of an on bit nearer VSS when MID falls by a full step in 0.15 ns under its reset, and it was taken out again because its junction made MID more nonlinear (doc/dac.md).
 
@@ -79,8 +82,8 @@ The ground NMOS is 0.42/0.3 um. A 1.5 um device was tried to hold the plates of 
 |---|---|
 | benches/bootstrap.sp | Switch with its real loads (15 units and two half units on a common TOP, the H and C_S drivers, a `topreset` cell holding TOP at VCM and a lumped bridge and lower section). SAMPLE, the driver enable, the code and the TOP reset come from sky130_fd_sc_hd__buf_2 on VDDD, and VIN comes through 100 ohm. Two frames turn on and off with 1.7 V and 1.6 V at the input, and the second tracks a 10 mV/ns ramp down to 0 V |
 | benches/blocks/driver.sp | Drivers of size 8, 4, 2, 1 and 0.5, each loading its group in series with the rest of a 2.2 pF top node, and a size-8 driver held off with its output at 0 V and at VREF |
-| benches/blocks/ccswitch.sp | Charge drawn by each state for a 10 mV step of MID at 0.1, 0.8 and 1.5 V, plate settling after ON edges for one unit and for 16 units, and leakage out of MID at its range ends |
-| benches/blocks/topreset.sp | Settling of every switch from the far end of its node's range, TOP switch resistance at VCM, TOP step at the fall of its reset, and 1 us of drift with every switch off |
+| benches/blocks/ccswitch.sp | Charge drawn by each state for a 10 mV step of MID at 0.1, 0.8 and 1.5 V, plate settling after ON edges for one unit and for a 16-unit bit, leakage out of MID at its range ends, and the charge of one `units=16` switch against 16 unit switches (repeat_error_pct) |
+| benches/blocks/topreset.sp | Settling of every switch from the far end of its node's range, the turn-on of the MID to VSS switch, leakage of the VREF switches at the range ends, TOP switch resistance at VCM, TOP step at the fall of its reset, and 1 us of drift with every switch off |
 
 The bootstrap testbench prints `track_tau_ns`, the largest lag over the levels 1.6, 1.5, 0.8 and 0.1 V on H9 and SA. The lag is read as the time by which the voltage across a group, offset by VCM, crosses each level after the input does, and on a ramp that lag equals the time constant of the whole path (source, switch, group and TOP switch). `lag_spread_ns` is the largest minus the smallest of those eight lags. `max_device_v` is the largest voltage between any two terminals of any MOS device in the generator and the switches over the whole run, with the exceptions above.
 
