@@ -62,7 +62,7 @@ Run the tests and the whole sign-off (about 30 minutes on 8 cores):
 
 ## Results
 
-Every figure below was made by `.ci/run` in a clean clone of the commit that added the drawn array, next to a read-only copy of the shared folder, with an empty HOME. The convert and bridge testbenches simulate the DAC as the extracted array and every other block as its schematic. The comparator and bootstrap rows are on the schematic. The bridge rows draw 5 fixed mismatch seeds at each corner and the comparator row 30. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high) and ff_hot (1.89 V, 85 C, passives low).
+Every figure below was made by `signoff run` through `.ci/run` in a clean clone of main on 2026-12-24, next to a read-only copy of the shared folder, with an empty HOME. The convert and bridge testbenches simulate the DAC as the extracted array and every other block as its schematic. The comparator and bootstrap rows are on the schematic. The bridge rows draw 5 fixed mismatch seeds at each corner and the comparator row 30. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high) and ff_hot (1.89 V, 85 C, passives low).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ Every figure below was made by `.ci/run` in a clean clone of the commit that add
 | cc_step, drawn array alone | 0.25 LSB | 0.163 LSB | 0.207 LSB | 0.128 LSB | extracted array | met |
 | Model, agreement, logic and flow rows | | | | | | not built yet |
 
-The six inputs convert to 53, 232, 418, 584, 770 and 949 at tt and ff_hot, and to 52, 232, 417, 584, 770 and 949 at ss_cold. The stored C_C codes are 16 or 17 on side P and 17 on side N at tt, 16 and 17 at ss_cold, and 16 to 18 and 16 or 17 at ff_hot, with mismatch. The drawn array is 118.44 x 107.68 um (12754 um2 in signoff's figure), with zero DRC errors in the KLayout deck and Magic's full rules and an LVS match of 130 devices and 43 ports.
+The six inputs convert to 53, 232, 418, 584, 770 and 949 at tt and ff_hot, and to 52, 232, 417, 584, 770 and 949 at ss_cold. The stored C_C codes are 16 or 17 on side P and 17 on side N at tt, 16 and 17 at ss_cold, and 16 to 18 and 16 or 17 at ff_hot, with mismatch. Without mismatch at ff_hot, calibration ends with CAL_ERR high, because side P's search A returns 31 (doc/dac.md, Input sweep); the conversion is not affected and none of the mismatch runs raises CAL_ERR. The drawn array is 118.44 x 107.68 um (12754 um2 in signoff's figure), with zero DRC errors in the KLayout deck and Magic's full rules and an LVS match of 130 devices and 43 ports.
 
 The project's own rows cover findings of the design review (doc/design_review.rst).
 
@@ -108,14 +108,17 @@ The block testbenches in benches/blocks/ are run by hand while designing, at the
 
 ## Run times
 
-Measured on 8 cores in the sign-off run above. Each ngspice run uses one thread.
+Each ngspice run uses one thread. The times below were measured on 8 cores in the `.ci/run` of the results above, while two input sweeps and the convert timing pair below ran on the same machine, so they are longer than on a quiet machine. An earlier `.ci/run` of the same circuits, with less beside it, took 950 s for the converter's rows.
 
 | Run | Time |
 |---|---|
-| convert testbench, one corner | 16 to 17 minutes (984 to 1037 s) |
-| bridge testbench, one seed at one corner | 5 to 6 minutes (307 to 360 s) |
-| comparator testbench, one seed | 5 s |
-| bootstrap testbench, one corner | 4 to 5 s |
-| `make test` as a whole (`.ci/run`) | 17 minutes 47 s |
+| convert testbench, one corner | 13 to 14 minutes (768 to 818 s) |
+| bridge testbench, one seed at one corner | 8 to 9 minutes (460 to 531 s) |
+| comparator testbench, one seed | 7 s |
+| bootstrap testbench, one corner | 10 s |
+| cdac configuration (DRC, LVS, extraction, C_C step at three corners, layout fault) | under 30 s |
+| `make test` as a whole (`.ci/run`) | 24 minutes 37 s (1477 s) |
 
-The convert testbench alone at tt took 9 minutes before each C_C unit got its own switch, which added 300 transistors.
+The convert testbench was timed old against new at tt, both started together on one machine: the circuit and testbench as they were before the drawn array took 1472 s, and the present ones on the extracted array 711 s, 48 %. Two changes made the difference. One C_C switch a bit, with its unit devices repeated by m on the kit devices, took 643 s against 851 s for the 62 repeated switch instances in an earlier pair, and the convert testbench now converts each input once and releases RST_N 7 cycles earlier. The ccswitch block testbench shows the charge of one `units=16` switch equal to that of 16 unit switches within 1e-7 % (doc/switches.md), and the bridge testbench of the earlier circuit gave the same trims, flips and stored codes (16 on both sides) for its 5 seeds at tt with both forms, and weight errors within 0.006 LSB.
+
+The input sweep (`make sweep`) takes about 20 minutes a corner.

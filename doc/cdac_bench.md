@@ -46,23 +46,21 @@ The schematic meets the row at every corner, from `signoff sim signoff/cdac.toml
 
 The largest step of the schematic lies between codes 0 and 1 at every corner. At ss_cold it is 0.212 LSB, which leaves 0.038 LSB to the limit of 0.25 LSB. The schematic carries no wiring and no reset switches, so its balance codes sit above the stored code 16 of the converter.
 
-The extracted array fails at every corner, from `signoff sim signoff/cdac.toml cdac --corner tt,ss_cold,ff_hot`, because its weight does not fall at every code. The figures below come from the progress lines of those runs. No balance code and no cc_step_lsb were printed.
+The extracted array meets the row at every corner in the sign-off run of README.md, with the bridges sized as in doc/dac.md.
 
-| Reading | tt | ss_cold | ff_hot |
+| Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Largest step, side P | 1.028 LSB, codes 23 to 24 | 0.952 LSB, codes 23 to 24 | 1.124 LSB, codes 23 to 24 |
-| Largest step, side N | 1.046 LSB, codes 23 to 24 | 0.969 LSB, codes 23 to 24 | 1.143 LSB, codes 23 to 24 |
-| Weight less 64 at code 16, side P | -0.612 LSB | -0.718 LSB | -0.537 LSB |
-| Weight less 64 at code 16, side N | -1.262 LSB | -1.293 LSB | -1.273 LSB |
-| Adjacent codes where the weight rises, side P | 13 | 8 | 14 |
+| cc_step_lsb | 0.163 | 0.207 | 0.128 |
+| balance_code_p | 19.49 | 18.23 | 21.76 |
+| balance_code_n | 19.96 | 18.94 | 21.13 |
+| weight_error_code16_p_lsb | +0.418 | +0.355 | +0.442 |
+| weight_error_code16_n_lsb | +0.471 | +0.477 | +0.413 |
 
-The cause is the coupling between the bottom plates of different C_C bits. While one bit is on and another is off, the capacitance between their plates loads MID. While both are on or both are off, it does not. The capacitance of C_C at a code is then no longer the sum of its bits. From code 5 to code 6, for example, bits 1 and 2 come to be both on, which removes their 5.8 fF of coupling (about two C_C steps) while bit 1 adds only one step, so the weight rises by 0.39 LSB at tt. The couplings in the extracted array are listed below, equal within 0.15 fF on both sides.
+The balance codes are those of this testbench, whose MID carries no reset switches and starts at VSS. The converter stores 16 to 18 at every corner (README.md). The balance codes and weights come from `signoff sim signoff/cdac.toml cdac --corner C` at each corner on the same array, which gave the same cc_step_lsb as the sign-off run.
 
-| Bits | 2 and 4 | 1 and 2 | 0 and 3 | 1 and 4 | 3 and 4 | 0 and 4 | 2 and 3 | 0 and 1 |
-|---|---|---|---|---|---|---|---|---|
-| Coupling, fF | 10.2 | 5.8 | 3.7 | 1.6 | 1.4 | 0.6 | 0.4 | 0.2 |
+### Design failure: coupling between C_C plates
 
-Each C_C bit must add its own capacitance whatever the other bits do. Route the plates of different bits apart, or with a shield on VSS between them, and keep the coupling between any two bits well under one 3 fF step.
+The first drawing of the array failed at every corner, because its weight did not fall at every code. While one bit is on and another is off, the capacitance between their plates loads MID; while both are on or both off, it does not. The capacitance of C_C at a code was then no longer the sum of its bits, and the weight rose by up to 0.39 LSB from code 5 to code 6 at tt. The couplings were 10.2 fF between bits 2 and 4, 5.8 fF between bits 1 and 2 and 3.7 fF between bits 0 and 3, against a 3 fF step. The fix runs every C_C trunk between a VSS line and a MID line (doc/layout.md), which leaves at most 1.06 fF between any two bits.
 
 ## Parasitics read back from the extraction
 
@@ -73,27 +71,21 @@ scripts/parasitics.py reads a flat netlist of the cdac subcircuit, as Magic's ex
 | c_p1_p_ff, c_p1_n_ff | Parasitic capacitance from MID to every node but TOP of the same side |
 | c_p2_p_ff, c_p2_n_ff | Parasitic capacitance directly between TOP and MID, beside C_BU |
 | mim_units | cap_mim_m3_1 devices whose plates are on two different nets |
+| c_plow_p_ff, c_plow_n_ff | Parasitic capacitance from LOW to every node but MID (printed by the script alone) |
+| c_pbl_p_ff, c_pbl_n_ff | Parasitic capacitance directly between MID and LOW, beside C_BL (printed by the script alone) |
 
 Only the C elements that the extraction adds count as parasitic. The MIM devices do not, and a MIM with both plates on one net is a dummy, which LVS drops too. Net names are read in either case, and the pieces NET__n of a resistance extraction join their net. The reader follows `.include` lines, takes the first `cdac` subcircuit as ngspice does, and fails on a missing file, an empty netlist, a capacitor value that does not parse, a missing subcircuit, or a missing TOP or MID net. Run it on its own with
 
     python3 scripts/parasitics.py build/extracted/cdac.spice
 
-The extracted array of the runs above gives these figures at every corner, since the extraction does not change with the corner.
+The drawn array as it now stands gives these figures at every corner, since the extraction does not change with the corner.
 
 | Figure | Side P | Side N |
 |---|---|---|
-| C_P1 | 95.4 fF | 109.2 fF |
-| C_P2 | 11.6 fF | 11.9 fF |
+| C_P1 | 127.5 fF | 139.7 fF |
+| C_P2 | 12.9 fF | 12.7 fF |
+| C_P,LOW | 80.8 fF | 84.9 fF |
+| C_PBL | 11.3 fF | 11.6 fF |
 | MIM units | 65 | 65 |
 
-mim_units is 130, and the array holds 82 dummies besides. C_P1 divides as follows.
-
-| Part of C_P1 | Side P | Side N |
-|---|---|---|
-| To the M bottom plates | 41.0 fF | 41.0 fF |
-| To VSS and the substrate | 28.0 fF | 41.9 fF |
-| To the C_C bottom plates | 11.7 fF | 11.7 fF |
-| To LOW | 11.1 fF | 11.0 fF |
-| To the H, C_S, L and dummy plates and the other side | 3.6 fF | 3.7 fF |
-
-Note that the 41 fF to the M bottom plates steps with the lower part, so it adds to the weight of M rather than loading MID. C_BU was sized with an estimated 15 fF of wiring on MID and 2 fF across C_BU (doc/dac.md). Side N has 14 fF more to ground than side P, so its weight lies about 0.65 LSB lower at tt and the two sides need different C_C codes.
+mim_units is 130. About 42 fF of C_P1 runs to the M bottom plates, the capacitance that the extraction adds between the plates of every unit (about 5.7 fF a unit). The shields of the C_C trunks add about 30 fF to C_P1 against the first drawing (95.4 and 109.2 fF). Side N carries about 12 fF more, mostly on its longer MID strap (doc/layout.md).

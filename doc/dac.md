@@ -66,6 +66,18 @@ Before the fix, every seed read +0.11 to +0.29 LSB, the worst in search B's cond
 
 The conversion's condition reads +0.05 to +0.11 LSB, which is the half-step bias of the rounding and the level dependence. The figures at the other corners are in README.md.
 
+## Input sweep
+
+benches/sweep.sp takes the differential input from -1.6 V to +1.6 V in 17 steps of 0.2 V, one conversion each, on the extracted array (`make sweep`). It checks that MID and LOW stay inside the limits of the rows convert_node_floor (-0.1 V) and convert_node_headroom (0 V) over the whole range, which the six inputs of the convert testbench do not reach (Design review of the architecture, R1).
+
+| Figure | tt | ff_hot |
+|---|---|---|
+| Lowest MID or LOW | -0.074 V (LOW_N) | -0.075 V (LOW_N) |
+| VDDA less the highest MID or LOW | 0.125 V | 0.214 V |
+| Codes from -1.6 V to +1.6 V | 0, 62, 126, 190, 254, 318, 382, 446, 510, 575, 639, 703, 767, 831, 895, 959, 1023 | 0, 63, 127, 191, 254, 319, 382, 446, 510, 575, 639, 702, 766, 830, 894, 958, 1022 |
+
+Both corners stay inside the limits, from `signoff sim benches/long.toml sweep --corner tt` and `--corner ff_hot` on the array of README.md. Each conversion is 64 codes from the last, and the ends clip at 0 and 1023. The ff_hot run has no mismatch and ended calibration with CAL_ERR high. Its search A on side P returned 31, because the offset left after the trim spread the two flips of side P to 31 and 5 around a balance near 18, and it stored 18. The same happened in the convert testbench at ff_hot in the sign-off run (flips 31 and 5, stored 18, CAL_ERR high), while its fit error stayed at 0.21 LSB. None of the 15 bridge runs with mismatch raised CAL_ERR. The flips spread by up to 13 steps either side of the balance, more than the 7.8 steps of one trim code at ff_hot, so part of the offset moves between the offset null and the searches. This is open. Centring the stored code lower at ff_hot, or a trim element finer than one LSB (doc/controller.md, Unmet case), would keep the flips off the ends.
+
 ## Design failures
 
 ### Off C_C switches broke the binary steps
