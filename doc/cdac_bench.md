@@ -50,13 +50,13 @@ The extracted array meets the row at every corner in the sign-off run of README.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cc_step_lsb | 0.163 | 0.207 | 0.128 |
-| balance_code_p | 19.49 | 18.23 | 21.76 |
-| balance_code_n | 19.96 | 18.94 | 21.13 |
-| weight_error_code16_p_lsb | +0.418 | +0.355 | +0.442 |
-| weight_error_code16_n_lsb | +0.471 | +0.477 | +0.413 |
+| cc_step_lsb | 0.163 | 0.206 | 0.128 |
+| balance_code_p | 17.52 | 16.73 | 18.61 |
+| balance_code_n | 18.01 | 17.51 | 18.24 |
+| weight_error_code16_p_lsb | +0.185 | +0.123 | +0.208 |
+| weight_error_code16_n_lsb | +0.239 | +0.246 | +0.180 |
 
-The balance codes are those of this testbench, whose MID carries no reset switches and starts at VSS. The converter stores 16 to 18 at every corner (README.md). The balance codes and weights come from `signoff sim signoff/cdac.toml cdac --corner C` at each corner on the same array, which gave the same cc_step_lsb as the sign-off run.
+The balance codes are those of this testbench, whose MID carries no reset switches and starts at VSS. The converter stores 13 to 17 (README.md). The balance codes and weights come from `signoff sim signoff/cdac.toml cdac --corner C` at each corner on the same array, which gave the same cc_step_lsb as the sign-off run.
 
 ### Design failure: coupling between C_C plates
 

@@ -11,7 +11,7 @@ cells/cdac.sp is written by scripts/gen_cdac.py (`make cdac`). Change the genera
 | Unit C | 130 fF, 7.91 um square | The kit's model gives 2 fF/um2 over the drawn side plus 0.15 um. The worst transition (511 to 512) carries 18 unit errors after calibration, and a sigma of 0.47 %·um over the square root of the area keeps three sigma of it inside 0.34 LSB (Design of a 12-bit 1 MSps SAR ADC Based on Capacitor Mismatch Analysis, section 3.1) |
 | C_S | two half units of 65 fF | One half goes to VREF and one to VSS after sampling, which cancels the 32 LSB that M, L and the dummy hold while sampling |
 | C_BL | (8 C + C_P,LOW) / 7 - C_PBL + trim = 141.7 fF (P), 142.0 fF (N) | Makes the lower section weigh one M unit on MID. C_P,LOW is read back from the extraction with 4 fF of reset switch added, C_PBL is the extracted wiring beside C_BL, and the trim (-7.7 fF) comes from the bit weights of the extracted array (below) |
-| C_BU | (8 C + C_P1 + C_C at code 16) / 7 - C_P2 + trim = 173.1 fF (P), 175.2 fF (N) | Makes M and the lower section weigh one unit on TOP with C_C at mid-range. C_P1 and C_P2 are read back, with 57.3 fF of reset and C_C switches added to C_P1, and the trim (-0.7 and -0.5 fF) comes from the code that the bridge testbench stores at tt (Design review of the architecture, R9) |
+| C_BU | (8 C + C_P1 + C_C at code 16) / 7 - C_P2 + trim = 172.3 fF (P), 174.4 fF (N) | Makes M and the lower section weigh one unit on TOP with C_C near mid-range. C_P1 and C_P2 are read back, with 57.3 fF of reset and C_C switches added to C_P1, and the trim (-1.5 and -1.3 fF) comes from the code that the bridge testbench stores at tt (Design review of the architecture, R9), centred so that no flip reaches the end of its range at ff_hot (Input sweep, below) |
 | C_C unit | 5.15 fF (1.46 um square), 1, 2, 4, 8 and 16 copies | A step of 3 fF net of its switch, 0.12 to 0.13 LSB of bridge weight at tt on the drawn array, range about +/-2 LSB |
 
 The sizes of the two sides differ because MID_N carries 12 fF more wiring than MID_P in the drawn array (doc/layout.md).
@@ -30,7 +30,7 @@ scripts/parasitics.py reads the extracted netlist of the drawn array (build/extr
 
 About 42 fF of C_P1 and 47 fF of C_P,LOW is the capacitance that the extraction adds between the top plate and the bottom plate of every unit (about 5.7 fF a unit). It moves with the plates, so it acts as part of the units, and the formulas count it as load. That is why the C_BL trim is large. The units of every group carry the same share, so the binary ratios hold.
 
-The resize was made in two steps on the extracted array at tt. First the bit weights of benches/blocks/cdac.sp (`signoff sim benches/long.toml weights --corner tt`) showed L, the dummy and C_BL weighing 8.48 LSB against 8.09 LSB for the M3 unit (4.8 % heavy) with the sizes of the schematic, and 8.32 against 8.33 LSB after the trim. Then the bridge testbench (`signoff sim signoff/ginkgo.toml bridge --corner tt --samples 2`) stored codes 22 to 23 with the upper trims at +5.3 and +5.6 fF, and 15 to 16 with -0.7 and -0.5 fF.
+The resize was made in two steps on the extracted array at tt. First the bit weights of benches/blocks/cdac.sp (`signoff sim benches/long.toml weights --corner tt`) showed L, the dummy and C_BL weighing 8.48 LSB against 8.09 LSB for the M3 unit (4.8 % heavy) with the sizes of the schematic, and 8.32 against 8.33 LSB after the trim. Then the bridge testbench (`signoff sim signoff/ginkgo.toml bridge --corner tt --samples 2`) stored codes 22 to 23 with the upper trims at +5.3 and +5.6 fF, and 15 to 16 with -0.7 and -0.5 fF. Once the TOP reset was delayed (design failures below), those trims stored 16 to 17 at tt and 16 to 18 at ff_hot, where the nominal run raised CAL_ERR. The trims of -1.5 and -1.3 fF store 15 at tt and 13 to 15 at ff_hot.
 
 ## Block testbench
 
@@ -55,7 +55,7 @@ The residual at the stored code splits into four parts. The figures are from `si
 | Level dependence | search B reads 0.03 to 0.13 LSB above search A, the conversion between them | partly, the mean of the searches tracks the conversion | It cancels in the mean of the two searches to within about 0.03 LSB |
 | Offset residual | the trim leaves up to 6.7 steps, which moves the two flips apart | no | It drops out of the mean of the flips |
 
-Before the fix, every seed read +0.11 to +0.29 LSB, the worst in search B's condition (0.293 LSB, side N). TOP_P minus TOP_N read just before each test edge of side P's calibration showed why. It sat at -0.166 mV in search A and +0.129 mV in search B against +0.031 mV in the offset null, so the searches saw the lower part about one step lighter than the trials did. After the fix the same two seeds read:
+These runs used the upper trims of -0.7 and -0.5 fF. Before the fix, every seed read +0.11 to +0.29 LSB, the worst in search B's condition (0.293 LSB, side N). TOP_P minus TOP_N read just before each test edge of side P's calibration showed why. It sat at -0.166 mV in search A and +0.129 mV in search B against +0.031 mV in the offset null, so the searches saw the lower part about one step lighter than the trials did. After the fix the same two seeds read:
 
 | Seed | Side | Flips A and B | Stored | Search A | Search B | Conversion |
 |---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ benches/sweep.sp takes the differential input from -1.6 V to +1.6 V in 17 steps 
 | VDDA less the highest MID or LOW | 0.125 V | 0.214 V |
 | Codes from -1.6 V to +1.6 V | 0, 62, 126, 190, 254, 318, 382, 446, 510, 575, 639, 703, 767, 831, 895, 959, 1023 | 0, 63, 127, 191, 254, 319, 382, 446, 510, 575, 639, 702, 766, 830, 894, 958, 1022 |
 
-Both corners stay inside the limits, from `signoff sim benches/long.toml sweep --corner tt` and `--corner ff_hot` on the array of README.md. Each conversion is 64 codes from the last, and the ends clip at 0 and 1023. The ff_hot run has no mismatch and ended calibration with CAL_ERR high. Its search A on side P returned 31, because the offset left after the trim spread the two flips of side P to 31 and 5 around a balance near 18, and it stored 18. The same happened in the convert testbench at ff_hot in the sign-off run (flips 31 and 5, stored 18, CAL_ERR high), while its fit error stayed at 0.21 LSB. None of the 15 bridge runs with mismatch raised CAL_ERR. The flips spread by up to 13 steps either side of the balance, more than the 7.8 steps of one trim code at ff_hot, so part of the offset moves between the offset null and the searches. This is open. Centring the stored code lower at ff_hot, or a trim element finer than one LSB (doc/controller.md, Unmet case), would keep the flips off the ends.
+Both corners stay inside the limits, from `signoff sim benches/long.toml sweep --corner tt` and `--corner ff_hot` with the upper trims of -0.7 and -0.5 fF. The present trims store one to three codes lower, which moves MID by a few millivolts at most. Each conversion is 64 codes from the last, and the ends clip at 0 and 1023. The ff_hot run has no mismatch and ended calibration with CAL_ERR high. Its search A on side P returned 31, because the offset left after the trim spread the two flips of side P to 31 and 5 around a balance near 18, and it stored 18. The same happened in the convert testbench at ff_hot in an earlier sign-off run with those trims (flips 31 and 5, stored 18, CAL_ERR high), while its fit error stayed at 0.21 LSB. None of the 15 bridge runs with mismatch raised CAL_ERR. The flips spread by up to 13 steps either side of the balance, more than the 7.8 steps of one trim code at ff_hot, so part of the offset moves between the offset null and the searches. The stored code was therefore centred lower, with upper trims of -1.5 and -1.3 fF. The convert testbench at ff_hot without mismatch then ends with flips 27 and 3 on side P and 25 and 3 on side N and no CAL_ERR (`signoff sim signoff/ginkgo.toml convert --corner ff_hot`). The margin is three codes at either end. Why the offset moves between the offset null and the searches is not found yet, and a trim element finer than one LSB (doc/controller.md, Unmet case) would widen the margin.
 
 ## Design failures
 
