@@ -85,7 +85,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - V3
      - The plates of on C_C units dip below VSS during calibration because MID falls in 0.15 ns.
      - moderate
-     - The VSS resets of MID and LOW turn on over 2 ns, and the C_C lines switch ahead of the drivers (six attempts in doc/dac.md). On the drawn array the lowest plate is -0.092 V at ff_hot.
+     - The VSS resets of MID and LOW turn on over 2 ns, and the C_C lines switch ahead of the drivers (six attempts in doc/dac.md). On the drawn array the lowest plate was -0.092 V at ff_hot, and -0.107 V once the stored code was centred lower to keep calibration off CAL_ERR at ff_hot, so the row is listed as missed.
      - Row calibration_plate_floor, every corner, 5 seeds.
    * - V4
      - The convert testbench took 16 to 39 minutes a corner, which leaves no room for the agreement testbench.

@@ -37,7 +37,7 @@ Run a conversion at the typical corner (about 7 minutes):
 
     make convert
 
-Run the tests and the whole sign-off (about 30 minutes on 8 cores):
+Run the tests and the whole sign-off (about 15 minutes on 8 cores):
 
     make test
 
@@ -68,23 +68,23 @@ Every figure below was made by `signoff run` through `.ci/run` in a clean clone 
 |---|---|---|---|---|---|---|
 | dc_fit_typical, fit error of six DC inputs | 1 LSB at tt | 0.21 LSB | | | extracted array | met |
 | dc_fit | 1.5 LSB | 0.21 LSB | 0.42 LSB | 0.21 LSB | extracted array | met |
-| bridge_error, worst of 6 conditions and 5 seeds | 0.25 LSB | 0.197 LSB | 0.172 LSB | 0.189 LSB | extracted array | met |
+| bridge_error, worst of 6 conditions and 5 seeds | 0.25 LSB | 0.173 LSB | 0.196 LSB | 0.165 LSB | extracted array | met |
 | offset_sigma, 30 seeds | 6 mV | 2.56 mV | 2.55 mV | 2.57 mV | schematic | met |
 | power, VDDA and VREF at 1 MS/s | 100 uW at tt | 30.4 uW | | | extracted array | met |
-| cc_step, drawn array alone | 0.25 LSB | 0.163 LSB | 0.207 LSB | 0.128 LSB | extracted array | met |
+| cc_step, drawn array alone | 0.25 LSB | 0.163 LSB | 0.206 LSB | 0.128 LSB | extracted array | met |
 | Model, agreement, logic and flow rows | | | | | | not built yet |
 
-The six inputs convert to 53, 232, 418, 584, 770 and 949 at tt and ff_hot, and to 52, 232, 417, 584, 770 and 949 at ss_cold. The stored C_C codes are 16 or 17 on side P and 17 on side N at tt, 16 and 17 at ss_cold, and 16 to 18 and 16 or 17 at ff_hot, with mismatch. Without mismatch at ff_hot, calibration ends with CAL_ERR high, because side P's search A returns 31 (doc/dac.md, Input sweep); the conversion is not affected and none of the mismatch runs raises CAL_ERR. The drawn array is 118.44 x 107.68 um (12754 um2 in signoff's figure), with zero DRC errors in the KLayout deck and Magic's full rules and an LVS match of 130 devices and 43 ports.
+The six inputs convert to 53, 232, 418, 584, 770 and 949 at tt and ff_hot, and to 52, 232, 417, 584, 770 and 949 at ss_cold. With mismatch the stored C_C codes are 14 or 15 at tt, 14 to 16 at ss_cold, and 13 to 15 at ff_hot, and no run raises CAL_ERR. The flip codes of the searches stay within 5 to 23. Without mismatch at ff_hot the flips of side P are 27 and 3, three codes from the ends of their range (doc/dac.md, Input sweep). The drawn array is 118.44 x 107.66 um (12751 um2 in signoff's figure), with zero DRC errors in the KLayout deck and Magic's full rules and an LVS match of 130 devices and 43 ports.
 
 The project's own rows cover findings of the design review (doc/design_review.rst).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| convert_node_floor, lowest MID or LOW in conversion | -0.1 V | -0.022 V | -0.020 V | -0.014 V | extracted array | met |
+| convert_node_floor, lowest MID or LOW in conversion | -0.1 V | -0.022 V | -0.020 V | -0.013 V | extracted array | met |
 | convert_node_headroom, VDDA less the highest | 0 V | 0.147 V | 0.055 V | 0.237 V | extracted array | met |
-| calibration_node_floor, lowest MID or LOW in calibration | -0.1 V | -0.076 V | -0.080 V | -0.074 V | extracted array | met |
+| calibration_node_floor, lowest MID or LOW in calibration | -0.1 V | -0.077 V | -0.080 V | -0.075 V | extracted array | met |
 | calibration_node_headroom | 0 V | 0.129 V | 0.043 V | 0.219 V | extracted array | met |
-| calibration_plate_floor, lowest C_C plate in calibration | -0.1 V | -0.089 V | -0.083 V | -0.092 V | extracted array | met |
+| calibration_plate_floor, lowest C_C plate in calibration | -0.1 V | -0.090 V | -0.083 V | -0.107 V | extracted array | missed at ff_hot on 2 of 5 seeds, listed in signoff/pending |
 | sampling_lag, tracking lag at 0.1 to 1.6 V | 2 ns | 0.71 ns | 1.05 ns | 0.54 ns | schematic | met |
 | bootstrap_device_voltage | 1.95 V | 1.83 V | 1.76 V | 1.91 V | schematic | met |
 | layout_unit_count, MIM units in the extracted array | 130 | 130 | 130 | 130 | extracted array | met |
@@ -108,17 +108,19 @@ The block testbenches in benches/blocks/ are run by hand while designing, at the
 
 ## Run times
 
-Each ngspice run uses one thread. The times below were measured on 8 cores in the `.ci/run` of the results above, while two input sweeps and the convert timing pair below ran on the same machine, so they are longer than on a quiet machine. An earlier `.ci/run` of the same circuits, with less beside it, took 950 s for the converter's rows.
+Each ngspice run uses one thread. The times below were measured on 8 cores in the `.ci/run` of the results above, with nothing else running.
 
 | Run | Time |
 |---|---|
-| convert testbench, one corner | 13 to 14 minutes (768 to 818 s) |
-| bridge testbench, one seed at one corner | 8 to 9 minutes (460 to 531 s) |
-| comparator testbench, one seed | 7 s |
-| bootstrap testbench, one corner | 10 s |
+| convert testbench, one corner | 6.5 to 7 minutes (393 to 416 s) |
+| bridge testbench, one seed at one corner | 3.5 to 5 minutes (214 to 287 s) |
+| comparator testbench, one seed | 5 s |
+| bootstrap testbench, one corner | 5 s |
 | cdac configuration (DRC, LVS, extraction, C_C step at three corners, layout fault) | under 30 s |
-| `make test` as a whole (`.ci/run`) | 24 minutes 37 s (1477 s) |
+| converter rows, signoff/ginkgo.toml spec | 774 s |
+| comparator fault, 90 offset runs again | 62 s |
+| `make test` as a whole (`.ci/run`) | 14 minutes 19 s (859 s) |
 
-The convert testbench was timed old against new at tt, both started together on one machine: the circuit and testbench as they were before the drawn array took 1472 s, and the present ones on the extracted array 711 s, 48 %. Two changes made the difference. One C_C switch a bit, with its unit devices repeated by m on the kit devices, took 643 s against 851 s for the 62 repeated switch instances in an earlier pair, and the convert testbench now converts each input once and releases RST_N 7 cycles earlier. The ccswitch block testbench shows the charge of one `units=16` switch equal to that of 16 unit switches within 1e-7 % (doc/switches.md), and the bridge testbench of the earlier circuit gave the same trims, flips and stored codes (16 on both sides) for its 5 seeds at tt with both forms, and weight errors within 0.006 LSB.
+The convert testbench was timed old against new at tt, both started together on one machine while an earlier sign-off run and two input sweeps shared it: the circuit and testbench as they were before the drawn array took 1472 s, and the present ones on the extracted array 711 s, 48 %. The bridges were trimmed by 0.8 fF after that pair, which does not change the run time. Two changes made the difference. One C_C switch a bit, with its unit devices repeated by m on the kit devices, took 643 s against 851 s for the 62 repeated switch instances in an earlier pair, and the convert testbench now converts each input once and releases RST_N 7 cycles earlier. The ccswitch block testbench shows the charge of one `units=16` switch equal to that of 16 unit switches within 1e-7 % (doc/switches.md), and the bridge testbench of the earlier circuit gave the same trims, flips and stored codes (16 on both sides) for its 5 seeds at tt with both forms, and weight errors within 0.006 LSB.
 
 The input sweep (`make sweep`) takes about 20 minutes a corner.

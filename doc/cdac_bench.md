@@ -56,7 +56,7 @@ The extracted array meets the row at every corner in the sign-off run of README.
 | weight_error_code16_p_lsb | +0.185 | +0.123 | +0.208 |
 | weight_error_code16_n_lsb | +0.239 | +0.246 | +0.180 |
 
-The balance codes are those of this testbench, whose MID carries no reset switches and starts at VSS. The converter stores 13 to 17 (README.md). The balance codes and weights come from `signoff sim signoff/cdac.toml cdac --corner C` at each corner on the same array, which gave the same cc_step_lsb as the sign-off run.
+The balance codes are those of this testbench, whose MID carries no reset switches and starts at VSS. The converter stores 13 to 16 (README.md). The balance codes and weights come from `signoff sim signoff/cdac.toml cdac --corner C` at each corner on the same array, which gave the same cc_step_lsb as the sign-off run.
 
 ### Design failure: coupling between C_C plates
 

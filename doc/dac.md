@@ -30,7 +30,7 @@ scripts/parasitics.py reads the extracted netlist of the drawn array (build/extr
 
 About 42 fF of C_P1 and 47 fF of C_P,LOW is the capacitance that the extraction adds between the top plate and the bottom plate of every unit (about 5.7 fF a unit). It moves with the plates, so it acts as part of the units, and the formulas count it as load. That is why the C_BL trim is large. The units of every group carry the same share, so the binary ratios hold.
 
-The resize was made in two steps on the extracted array at tt. First the bit weights of benches/blocks/cdac.sp (`signoff sim benches/long.toml weights --corner tt`) showed L, the dummy and C_BL weighing 8.48 LSB against 8.09 LSB for the M3 unit (4.8 % heavy) with the sizes of the schematic, and 8.32 against 8.33 LSB after the trim. Then the bridge testbench (`signoff sim signoff/ginkgo.toml bridge --corner tt --samples 2`) stored codes 22 to 23 with the upper trims at +5.3 and +5.6 fF, and 15 to 16 with -0.7 and -0.5 fF. Once the TOP reset was delayed (design failures below), those trims stored 16 to 17 at tt and 16 to 18 at ff_hot, where the nominal run raised CAL_ERR. The trims of -1.5 and -1.3 fF store 15 at tt and 13 to 15 at ff_hot.
+The resize was made in two steps on the extracted array at tt. First the bit weights of benches/blocks/cdac.sp (`signoff sim benches/long.toml weights --corner tt`) showed L, the dummy and C_BL weighing 8.48 LSB against 8.09 LSB for the M3 unit (4.8 % heavy) with the sizes of the schematic, and 8.32 against 8.33 LSB after the trim. Then the bridge testbench (`signoff sim signoff/ginkgo.toml bridge --corner tt --samples 2`) stored codes 22 to 23 with the upper trims at +5.3 and +5.6 fF, and 15 to 16 with -0.7 and -0.5 fF. Once the TOP reset was delayed (design failures below), those trims stored 16 to 17 at tt and 16 to 18 at ff_hot, where the nominal run raised CAL_ERR. The trims of -1.5 and -1.3 fF store 14 or 15 at tt and 13 to 15 at ff_hot.
 
 ## Block testbench
 
@@ -105,7 +105,7 @@ What was left after these three is a dip of about 0.1 V for under 0.3 ns on the 
 | 5b. As 4, with three delay gates on each C_C line instead of one | -0.107 V | the same effect as 5, with 20 more cells; not kept |
 | 6. As 5, with the pre-inverters of the M, L and dummy drivers slowed (0.42/1 um) | -0.102 V | MID fell to -0.090 V under its reset, because the reset now acts before the plates have fallen; not kept |
 
-Attempt 4 alone moved the worst dip to a unit that turns on or off at a trial's pre edge. The delay gate let it change state 0.3 ns after the edge, while the slower MID was still falling, and its plate fell to -0.127 V. Attempt 5 removes that. What remains is the dip of units that stay on in the test step of search B, where the lower part falls by VREF and MID, which floats then, falls with the drivers' edge. No reset acts there, so the slowed reset cannot help it, and slowing the drivers moves the undershoot to MID itself (attempt 6). With attempts 4 and 5 and the drawn array, the row calibration_plate_floor is met at every corner with 5 seeds: the lowest plate is -0.092 V at ff_hot, -0.089 V at tt and -0.083 V at ss_cold, in the sign-off run of README.md. The extraction adds capacitance from each C_C plate net to VSS, which divides the kick of the falling MID further than the schematic did (-0.108 V at tt). The margin is small, so a stronger ground device that does not load MID when the bit is off, or a falling edge of the M and L drivers slowed in calibration alone, remain the ways to widen it.
+Attempt 4 alone moved the worst dip to a unit that turns on or off at a trial's pre edge. The delay gate let it change state 0.3 ns after the edge, while the slower MID was still falling, and its plate fell to -0.127 V. Attempt 5 removes that. What remains is the dip of units that stay on in the test step of search B, where the lower part falls by VREF and MID, which floats then, falls with the drivers' edge. No reset acts there, so the slowed reset cannot help it, and slowing the drivers moves the undershoot to MID itself (attempt 6). With attempts 4 and 5 and the drawn array, the row calibration_plate_floor was met at every corner with 5 seeds: the lowest plate was -0.092 V at ff_hot, -0.089 V at tt and -0.083 V at ss_cold, in a sign-off run with the upper trims at -0.7 and -0.5 fF. The extraction adds capacitance from each C_C plate net to VSS, which divides the kick of the falling MID further than the schematic did (-0.108 V at tt). Centring the stored code lower (Input sweep) then took that margin away: with the stored code one to three codes lower, the lowest plate is -0.107 V at ff_hot on 2 of 5 seeds in the sign-off run of README.md, and the row is listed as missed again. A stronger ground device that does not load MID when the bit is off, or a falling edge of the M and L drivers slowed in calibration alone, are the ways left open.
 
 ### Stored code 17 at tt
 

@@ -1,6 +1,6 @@
 # DAC array layout
 
-The DAC array of both sides is one hard layout of 130 cap_mim_m3_1 units, drawn by layout/cdac.py on klayout.db into build/layout/cdac.gds. The script reads the instances, their nets and their sizes from cells/cdac.sp each time it runs. When the bridges are resized you rerun it, and nothing else changes. With the bridges of cells/cdac.sp now (9.227 and 9.279 um upper, 8.279 um lower) it measures 118.44 x 107.75 um.
+The DAC array of both sides is one hard layout of 130 cap_mim_m3_1 units, drawn by layout/cdac.py on klayout.db into build/layout/cdac.gds. The script reads the instances, their nets and their sizes from cells/cdac.sp each time it runs. When the bridges are resized you rerun it, and nothing else changes. With the bridges of cells/cdac.sp now (9.131 and 9.188 um upper, 8.267 and 8.275 um lower) it measures 118.44 x 107.66 um.
 
 ![DAC array](cdac_layout.png)
 
@@ -80,7 +80,7 @@ Equal spacing still leaves each bit a little off its share of the units. Every t
 
 | Step | Command | Result | Time |
 |---|---|---|---|
-| Draw | `make layout` | 130 units, 36 inner dummies, 118.44 x 107.75 um | 0.4 s |
+| Draw | `make layout` | 130 units, 36 inner dummies, 118.44 x 107.66 um | 0.4 s |
 | Extract while working | `signoff extract signoff/cdac.toml cdac` | circuits match, build/extracted/cdac.spice | 1.4 s |
 | DRC, LVS and extraction | `signoff run signoff/cdac.toml --only drc,lvs,pex` | drc: no violation in the KLayout deck and Magic's full rules; lvs: 130 devices and 43 ports match; cdac.area_um2 = 12762; cdac.wiring_fF = 1355.2 | 4.6 s |
 | C_C step bench | `signoff sim signoff/cdac.toml cdac --corner tt` | see below | 15 s |
@@ -140,6 +140,10 @@ A bit's step grows with its capacitance to MID and shrinks with its capacitance 
 
 To check a resize, you can draw the array from a netlist with 10.2 um upper and 7.5 um lower bridges. It passes DRC at 118.44 x 108.67 um. With the largest bridge that the script accepts (10.91 um, 3 um over a unit) the array is 109.38 um tall.
 
+## Substrate
+
+The substrate under the array is tied to VSS by two p+ taps (tap, psdm, licon, li1, mcon, met1 and via1) under the met2 VSS line that joins the top dummies, one at each side. Without them the extraction put the capacitance of every net to the substrate on a floating node.
+
 ## Planted fault
 
 tests/faults/layout_unit_on_neighbour_track.patch lands the via2 of XH8P_0 on the H9P lane of the same column. After `make layout`, LVS finds nine H9P units and three H8P units and fails, which the faults check confirms.
@@ -154,6 +158,7 @@ tests/faults/layout_unit_on_neighbour_track.patch lands the via2 of XH8P_0 on th
 | MID to LOW coupling of 12.3 fF on P against 18.2 fF on N | With LOW in the centre and at the edge, the nested LN and MN straps ran side by side for 85 um | The columns were reordered so that the LOW pairs are neighbours, and VSS shields were put between the straps (11.3 and 11.6 fF now) |
 | C_C steps of the extracted array out of order, up to 1 LSB | Three lanes of different bits ran 0.5 um apart under each sub-column and gave 10 fF between C4 and C2 | One thin trunk a bit in the plate-free gaps, with the M lanes between them. The largest coupling between two bits fell from 10.2 to 2.6 fF |
 | C_C step of 0.305 LSB at tt, and the weight rising at four codes | The trunks of C0, C1 and C3 still ran side by side, with 1.7 and 1.6 fF from C0 to C1 and C3, against a step of about 3 fF. A fit of the weights also gave C3 an 8 % larger and C0 a 24 % smaller step per unit than C1 and C2 | The channels, trims and block described above. 0.165 LSB at tt and 0.209 LSB at ss_cold now |
+| The substrate capacitance of every net went to a floating node, untied_substrate, which joined the nets to each other in series | The array had no substrate contact, so Magic found no net for the substrate | Two p+ substrate taps under the top VSS line, at the sides of the array, tie the substrate to VSS |
 
 ### Attempts on the C_C step
 
