@@ -36,7 +36,7 @@ xlow_lo_feed low_lo_feed VSS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1
 * above VREF at 1.71 V, where a regular 5 um PMOS leaked 11 nA at ff and 85 C.
 xmid_cm MID RMCM VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmid_lo MID mid_lo_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmid_hi MID mid_hi_bar VREF VDDA sky130_fd_pr__pfet_01v8_hvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 0.8 kohm at ss_cold, 3.5 pA off at ff, 85 C, 1.71 V
+xmid_hi MID mid_hi_bar VREF VDDA sky130_fd_pr__pfet_01v8_hvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 0.8 kohm at ss_cold, 1 pA of channel leakage at ff, 85 C, 1.71 V
 
 * Reset LOW to VSS or VREF
 xlow_lo LOW low_lo_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -62,7 +62,7 @@ Run the tests and the whole sign-off (about 15 minutes on 8 cores):
 
 ## Results
 
-Every figure below was made by `signoff run` through `.ci/run` in a clean clone of main on 2026-12-24, next to a read-only copy of the shared folder, with an empty HOME. The convert and bridge testbenches simulate the DAC as the extracted array and every other block as its schematic. The comparator and bootstrap rows are on the schematic. The bridge rows draw 5 fixed mismatch seeds at each corner and the comparator row 30. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high) and ff_hot (1.89 V, 85 C, passives low).
+Every figure below was made by `signoff run` through `.ci/run` in a clean clone of main at commit 32be138 on 2026-12-24, next to a read-only copy of the shared folder, with an empty HOME. The convert and bridge testbenches simulate the DAC as the extracted array and every other block as its schematic. The comparator and bootstrap rows are on the schematic. The bridge rows draw 5 fixed mismatch seeds at each corner and the comparator row 30. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high) and ff_hot (1.89 V, 85 C, passives low).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|

@@ -186,6 +186,7 @@ The plate settles slowest at ss_cold, in the dead band of the transmission gate 
 
 | What failed | Cause | Fix |
 |---|---|---|
+| A C_C switch of one bit drawn as one device a kind with w scaled and nf = units stopped ngspice with a fatal model check (u0 negative) | The kit picks its model bin from the whole width with nf, so a 6.7 um PMOS took the bin of a wide device | The bit's switch repeats the unit devices with m and mult on the kit devices, which simulated equal to 16 separate unit switches |
 | The bootstrap run stopped with "timestep too small" at the first turn-on | With the kit's p-well to deep n-well diode on the two isolated p-wells, the trapezoidal step stalled there. Without it, and with Gear, the run went on | The isolated p-wells are fixed capacitors (0.45 fF/um2). The n-well diode of the boosted node stays |
 | With those diodes gone the run still stopped at input breakpoints, naming a source branch as the trouble node | Trapezoidal step control at a breakpoint of the input waveform together with the measure statements. The stall stays with the switch cell removed from the deck and goes away with the measure statements removed, so it is not in the cells | A 0.1 ns step limit and Gear integration in the bootstrap testbench |
 | The cascode saw 2.51 V at tt at turn-off with 1.7 V in | The pull-down and the guard pull-up switched together, so the guard reached VSS while the gate was still boosted | The capacitor bottom is pulled down first, which lowers the gate to one boost voltage, and the pull-down starts several stages later. 1.81 V at tt after all fixes |

@@ -36,3 +36,5 @@ benches/sweep.sp runs like the convert testbench with a staircase of 17 differen
 | Calibration node floor read -0.103 V at tt | The window ran 70 ns past CAL_DONE into the first frame, where LOW_P is reset to VREF from a calibration level | The window ends at CAL_DONE, measured in the run |
 | The input schedule could not be printed from .param values | A .control block cannot read .param values | The deck carries the frame start on a voltage source and computes the schedule from it |
 | The trial report named the pre edge of each trial as its test edge, so every step was read one cycle late | The wrapper compared the step counter before its update | The report is made at the edge that ends the pre cycle |
+| The first comparator fault (input pair 1.2 um wide) was not counted as caught | At ss_cold one seed's offset fell outside the +/-32 mV staircase of the offset testbench, so that run gave no value, and a run with no value is no catch | The fault draws the pair 1.5 um wide. Its offsets stay within +/-20 mV and its sigma is 8.7 mV at ss_cold |
+
