@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 
-.PHONY: setup rtl test-rtl test-python convert bridge comparator bootstrap array sweep signoff test cdac layout layout-plot
+.PHONY: setup rtl test-python convert bridge comparator bootstrap array sweep model agreement logic reset flow plots signoff test cdac layout layout-plot
 
 # Install the Python test runner
 setup:
@@ -26,13 +26,6 @@ rtl:
 	@mkdir -p build
 	iverilog -g2012 -Wall -o build/ginkgo_cosim.vvp rtl/ginkgo_ctrl.sv benches/cosim/ginkgo_cosim.sv
 	iverilog -g2012 -Wall -o build/bridge_cosim.vvp rtl/ginkgo_ctrl.sv benches/cosim/ginkgo_cosim.sv benches/cosim/bridge_cosim.sv
-
-# Run the controller testbench; a failure not listed in signoff/pending fails
-test-rtl:
-	@mkdir -p build
-	@iverilog -g2012 -Wall -o build/test_ctrl.vvp rtl/ginkgo_ctrl.sv tests/test_ctrl.sv
-	@vvp -n build/test_ctrl.vvp | tee build/test_ctrl.log
-	@$(PYTHON) scripts/listed_misses.py build/test_ctrl.log signoff/pending
 
 # Run the measurement tests
 test-python: setup
@@ -57,6 +50,30 @@ sweep: rtl layout
 comparator:
 	$(SIGNOFF) sim signoff/ginkgo.toml comparator --corner tt
 
+# Run the real-number model on two mismatch seeds at the typical corner
+model: layout
+	$(SIGNOFF) sim signoff/ginkgo.toml model --corner tt --samples 2
+
+# Convert five inputs on the transistors and on the model at the typical corner
+agreement: rtl layout
+	$(SIGNOFF) sim signoff/ginkgo.toml agreement --corner tt
+
+# Run the logic and reset testbenches of the controller in Icarus
+logic:
+	bash benches/logic/logic.sh
+
+reset:
+	bash benches/logic/reset.sh
+
+# Take the controller through the stock OpenROAD flow into build/flow
+flow:
+	bash flow/run.sh
+
+# Draw the datasheet plots from the model and the layout, outside CI
+plots: layout
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/plots.py
+
 bootstrap:
 	$(SIGNOFF) sim signoff/ginkgo.toml bootstrap --corner tt
 
@@ -67,4 +84,4 @@ signoff: rtl layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: setup rtl layout test-python test-rtl signoff
+test: setup rtl layout test-python signoff

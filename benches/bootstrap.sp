@@ -101,8 +101,40 @@ bcap_sa cap_sa 0 v=v(sa)-v(top)+v(vcm)
 .meas tran lag_sa_1v5_ns param='(sa_1v5-in_1v5)*1e9'
 .meas tran lag_sa_0v8_ns param='(sa_0v8-in_0v8)*1e9'
 .meas tran lag_sa_0v1_ns param='(sa_0v1-in_0v1)*1e9'
-.meas tran track_tau_ns param='max(max(max(lag_h9_1v6_ns,lag_h9_1v5_ns),max(lag_h9_0v8_ns,lag_h9_0v1_ns)),max(max(lag_sa_1v6_ns,lag_sa_1v5_ns),max(lag_sa_0v8_ns,lag_sa_0v1_ns)))'
-.meas tran lag_least_ns param='min(min(min(lag_h9_1v6_ns,lag_h9_1v5_ns),min(lag_h9_0v8_ns,lag_h9_0v1_ns)),min(min(lag_sa_1v6_ns,lag_sa_1v5_ns),min(lag_sa_0v8_ns,lag_sa_0v1_ns)))'
+* Read the lag at more levels for the model
+.meas tran in_1v4 when v(source)=1.4 fall=1 td=95n
+.meas tran in_1v2 when v(source)=1.2 fall=1 td=95n
+.meas tran in_1v0 when v(source)=1.0 fall=1 td=95n
+.meas tran in_0v6 when v(source)=0.6 fall=1 td=95n
+.meas tran in_0v4 when v(source)=0.4 fall=1 td=95n
+.meas tran in_0v2 when v(source)=0.2 fall=1 td=95n
+.meas tran h9_1v4 when v(cap_h9)=1.4 fall=1 td=95n
+.meas tran h9_1v2 when v(cap_h9)=1.2 fall=1 td=95n
+.meas tran h9_1v0 when v(cap_h9)=1.0 fall=1 td=95n
+.meas tran h9_0v6 when v(cap_h9)=0.6 fall=1 td=95n
+.meas tran h9_0v4 when v(cap_h9)=0.4 fall=1 td=95n
+.meas tran h9_0v2 when v(cap_h9)=0.2 fall=1 td=95n
+.meas tran sa_1v4 when v(cap_sa)=1.4 fall=1 td=95n
+.meas tran sa_1v2 when v(cap_sa)=1.2 fall=1 td=95n
+.meas tran sa_1v0 when v(cap_sa)=1.0 fall=1 td=95n
+.meas tran sa_0v6 when v(cap_sa)=0.6 fall=1 td=95n
+.meas tran sa_0v4 when v(cap_sa)=0.4 fall=1 td=95n
+.meas tran sa_0v2 when v(cap_sa)=0.2 fall=1 td=95n
+.meas tran lag_h9_1v4_ns param='(h9_1v4-in_1v4)*1e9'
+.meas tran lag_h9_1v2_ns param='(h9_1v2-in_1v2)*1e9'
+.meas tran lag_h9_1v0_ns param='(h9_1v0-in_1v0)*1e9'
+.meas tran lag_h9_0v6_ns param='(h9_0v6-in_0v6)*1e9'
+.meas tran lag_h9_0v4_ns param='(h9_0v4-in_0v4)*1e9'
+.meas tran lag_h9_0v2_ns param='(h9_0v2-in_0v2)*1e9'
+.meas tran lag_sa_1v4_ns param='(sa_1v4-in_1v4)*1e9'
+.meas tran lag_sa_1v2_ns param='(sa_1v2-in_1v2)*1e9'
+.meas tran lag_sa_1v0_ns param='(sa_1v0-in_1v0)*1e9'
+.meas tran lag_sa_0v6_ns param='(sa_0v6-in_0v6)*1e9'
+.meas tran lag_sa_0v4_ns param='(sa_0v4-in_0v4)*1e9'
+.meas tran lag_sa_0v2_ns param='(sa_0v2-in_0v2)*1e9'
+
+.meas tran track_tau_ns param='max(max(max(max(max(lag_h9_1v6_ns,lag_h9_1v5_ns),max(lag_h9_1v4_ns,lag_h9_1v2_ns)),max(max(lag_h9_1v0_ns,lag_h9_0v8_ns),max(lag_h9_0v6_ns,lag_h9_0v4_ns))),max(max(max(lag_h9_0v2_ns,lag_h9_0v1_ns),max(lag_sa_1v6_ns,lag_sa_1v5_ns)),max(max(lag_sa_1v4_ns,lag_sa_1v2_ns),max(lag_sa_1v0_ns,lag_sa_0v8_ns)))),max(max(lag_sa_0v6_ns,lag_sa_0v4_ns),max(lag_sa_0v2_ns,lag_sa_0v1_ns)))'
+.meas tran lag_least_ns param='min(min(min(min(min(lag_h9_1v6_ns,lag_h9_1v5_ns),min(lag_h9_1v4_ns,lag_h9_1v2_ns)),min(min(lag_h9_1v0_ns,lag_h9_0v8_ns),min(lag_h9_0v6_ns,lag_h9_0v4_ns))),min(min(min(lag_h9_0v2_ns,lag_h9_0v1_ns),min(lag_sa_1v6_ns,lag_sa_1v5_ns)),min(min(lag_sa_1v4_ns,lag_sa_1v2_ns),min(lag_sa_1v0_ns,lag_sa_0v8_ns)))),min(min(lag_sa_0v6_ns,lag_sa_0v4_ns),min(lag_sa_0v2_ns,lag_sa_0v1_ns)))'
 .meas tran lag_spread_ns param='track_tau_ns-lag_least_ns'
 
 * Measure the energy of the first frame from the generator's own supply

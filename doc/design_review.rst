@@ -26,22 +26,22 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The frame took 11 decisions for 10 bits, and the decision at cycle 4 came before the first code was applied.
      - serious
      - The edge of cycle 4 takes no decision; cycles 5 to 13 take bits 9 to 1 and cycle 0 takes bit 0.
-     - tests/test_ctrl.sv checks the decision edges and the frame timing; the convert testbench converts 1.37 V to 949 at tt.
+     - The logic testbench around the model checks the decision edges, the frame timing and the codes of inputs at 64-code boundaries and at +1.37 V (row logic_bench). The convert testbench converts 1.37 V to 949 at tt.
    * - R4
      - The rounded mean of two one-sided flips could be a whole step off, and noise was as large as a step.
      - serious
      - C_C step of 0.14 LSB from repeated units, stored code (c_A + c_B + 1) >> 1 with searches that return the last code before the flip, comparator noise under 0.2 mV rms (estimate). The plan's claim of half a step holds only for whole-step residual offsets; the stored code can sit up to one step (0.14 LSB) from the balance.
-     - tests/test_ctrl.sv (balance 10.01 stores 10; balance 15.55 with 2.5 steps of residual offset stores 16); the bridge testbench at every corner; comparator noise in doc/comparator.md. The model that prints the residual of each side beside its DNL is not built yet.
+     - The logic testbench (balance 10.01 stores 10; balance 15.55 with 2.5 steps of residual offset stores 16). The model testbench prints the stored-code error of each side against its noiseless balance beside the DNL for 20 seeds at every corner (rows model_dnl and model_sndr, doc/model.md). The bridge testbench at every corner.
    * - R5
      - The direction of each search step was implicit, so a wrong trim sign on side N could leave 47 mV of offset while the bridge testbench passed.
      - moderate
      - The controller keeps the six cases in one table, and CAL_ERR is set when a trim or flip code ends at the edge of its range.
-     - tests/test_ctrl.sv plants offsets of +/-20 mV and bridge errors of +/-1 LSB on each side. Its four cases with +/-2 LSB and +/-20 mV end in CAL_ERR and are listed misses (see below).
+     - The logic testbench plants offsets of +/-20 mV and bridge errors of +/-1 and +/-2 LSB on each side, with and without comparator noise, and checks the trim, flip and stored codes and CAL_ERR (row logic_bench). The cases with +/-2 LSB and +/-20 mV end in CAL_ERR, because the C_C range does not cover the bridge error and the offset left by the trim together, and are listed misses. A flipped entry of the table is a planted fault that the testbench catches.
    * - R6
      - RST_N released without a synchronizer could let part of the state leave reset a cycle late.
      - moderate
      - Two-flop reset synchronizer, asserted asynchronously and released synchronously.
-     - tests/test_ctrl.sv releases RST_N at five phases of CLK and checks for unknown outputs. The Icarus reset test and the flow's recovery slack are not built yet.
+     - The reset test releases RST_N at fifteen phases of CLK and in the middle of each side's calibration and of a conversion, and counts unknown outputs (row reset_test). The OpenROAD flow times recovery and removal of RST_N at the slow and fast corners with a 5 % derate (rows slack_slow and slack_fast, doc/flow.md).
    * - R7
      - A bootstrap pull-down cascode with its gate at VDDA saw 2.0 to 2.1 V at ff_hot with a 1.6 to 1.7 V input.
      - moderate
@@ -66,22 +66,22 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - Claimed that both searches return the first code past the balance, so (c_A + c_B + 1) >> 1 rounds up twice and biases the code by up to 1.5 steps (balance 15.55, offset 2.5 steps, flips 19 and 14, stored 17).
      - wrong for this design
      - None. The binary search keeps a trial bit while the lower part is still heavier, so it returns the last code before the flip. The example gives flips 18 and 13 and stores 16, 0.45 step from the balance. The suggested (c_A + c_B) >> 1 would store 15.
-     - tests/test_ctrl.sv runs this case with the offset of either sign.
+     - The logic testbench runs this case with the offset of either sign.
    * - C2
      - No testbench measured the sampling of a moving input, so a switch whose boost is weak at high input could add input-dependent lag that the DC testbenches and the model miss.
      - serious
-     - The bootstrap testbench measures the tracking lag of the largest and smallest groups at four input levels at every corner (row sampling_lag, with lag_spread_ns printed beside it). Applying the measured lag in the model's sampling waits for the model.
-     - bootstrap testbench, every corner. The model part is listed in signoff/pending.
+     - The bootstrap testbench measures the tracking lag of the largest and smallest groups at ten input levels at every corner (row sampling_lag, with lag_spread_ns printed beside it). The model samples each group at the input less its lag at that level times the input's slope.
+     - The bootstrap testbench, every corner. The model's SNDR with a 499 kHz sine at every corner (row model_sndr).
    * - V1
      - The weight of the lower part moves with the level of MID (-0.22 to +0.26 LSB from MID = 0.1 V to 1.5 V at tt), and the bridge testbench measured it only in search A's condition.
      - serious
      - The bridge testbench measures the weight in search A's, search B's and the conversion's condition on each side, with mismatch, and weight_error_lsb is the worst of the six. The residual is accounted for in doc/dac.md.
-     - The bridge testbench, every corner, 5 seeds (row bridge_error). Carrying the capacitance of MID against its level into the model waits for the model.
+     - The bridge testbench, every corner, 5 seeds (row bridge_error). The model carries the switch capacitance of MID and LOW against level, and its DNL covers every 64-code boundary (row model_dnl).
    * - V2
      - Comparator noise is about three quarters of a C_C step, and no transistor testbench can show it.
      - serious
      - The model calibrates through the real controller with noise on every decision.
-     - Not built yet: the model and its DNL and SNDR rows are listed in signoff/pending.
+     - The model testbench with noise on every decision of the calibration, 20 seeds at every corner (rows model_dnl and model_sndr), printing the stored-code error of each side. The logic testbench with a noisy comparator.
    * - V3
      - The plates of on C_C units dip below VSS during calibration because MID falls in 0.15 ns.
      - moderate

@@ -4,9 +4,11 @@ comparator input noise estimate
 .option sparse
 
 * Supplies and ideal inputs, so no source noise is counted
+* The input sits at input_dc, the offset of the comparator, so that it is balanced.
+.param input_dc = 0
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-vin inp common dc 0 ac 1
+vin inp common dc {input_dc} ac 1
 vcommon common 0 {vcm}
 vinn inn 0 {vcm}
 

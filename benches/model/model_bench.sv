@@ -1,0 +1,205 @@
+// Model testbench: calibration, ramps and a sine through the controller
+
+`timescale 1ns/1ps
+
+module model_bench;
+
+  localparam real PERIOD = 71.4;
+  localparam real FRAME = 14 * PERIOD;
+  localparam real PI = 3.14159265358979;
+
+  // Records, from plusargs
+  int ramp_hits = 32;
+  int sine_samples = 1024;
+  int sine_cycles = 509;
+  real sine_dbfs = -0.5;
+  string folder = ".";
+
+  logic clk = 1'b0, rst_n = 1'b0;
+  logic comp;
+  logic [9:0] dout;
+  logic drdy, cal_done, cal_err, sample, drv_on, rst_top, cmp_en;
+  logic [3:0] h_p, h_n;
+  logic [1:0] cs_p, cs_n;
+  logic [2:0] m_p, m_n, l_p, l_n;
+  logic dmy_p, dmy_n;
+  logic [4:0] cc_p, cc_n;
+  logic mid_cm_p, mid_lo_p, mid_hi_p, low_lo_p, low_hi_p;
+  logic mid_cm_n, mid_lo_n, mid_hi_n, low_lo_n, low_hi_n;
+  real vinp = 0.8, vinn = 0.8, slope_p = 0.0, slope_n = 0.0;
+
+  ginkgo_ctrl ctrl (.*);
+  ginkgo_model model (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // Differential input: a ramp or a sine from a start time
+  typedef enum {HOLD, RAMP, SINE} shape_t;
+  shape_t shape = HOLD;
+  real start_time = 0.0, level = 0.0, rate = 0.0, amplitude = 0.0, frequency = 0.0;
+
+  // Move the input only while it is sampled, the model reads it then
+  always @(posedge clk) if (sample) begin
+    real t, difference, slope;
+    t = ($realtime - start_time) * 1e-9;
+    case (shape)
+      RAMP: begin
+        difference = level + rate * t;
+        slope = rate;
+      end
+      SINE: begin
+        difference = amplitude * $sin(2 * PI * frequency * t);
+        slope = amplitude * 2 * PI * frequency * $cos(2 * PI * frequency * t);
+      end
+      default: begin
+        difference = level;
+        slope = 0.0;
+      end
+    endcase
+    vinp = model.vcm + difference / 2;
+    vinn = model.vcm - difference / 2;
+    slope_p = slope / 2;
+    slope_n = -slope / 2;
+  end
+
+  // Record codes into a file
+  task automatic record(input string name, input int count);
+    int file, taken;
+    file = $fopen({folder, "/", name}, "w");
+    if (file == 0) begin
+      $display("model_bench: error: cannot write %s/%s", folder, name);
+      $finish;
+    end
+    taken = 0;
+    while (taken < count) begin
+      @(posedge clk);
+      if (drdy) begin
+        $fdisplay(file, "%0d", dout);
+        taken++;
+      end
+    end
+    $fclose(file);
+  endtask
+
+  // Wait for the start of a frame, at its first rising edge
+  task automatic frame_start;
+    do @(posedge clk); while (!drdy);
+  endtask
+
+  // Ramp over the whole range with a set number of conversions a code
+  task automatic run_ramp(input string name);
+    int count;
+    real span;
+    span = 2 * model.vref * 1.02;
+    count = $rtoi(1024 * 1.02 * (ramp_hits + 1));
+    frame_start();
+    shape = RAMP;
+    level = -span / 2;
+    rate = span / (count * FRAME * 1e-9);
+    start_time = $realtime;
+    $display("model_bench: %s rises %.4f mV a conversion from %.4f V", name, 1e3 * span / count, -span / 2);
+    @(posedge clk);
+    frame_start();
+    record(name, count - 2);
+    shape = HOLD;
+    level = 0.0;
+  endtask
+
+  // Coherent sine, amplitude in dBFS of the VREF differential peak
+  task automatic run_sine(input string name);
+    frame_start();
+    shape = SINE;
+    amplitude = model.vref * $pow(10.0, sine_dbfs / 20);
+    frequency = sine_cycles / (sine_samples * FRAME * 1e-9);
+    start_time = $realtime + 3.5 * PERIOD;
+    @(posedge clk);
+    frame_start();
+    record(name, sine_samples);
+    shape = HOLD;
+    level = 0.0;
+  endtask
+
+  task automatic set_noise(input bit on);
+    model.comparator_noise_on = on;
+    model.ktc_noise_on = on;
+  endtask
+
+  // Balance of each side without noise, the fractional code where the weight error crosses zero
+  task automatic balance(input int side, output real code_at_zero, output real stored_error_lsb);
+    real error [32];
+    real found;
+    logic [4:0] stored;
+    for (int code = 0; code < 32; code++) begin
+      model.conversion_weight_error(side, 5'(code), found);
+      error[code] = found;
+    end
+    code_at_zero = -1.0;
+    for (int code = 0; code < 31; code++)
+      if (error[code] >= 0.0 && error[code + 1] < 0.0)
+        code_at_zero = code + error[code] / (error[code] - error[code + 1]);
+    stored = (side == 0) ? cc_p : cc_n;
+    stored_error_lsb = error[stored];
+    $display("model_bench: side %s weight error %.4f LSB at code 0, %.4f at 16, %.4f at 31",
+             side == 0 ? "P" : "N", error[0], error[16], error[31]);
+  endtask
+
+  initial begin
+    real balance_p, balance_n, error_p, error_n;
+    void'($value$plusargs("ramp_hits=%d", ramp_hits));
+    void'($value$plusargs("sine_samples=%d", sine_samples));
+    void'($value$plusargs("sine_cycles=%d", sine_cycles));
+    void'($value$plusargs("sine_dbfs=%f", sine_dbfs));
+    void'($value$plusargs("folder=%s", folder));
+
+    // Reset, then calibrate with noise on every decision
+    set_noise(1);
+    repeat (3) @(negedge clk);
+    #(PERIOD / 4) rst_n = 1'b1;
+    $display("model_bench: calibrating");
+    wait (cal_done === 1'b1);
+    @(posedge clk);
+    $display("model_bench: trim P %0d N %0d, flips P %0d %0d, N %0d %0d, stored P %0d N %0d, cal_err %0d",
+             ctrl.trim_p, ctrl.trim_n, ctrl.flip_a_p, ctrl.flip_b_p, ctrl.flip_a_n, ctrl.flip_b_n,
+             cc_p, cc_n, cal_err);
+    $display("stored_p = %0d", cc_p);
+    $display("stored_n = %0d", cc_n);
+    $display("cal_err = %0d", cal_err);
+
+    // Compare the stored codes with the noiseless balance
+    balance(0, balance_p, error_p);
+    balance(1, balance_n, error_n);
+    $display("balance_p = %.3f", balance_p);
+    $display("balance_n = %.3f", balance_n);
+    $display("stored_error_p_steps = %.3f", cc_p - balance_p);
+    $display("stored_error_n_steps = %.3f", cc_n - balance_n);
+    $display("stored_error_p_lsb = %.4f", error_p);
+    $display("stored_error_n_lsb = %.4f", error_n);
+
+    // Ramp the static transfer without noise; the calibration before it had noise on every decision
+    $display("model_bench: ramp of %0d conversions a code, without noise", ramp_hits);
+    set_noise(0);
+    run_ramp("ramp.txt");
+
+    // Convert a sine with kT/C and comparator noise
+    $display("model_bench: sine of %0d cycles in %0d samples at %.1f dBFS, with noise", sine_cycles, sine_samples, sine_dbfs);
+    set_noise(1);
+    run_sine("sine.txt");
+    set_noise(0);
+
+    // Ramp with C_C held at mid-scale, the DAC as drawn
+    frame_start();
+    @(negedge clk);
+    model.hold_cc_mid = 1;
+    $display("model_bench: ramp with C_C held at 16, without noise");
+    run_ramp("ramp_uncalibrated.txt");
+
+    $display("decisions = %0d", model.decisions);
+    $display("solves = %0d", model.solves);
+    $display("iterations = %0d", model.iterations);
+    $display("shorted_resets = %0d", model.shorted_resets);
+    $display("floating_cc_changes = %0d", model.floating_cc_changes);
+    $display("model_bench: done");
+    $finish;
+  end
+
+endmodule

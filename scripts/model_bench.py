@@ -1,0 +1,409 @@
+#!/usr/bin/env python3
+"""Model testbench: block parameters at one corner and seed, then the real-number model"""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import linearity  # noqa: E402
+import parasitics  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL_DECKS = ROOT / "benches" / "model"
+BLOCK_DECKS = {
+    "capacitors": MODEL_DECKS / "capacitors.sp",
+    "switches": MODEL_DECKS / "switches.sp",
+    "offset": ROOT / "benches" / "comparator.sp",
+    "noise": ROOT / "benches" / "blocks" / "comparator_noise.sp",
+    "lag": ROOT / "benches" / "bootstrap.sp",
+}
+SOURCES = [ROOT / "rtl" / "ginkgo_ctrl.sv", ROOT / "model" / "ginkgo_model.sv", MODEL_DECKS / "model_bench.sv"]
+
+SIDES = ("p", "n")
+GROUPS = ("h9", "h8", "h7", "h6", "sa", "sb", "m5", "m4", "m3", "l2", "l1", "l0", "d")
+GROUP_UNITS = (8, 4, 2, 1, 1, 1, 4, 2, 1, 4, 2, 1, 1)
+GROUP_NODE = ("top",) * 6 + ("mid",) * 3 + ("low",) * 4
+CC_BITS = ("c0", "c1", "c2", "c3", "c4")
+CC_UNITS = (1, 2, 4, 8, 16)
+LEVELS = tuple(round(0.2 * k, 1) for k in range(9))
+
+# lag read on the ramp at these levels; the 0 V point takes the 0.1 V reading
+LAG_LEVELS = ("0v1", "0v2", "0v4", "0v6", "0v8", "1v0", "1v2", "1v4", "1v6")
+
+# records of the model run
+RAMP_HITS = 16
+SINE_SAMPLES = 1024
+SINE_DBFS = -0.5
+FRAME_S = 14 / 14e6
+
+ERROR_LINE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                        r"no such vector|cannot open|could not find|unknown subckt|too (few|many) parameters")
+FIGURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.I)
+DROPPED_INCLUDE = re.compile(r"^\s*\.include\s+\S*cells/", re.I)
+# a deck's own mismatch switch would override the run's, which has mismatch only with a seed
+DROPPED_PARAM = re.compile(r"^\s*\.param\s+mc_mm_switch\s*=", re.I)
+
+
+class BenchError(Exception):
+    pass
+
+
+def say(text):
+    print(f"model_bench: {text}", flush=True)
+
+
+def environment():
+    found = {}
+    for name in ("dir", "header", "netlist", "corner", "temp", "seed", "vdd", "vref", "vcm"):
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if value is None:
+            raise BenchError(f"SIGNOFF_{name.upper()} is not set")
+        found[name] = value
+    for name in ("temp", "vdd", "vref", "vcm"):
+        found[name] = parasitics.spice_number(found[name])
+    # A run without mismatch has no seed
+    try:
+        found["seed"] = int(found["seed"]) if found["seed"].strip() else 0
+    except ValueError:
+        raise BenchError(f"SIGNOFF_SEED '{found['seed']}' is not a whole number") from None
+    return found
+
+
+# block simulations
+
+def run_deck(env, name, params=None):
+    """One block deck with the run's models and cells put in place of its own copies, and
+    its .param lines of the given names set to the given values."""
+    source = BLOCK_DECKS[name]
+    lines = source.read_text().splitlines()
+    body = [line for line in lines[1:] if not DROPPED_INCLUDE.match(line) and not DROPPED_PARAM.match(line)]
+    for key, value in (params or {}).items():
+        pattern = re.compile(rf"^\.param\s+{key}\s*=", re.I)
+        places = [index for index, line in enumerate(body) if pattern.match(line)]
+        if len(places) != 1:
+            raise BenchError(f"{name}: the deck has {len(places)} lines '.param {key} = ...', not one")
+        body[places[0]] = f".param {key} = {value:.6e}"
+    deck = [lines[0], f'.include "{env["header"]}"', f'.include "{env["netlist"]}"'] + body
+    folder = Path(env["dir"])
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    log = folder / f"{name}.log"
+    started = time.monotonic()
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(path)], stdout=stream, stderr=subprocess.STDOUT, cwd=folder)
+    text = log.read_text(errors="replace")
+    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    if done.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice failed (exit {done.returncode}): {'; '.join(errors[:3]) or 'see ' + str(log)}")
+    say(f"{name}: ngspice took {time.monotonic() - started:.1f} s")
+    return text
+
+
+def figures_of(text, what):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            try:
+                found[match[1].lower()] = float(match[2])
+            except ValueError:
+                continue
+    if not found:
+        raise BenchError(f"{what}: no figure printed")
+    return found
+
+
+def need(found, name, what):
+    if name not in found:
+        raise BenchError(f"{what}: no line '{name} = number'")
+    return found[name]
+
+
+# capacitors
+
+def shown_capacitances(text):
+    """Values of 'show c' tables: device names on one line, capacitances on a later one."""
+    found, devices = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "device":
+            devices = [word.lower() for word in words[1:]]
+        elif words[0] == "capacitance" and devices:
+            if len(words) - 1 != len(devices):
+                raise BenchError(f"capacitors: a table row has {len(words) - 1} values for {len(devices)} devices")
+            for device, value in zip(devices, words[1:]):
+                found[device] = parasitics.spice_number(value)
+            devices = None
+    if not found:
+        raise BenchError("capacitors: ngspice listed no capacitor")
+    return found
+
+
+def array_elements(netlist):
+    """MIM instances and plain capacitors of the cdac subcircuit, with their two nets."""
+    lines = parasitics.read_lines(netlist)
+    inside, mims, plain = False, [], []
+    for where, line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == "cdac":
+            inside = True
+            continue
+        if keyword == ".ends" and inside:
+            break
+        if not inside or keyword.startswith("."):
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        if keyword.startswith("x") and len(nets) >= 3 and parasitics.is_mim(nets[-1]):
+            mims.append((keyword, parasitics.net(nets[0]), parasitics.net(nets[1])))
+        elif keyword.startswith("c") and len(nets) >= 3:
+            value = nets[2][2:] if nets[2].lower().startswith("c=") else nets[2]
+            plain.append((keyword, parasitics.net(nets[0]), parasitics.net(nets[1]), parasitics.spice_number(value)))
+    if not mims:
+        raise BenchError(f"{netlist}: no MIM instance in the subcircuit cdac")
+    return mims, plain
+
+
+def capacitor_parameters(text, netlist):
+    """Per-unit values, fringes, bridges and parasitics of both sides, in farads."""
+    shown = shown_capacitances(text)
+    mims, plain = array_elements(netlist)
+    values = {}
+    for side in SIDES:
+        values[side] = {"units": {group: [] for group in GROUPS}, "cc": {bit: [] for bit in CC_BITS},
+                        "fringe": dict.fromkeys(GROUPS, 0.0), "cc_fringe": dict.fromkeys(CC_BITS, 0.0),
+                        "cc_plate": dict.fromkeys(CC_BITS, 0.0), "c_bu": 0.0, "c_bl": 0.0, "c_p2": 0.0,
+                        "cross": {node: dict.fromkeys(GROUPS, 0.0) for node in ("top", "mid", "low")},
+                        "c_pbl": 0.0, "c_tl": 0.0, "ground": {"top": 0.0, "mid": 0.0, "low": 0.0}, "lumped": 0.0}
+    dummies = 0
+
+    def place(first, second, farads, mim):
+        for side in SIDES:
+            top, mid, low = f"top{side}", f"mid{side}", f"low{side}"
+            here = values[side]
+            nodes = {top: "top", mid: "mid", low: "low"}
+            pair = {first, second}
+            if pair == {top, mid}:
+                here["c_bu" if mim else "c_p2"] += farads
+                return True
+            if pair == {mid, low}:
+                here["c_bl" if mim else "c_pbl"] += farads
+                return True
+            if pair == {top, low} and not mim:
+                here["c_tl"] += farads
+                return True
+            for node_net, node in nodes.items():
+                if node_net not in pair:
+                    continue
+                other = (pair - {node_net}).pop() if len(pair) == 2 else node_net
+                for index, group in enumerate(GROUPS):
+                    if other == f"{group}{side}":
+                        if GROUP_NODE[index] != node:
+                            if mim:
+                                raise BenchError(f"a MIM joins {node_net.upper()} to {other.upper()}")
+                            here["cross"][node][group] += farads
+                        elif mim:
+                            here["units"][group].append(farads)
+                        else:
+                            here["fringe"][group] += farads
+                        return True
+                for bit in CC_BITS:
+                    if other == f"{bit}{side}":
+                        if node != "mid":
+                            if mim:
+                                raise BenchError(f"a MIM joins {node_net.upper()} to {other.upper()}")
+                            here["ground"][node] += farads
+                            here["lumped"] += farads
+                        elif mim:
+                            here["cc"][bit].append(farads)
+                        else:
+                            here["cc_fringe"][bit] += farads
+                        return True
+                if mim:
+                    raise BenchError(f"a MIM joins {first.upper()} to {other.upper()}")
+                here["ground"][node] += farads
+                if other != "vss":
+                    here["lumped"] += farads
+                return True
+            for bit in CC_BITS:
+                if f"{bit}{side}" in pair and not mim:
+                    here["cc_plate"][bit] += farads
+                    return True
+        return False
+
+    for name, first, second, in mims:
+        if first == second:
+            dummies += 1
+            continue
+        device = f"c.xdac.{name}.c1"
+        if device not in shown:
+            raise BenchError(f"capacitors: ngspice gave no value for {device}")
+        if not place(first, second, shown[device], True):
+            raise BenchError(f"capacitors: MIM {name} joins {first.upper()} and {second.upper()}, no node of the DAC")
+    for name, first, second, farads in plain:
+        place(first, second, farads, False)
+
+    for side in SIDES:
+        here = values[side]
+        for group, count in zip(GROUPS, GROUP_UNITS):
+            if len(here["units"][group]) != count:
+                raise BenchError(f"side {side.upper()}: group {group.upper()} has {len(here['units'][group])} units, not {count}")
+        for bit, count in zip(CC_BITS, CC_UNITS):
+            if len(here["cc"][bit]) != count:
+                raise BenchError(f"side {side.upper()}: C_C bit {bit.upper()} has {len(here['cc'][bit])} units, not {count}")
+        if not here["c_bu"] > 0 or not here["c_bl"] > 0:
+            raise BenchError(f"side {side.upper()}: no bridge capacitor")
+    say(f"capacitors: {len(mims) - dummies} MIM units and bridges, {dummies} dummies, {len(plain)} parasitic capacitors")
+    return values
+
+
+# switch curves and lag
+
+def switch_curves(text):
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "switch_c":
+            if len(words) != 6:
+                raise BenchError(f"switches: garbled line '{line.strip()}'")
+            rows.append([parasitics.spice_number(word) for word in words[1:]])
+    if [round(row[0], 3) for row in rows] != list(LEVELS):
+        raise BenchError(f"switches: levels {[row[0] for row in rows]} are not 0 to 1.6 V in 0.2 V steps")
+    for row in rows:
+        if not all(0 < value < 1e-12 for value in row[1:]):
+            raise BenchError(f"switches: capacitance out of range at {row[0]} V: {row[1:]}")
+    return {"mid_reset_c": [row[1] for row in rows], "low_reset_c": [row[2] for row in rows],
+            "cc_on_c": [row[3] for row in rows], "cc_off_c": [row[4] for row in rows]}
+
+
+def lag_curves(found):
+    curves = {}
+    for group, name in (("h9", "lag_h_ns"), ("sa", "lag_s_ns")):
+        values = [need(found, f"lag_{group}_{level}_ns", "lag") for level in LAG_LEVELS]
+        if not all(0 < value < 10 for value in values):
+            raise BenchError(f"lag: {name} out of range: {values}")
+        curves[name] = values
+    return curves
+
+
+# model run
+
+def sv_real(value):
+    return f"{value:.9e}"
+
+
+def parameter_file(env, caps, curves, offset_v, noise_v):
+    lines = ["// Model parameters of one corner and seed, written by scripts/model_bench.py",
+             f"vref = {sv_real(env['vref'])};", f"vcm = {sv_real(env['vcm'])};", f"temp_c = {sv_real(env['temp'])};",
+             f"offset_v = {sv_real(offset_v)};", f"noise_v = {sv_real(noise_v)};",
+             f"comparator_seed = {1000 + env['seed']};", f"ktc_seed = {2000 + env['seed']};"]
+    for index, side in enumerate(SIDES):
+        here = caps[side]
+        for number, group in enumerate(GROUPS):
+            for unit, farads in enumerate(here["units"][group]):
+                lines.append(f"unit_c[{index}][{number}][{unit}] = {sv_real(farads)};")
+            lines.append(f"fringe_c[{index}][{number}] = {sv_real(here['fringe'][group])};")
+        for number, bit in enumerate(CC_BITS):
+            for unit, farads in enumerate(here["cc"][bit]):
+                lines.append(f"cc_unit_c[{index}][{number}][{unit}] = {sv_real(farads)};")
+            lines.append(f"cc_fringe_c[{index}][{number}] = {sv_real(here['cc_fringe'][bit])};")
+            lines.append(f"cc_plate_c[{index}][{number}] = {sv_real(here['cc_plate'][bit])};")
+        for name in ("c_bu", "c_bl", "c_p2", "c_pbl", "c_tl"):
+            lines.append(f"{name}[{index}] = {sv_real(here[name])};")
+        for number, group in enumerate(GROUPS):
+            for node_index, node in enumerate(("top", "mid", "low")):
+                if here["cross"][node][group]:
+                    lines.append(f"cross_c[{index}][{node_index}][{number}] = {sv_real(here['cross'][node][group])};")
+        lines.append(f"c_top[{index}] = {sv_real(here['ground']['top'])};")
+        lines.append(f"c_p1[{index}] = {sv_real(here['ground']['mid'])};")
+        lines.append(f"c_plow[{index}] = {sv_real(here['ground']['low'])};")
+    for name, values in curves.items():
+        for k, value in enumerate(values):
+            lines.append(f"{name}[{k}] = {sv_real(value)};")
+    return "\n".join(lines) + "\n"
+
+
+def run_model(env, parameters, cycles):
+    folder = Path(env["dir"])
+    (folder / "ginkgo_parameters.svh").write_text(parameters)
+    binary = folder / "model_bench.vvp"
+    compile_run = subprocess.run(["iverilog", "-g2012", "-Wall", "-DGINKGO_PARAMETERS", "-I", str(folder),
+                                  "-o", str(binary)] + [str(source) for source in SOURCES],
+                                 capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        raise BenchError(f"iverilog failed: {compile_run.stdout}{compile_run.stderr}".strip())
+    started = time.monotonic()
+    say(f"running the model: {RAMP_HITS} conversions a code in each ramp, {SINE_SAMPLES} samples of {cycles} cycles")
+    log = folder / "model.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["vvp", "-n", str(binary), f"+ramp_hits={RAMP_HITS}", f"+sine_samples={SINE_SAMPLES}",
+                               f"+sine_cycles={cycles}", f"+sine_dbfs={SINE_DBFS}", f"+folder={folder}"],
+                              stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    sys.stdout.write(text)
+    if done.returncode != 0 or "model_bench: done" not in text or re.search(r"(?im)^\S*: error", text):
+        raise BenchError(f"the model run failed (exit {done.returncode}), see {log}")
+    say(f"the model took {time.monotonic() - started:.1f} s")
+    return figures_of(text, "model")
+
+
+def main():
+    try:
+        env = environment()
+        say(f"corner {env['corner']}, seed {env['seed']}, VDD {env['vdd']:g} V, {env['temp']:g} C")
+
+        # Simulate the blocks at this corner and seed
+        caps = capacitor_parameters(run_deck(env, "capacitors"), env["netlist"])
+        curves = switch_curves(run_deck(env, "switches"))
+        offset_mv = need(figures_of(run_deck(env, "offset"), "offset"), "offset_mv", "offset")
+        noise_uv = need(figures_of(run_deck(env, "noise", {"input_dc": offset_mv * 1e-3}), "noise"), "noise_uv", "noise")
+        curves.update(lag_curves(figures_of(run_deck(env, "lag"), "lag")))
+        for side in SIDES:
+            here = caps[side]
+            say(f"side {side.upper()}: C_BU {here['c_bu'] * 1e15:.2f} fF, C_BL {here['c_bl'] * 1e15:.2f} fF, "
+                f"C_P1 {here['ground']['mid'] * 1e15:.2f} fF, C_P2 {here['c_p2'] * 1e15:.2f} fF, "
+                f"C_P,LOW {here['ground']['low'] * 1e15:.2f} fF, lumped to ground {here['lumped'] * 1e15:.2f} fF")
+        say(f"comparator offset {offset_mv:.3f} mV, input noise {noise_uv:.1f} uV rms (an estimate from .noise)")
+        print(f"offset_mv = {offset_mv:.4f}")
+        print(f"noise_uv = {noise_uv:.2f}")
+
+        # Run the model through the controller
+        cycles = linearity.coherent_cycles(SINE_SAMPLES, 1 / FRAME_S, 0.4999 / FRAME_S)
+        parameters = parameter_file(env, caps, curves, offset_mv * 1e-3, noise_uv * 1e-6)
+        found = run_model(env, parameters, cycles)
+        for name in ("cal_err", "shorted_resets", "floating_cc_changes"):
+            if need(found, name, "model") != 0:
+                say(f"warning: {name} = {found[name]:g}")
+
+        # Measure the records
+        folder = Path(env["dir"])
+        calibrated = linearity.dnl_from_ramp(linearity.read_codes(folder / "ramp.txt"), least_mean_hits=RAMP_HITS)
+        uncalibrated = linearity.dnl_from_ramp(linearity.read_codes(folder / "ramp_uncalibrated.txt"),
+                                               least_mean_hits=RAMP_HITS)
+        spectrum = linearity.sndr_from_codes(linearity.read_codes(folder / "sine.txt"), cycles)
+        bits = linearity.enob(spectrum.sndr_db)
+        print(f"dnl_lsb = {calibrated.dnl_lsb:.4f}")
+        print(f"inl_lsb = {calibrated.inl_lsb:.4f}")
+        print(f"dnl_uncal_lsb = {uncalibrated.dnl_lsb:.4f}")
+        print(f"inl_uncal_lsb = {uncalibrated.inl_lsb:.4f}")
+        print(f"missing_codes = {len(calibrated.missing_codes)}")
+        print(f"sndr_db = {spectrum.sndr_db:.3f}")
+        print(f"enob_bits = {bits:.3f}")
+        print(f"signal_dbfs = {spectrum.signal_dbfs:.3f}")
+        print(f"spur_dbc = {spectrum.spur_dbc:.2f}")
+        print(f"sine_hz = {cycles / (SINE_SAMPLES * FRAME_S):.1f}")
+        return 0
+    except (BenchError, linearity.LinearityError, parasitics.NetlistError, OSError) as error:
+        say(f"error: {error}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -99,28 +99,25 @@ bridge_cosim instantiates ginkgo_cosim, so the calibration and its report are th
 
 ## Verification
 
-`make test-rtl` runs tests/test_ctrl.sv in Icarus. A model of the two TOP nodes in the testbench turns the lines into comp. H and C_S track the input while SAMPLE is high and the drivers are off. The lower part of each side is weighted by 1 + (balance - C_C code) x 0.15 / 64. One LSB of plate weight moves TOP by 1.5 mV, and the comparator decides in the low half of every cycle in which cmp_en is high. comp is made unknown after every rising edge, so a read at an edge with no decision behind it shows up as an unknown line. Monitors check the lines after every edge against the frame and trial tables above.
+The logic testbench, benches/logic/logic_bench.sv, runs the controller around the real-number model (doc/model.md) in Icarus with the model's design values, and signoff runs it as the command testbench `logic` (row logic_bench). comp is made unknown after every rising edge, so a read at an edge with no decision behind it shows up as an unknown line. Monitors check the lines after every edge against the frame and trial tables above, and that C_C moves only while its MID is reset. The reference results come from the model itself: the TOP step of each search and of one trim code at all 32 C_C codes, and a noiseless search over them.
 
-| Case | Result |
+| Case | Checks |
 |---|---|
-| RST_N released at 0.02, 0.25, 0.5, 0.75 and 0.98 of the period | Edges 3, 37 and 71 as tabled, no unknown output, 34 cycles a side |
-| RST_N asserted in the middle of a frame | Idle lines at once |
-| Balance 10.01, no offset | Flips 10 and 10, stored 10 on the side with no trim residual. Stored 10 on the other side |
-| Balance 15.55, residual +2.5 steps planted in the searches | Side P flips 18 and 13, stored 16 |
-| Balance 15.55, residual -2.5 steps | Side P flips 13 and 18, stored 16. Side N gives the mirrored pairs, stored 16 |
-| Offsets of +/-20 mV, bridge errors of +/-1 LSB on each side (4 runs) | Trim codes within one code of the offset, stored codes within one step of the balance, no CAL_ERR |
-| Offsets of +/-20 mV, bridge errors of +/-2 LSB on each side (4 runs) | Trim codes right. CAL_ERR in all four runs (unmet, see below) |
-| Balance 35 on side P, -4 on side N, offset of 60 mV | CAL_ERR |
-| Ideal DAC, 10 inputs | 1.37 V gives 949, -1.43 V gives 53, every code equal to the model |
-| Balances 20.3 and 11.7, offset -5 mV, 6 inputs | Every code equal to the model |
+| RST_N released at several phases, asserted in a frame | Edges 3, 37 and 71, at most 40 cycles a side, idle lines, no unknown output |
+| Balance 10.01, no offset | Flips 10 and 10, stored 10 |
+| Balance 15.55 with +/-2.5 steps of residual offset | Flips 18 and 13 (or mirrored), stored 16 |
+| Offsets of +/-20 mV with bridge errors of +/-1 LSB on each side, with and without comparator noise | Trim within one code of the null, flips around the balance, stored code within one step (two with noise), no CAL_ERR |
+| Offsets of +/-20 mV with bridge errors of +/-2 LSB | The same (unmet, see below) |
+| Bridge error beyond the C_C range, offset beyond the trim range | CAL_ERR |
+| DC inputs at 64-code boundaries, the six convert inputs, +1.37 V and near full scale | Codes equal to the model's transfer, floor(511 + 512 (VINP - VINN) / VREF) |
 
-The last run gave 261 checks passed and 4 failed. The four failures are the ±2 LSB runs.
+The reset test, benches/logic/reset_test.sv (command testbench `reset`, rows reset_test and reset_failures), releases RST_N at fifteen phases of CLK, including exactly on either edge, and asserts it again in the middle of each side's calibration and of conversion frames, with CLK high and low. It counts every output bit that is unknown at every edge and in the middle of every half cycle, and checks the idle lines, the release of the synchronizer, the calibration schedule and the DRDY pulses after each release. CAL_DONE rises 69 edges after the synchronizer lets go.
 
-A smoke deck with COMP tied low ran the controller in ngspice through calibration and two frames. It printed trim codes 0 and 63, flip codes 0, 31, 31 and 0, stored codes 16 and 16, CAL_ERR 1 and codes of 1023, which is what a comparator stuck low must give. CAL_DONE rose 1.06 ns after edge 71. The run took 3.2 s for 7.5 us and 5.8 s for 15 us at tt (about 0.34 s per simulated microsecond once started). tests/cases/cosim_order.sp gave order_errors = 0 at tt, ss_cold and ff_hot.
+The controller goes through the stock OpenROAD flow on sky130hd by flow/run.sh (command testbench `flow`, rows flow_violations, slack_slow and slack_fast), described in doc/flow.md.
 
 ## Unmet case
 
-Bridge errors of ±2 LSB with offsets of ±20 mV do not calibrate cleanly. In all four runs of the Icarus testbench, one flip code on at least one side reached 0 or 31, so CAL_ERR rose. In 6 of the 8 sides a flip code sat at the end of its range, and the stored codes were up to 2.33 steps from the balance. A bridge error of 2 LSB puts the balance 13.3 steps from mid-code. That leaves 1.7 steps before a flip code reaches 0 or 31, and the trim residual r alone can reach 6.7 steps. The controller cannot trim more finely, because the finest element it can step is one LSB of the lower part. Possible fixes are a trim element of a fraction of an LSB, a wider C_C range, or keeping the bridge error within about ±1.2 LSB when C_BU is sized. At ±1 LSB every run passed.
+Bridge errors of +/-2 LSB with offsets of +/-20 mV do not calibrate cleanly. With the model's design values the C_C range covers +2.4 to -2.1 LSB around code 16, so a bridge error of 2 LSB puts the balance at 30.0 or 2.1. The trim leaves an offset of up to one trim code, 6.9 C_C steps, which moves the two flips apart, and one flip reaches 0 or 31, so CAL_ERR rises. In the logic testbench 15 checks of five such cases fail, and they are listed in signoff/pending. On the drawn array the range is narrower, about +1.7 to -1.9 LSB at tt in the model testbench. The controller cannot trim more finely, because the finest element that it can step is one LSB of the lower part. A trim element of a fraction of an LSB or a wider C_C range would fix it. The bridges of the drawn array store codes 13 to 17 at every corner, well inside the range.
 
 ## Design failures
 
@@ -134,4 +131,4 @@ Bridge errors of ±2 LSB with offsets of ±20 mV do not calibrate cleanly. In al
 | Testbench: the direction loop reused its first offset and balance | Variables declared with an initializer in a static initial block are set once | They are declared at the top and assigned in the loop |
 | Testbench: 3 frame errors at the start of a run | The monitor checked 0.5 ns after an edge at which the next run had already asserted RST_N | The monitor tests its enable after the delay |
 | Testbench: the balance of -4 failed a check that its code be 0 | The trim residual lifts one flip code above 0. Only CAL_ERR is required | The check asks for CAL_ERR and one flip code at 0 |
-| Calibration at ±2 LSB of bridge error raises CAL_ERR | Trim residual of up to 6.7 C_C steps (see Unmet case) | Open |
+| Calibration at ±2 LSB of bridge error raises CAL_ERR | Trim residual of up to 6.9 C_C steps with a C_C range of about ±2 LSB (see Unmet case) | Open |
