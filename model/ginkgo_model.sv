@@ -35,6 +35,7 @@ module ginkgo_model (
   real cc_unit_c [2][BITS_CC][16];
   real cc_fringe_c [2][BITS_CC];
   real cc_plate_c [2][BITS_CC];
+  real cc_pair_c [2][BITS_CC][BITS_CC];
   real c_bu [2], c_p2 [2], c_bl [2], c_pbl [2], c_tl [2];
   real c_top [2], c_p1 [2], c_plow [2];
   real cross_c [2][3][GROUPS];
@@ -100,6 +101,8 @@ module ginkgo_model (
           cc_unit_c[side][bit_index][index] = cc_mim;
         cc_fringe_c[side][bit_index] = 0.0;
         cc_plate_c[side][bit_index] = 0.0;
+        for (int other = 0; other < BITS_CC; other++)
+          cc_pair_c[side][bit_index][other] = 0.0;
       end
       c_top[side] = 0.0;
       c_p1[side] = 0.0;
@@ -300,6 +303,12 @@ module ginkgo_model (
     linear_mid[side] = base_mid[side];
     for (int bit_index = 0; bit_index < BITS_CC; bit_index++)
       linear_mid[side] += cc_code[side][bit_index] ? cc_total[side][bit_index] : cc_plate_c[side][bit_index];
+
+    // Wiring between the plates of two bits joins MID to ground when one bit is on and the other off
+    for (int first = 0; first < BITS_CC; first++)
+      for (int second = first + 1; second < BITS_CC; second++)
+        if (cc_code[side][first] != cc_code[side][second])
+          linear_mid[side] += cc_pair_c[side][first][second];
     for (int k = 0; k < LEVELS; k++) begin
       mid_curve_c[side][k] = mid_reset_c[k];
       for (int bit_index = 0; bit_index < BITS_CC; bit_index++)

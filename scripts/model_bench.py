@@ -181,6 +181,7 @@ def capacitor_parameters(text, netlist):
                         "fringe": dict.fromkeys(GROUPS, 0.0), "cc_fringe": dict.fromkeys(CC_BITS, 0.0),
                         "cc_plate": dict.fromkeys(CC_BITS, 0.0), "c_bu": 0.0, "c_bl": 0.0, "c_p2": 0.0,
                         "cross": {node: dict.fromkeys(GROUPS, 0.0) for node in ("top", "mid", "low")},
+                        "cc_pair": {},
                         "c_pbl": 0.0, "c_tl": 0.0, "ground": {"top": 0.0, "mid": 0.0, "low": 0.0}, "lumped": 0.0}
     dummies = 0
 
@@ -232,10 +233,13 @@ def capacitor_parameters(text, netlist):
                 if other != "vss":
                     here["lumped"] += farads
                 return True
-            for bit in CC_BITS:
-                if f"{bit}{side}" in pair and not mim:
-                    here["cc_plate"][bit] += farads
-                    return True
+            plates = sorted(index for index, bit in enumerate(CC_BITS) if f"{bit}{side}" in pair)
+            if len(plates) == 2 and not mim:
+                here["cc_pair"][tuple(plates)] = here["cc_pair"].get(tuple(plates), 0.0) + farads
+                return True
+            if plates and not mim:
+                here["cc_plate"][CC_BITS[plates[0]]] += farads
+                return True
         return False
 
     for name, first, second, in mims:
@@ -315,6 +319,8 @@ def parameter_file(env, caps, curves, offset_v, noise_v):
                 lines.append(f"cc_unit_c[{index}][{number}][{unit}] = {sv_real(farads)};")
             lines.append(f"cc_fringe_c[{index}][{number}] = {sv_real(here['cc_fringe'][bit])};")
             lines.append(f"cc_plate_c[{index}][{number}] = {sv_real(here['cc_plate'][bit])};")
+        for (first, second), farads in sorted(here["cc_pair"].items()):
+            lines.append(f"cc_pair_c[{index}][{first}][{second}] = {sv_real(farads)};")
         for name in ("c_bu", "c_bl", "c_p2", "c_pbl", "c_tl"):
             lines.append(f"{name}[{index}] = {sv_real(here[name])};")
         for number, group in enumerate(GROUPS):

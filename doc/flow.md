@@ -6,7 +6,7 @@ The controller (rtl/ginkgo_ctrl.sv, top ginkgo_ctrl) is taken from RTL to a rout
 
 Run the script from the project's root:
 
-    flow/run.sh
+    make flow
 
 It needs GNU make, Yosys, OpenROAD, KLayout and the flow scripts under `FLOW_HOME` (default /opt/orfs/flow), and it reads the Liberty files from `PDK_ROOT` (default /opt/pdk). All output goes to the folder in `SIGNOFF_DIR` when that is set, else to build/flow. The script first empties the flow's logs, objects, reports and results there, so every run starts from the RTL. The flow runs on two threads.
 
@@ -30,8 +30,7 @@ The script exits non-zero when the flow or a timing run fails, when a report or 
 | flow/post_cts.tcl | Timing repair once the clock tree is built |
 | flow/tie_padding.tcl | Padding of the tie cells before each legalisation |
 | flow/report.tcl | Timing of the routed design at one corner |
-| flow/figures.py | Reads the flow's metrics and the timing results, prints the figures |
-| flow/test_figures.py | pytest tests of flow/figures.py |
+| flow/figures.py | Reads the flow's metrics and the timing results, prints the figures. Its tests are in tests/test_flow_figures.py |
 
 ## Constraints
 

@@ -13,7 +13,7 @@ where the sum runs over the unit capacitors of every plate group on the node, th
 | Element | Model | Source |
 |---|---|---|
 | Units | One capacitance for each MIM unit of H, C_S, M, L and the dummy, with that seed's mismatch | ngspice `show c` on the extracted array |
-| C_C | One capacitance for each 3 fF unit. An on bit puts its units from MID to ground, an off bit ties its plate to MID, so the unit drops out and the plate's own capacitance joins MID | extracted array |
+| C_C | One capacitance for each 3 fF unit. An on bit puts its units from MID to ground, an off bit ties its plate to MID, so the unit drops out and the plate's own capacitance joins MID. The wiring between the plates of two bits joins MID to ground only while one of them is on and the other off | extracted array |
 | C_BU, C_BL | The bridge MIMs, with C_P2 and C_PBL, the extracted wiring beside them | extracted array |
 | Parasitics | C_P1 on MID, C_P,LOW on LOW and TOP's own parasitic, to ground. Fringe between a node and the plates of its own groups adds to the group. Couplings between a node and the plates of another node's groups, and between TOP and LOW, are kept as such | extracted array |
 | Switch junctions | Capacitance of MID and of LOW against level, from 0 to 1.6 V in 0.2 V steps: the reset switches, and a C_C unit switch on and off. The MID curve is summed for the present C_C code, and its integral gives the charge (V1) | small-signal deck, benches/model/switches.sp |
@@ -64,5 +64,6 @@ Every conversion code of the controller is floor(511 + 512 (VINP - VINN) / VREF)
 |---|---|---|
 | The first model took 0.85 ms of CPU a clock cycle, so one seed would have taken 7 minutes | Icarus spends about a microsecond on each statement, and the model solved both sides with loops over every plate group at every line change | The node sums are kept up to date only when a line or a code changes, the plates enter through tables of each bit group, and a side is solved only before a decision or a reset that opens. 0.14 ms a cycle with the controller |
 | The model read the lower bridge 1.4 % light against M3, while ngspice on the extracted array read them equal | The extraction has 0.26 fF between TOP and LOW. LOW swings ten times more than MID, so this coupling carries 1.2 % of the weight of L. The model had lumped it to ground | TOP to LOW is a coupling of its own in the model, checked against an AC deck of the extracted array |
+| The model's C_C step at code 16 was 2.04 fF against 2.85 fF in an AC deck of the extracted array with the real switches, and the steps of bits 0 to 2 were half those of bits 3 and 4 | The wiring between the plates of two C_C bits had been counted as capacitance of one plate to ground. It is shorted when both bits are off and grounded when both are on | Each pair of plates is a capacitance of its own, which joins MID only while one bit is on and the other off. The model then gives 2.84 fF, and the MID capacitance at code 16 agrees with the AC deck to 0.1 fF |
 | The noise estimate read 645 uV rms at tt with mismatch, against 153 uV without | With the comparator's offset at the input, the latch left its balance inside the window and the last frozen point had almost no gain | The noise deck sets its input to the comparator's offset |
 | The first sine clipped at +1.6 dBFS | The amplitude was taken from the peak-to-peak full scale | The amplitude is VREF times 10^(-0.5/20), differential peak |

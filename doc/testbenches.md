@@ -28,6 +28,22 @@ The weight error of each condition is printed per side, and a heavier lower part
 
 benches/sweep.sp runs like the convert testbench with a staircase of 17 differential inputs from -1.6 V to +1.6 V in steps of 0.2 V, one frame each, and prints the lowest and highest MID and LOW of either side over the frames. It is too long for CI. Run it with `make sweep`, which simulates it at tt and at ff_hot through benches/long.toml.
 
+## Model
+
+The model testbench (scripts/model_bench.py, command testbench `model`) simulates its blocks at the corner and seed of the run, writes their values into the real-number model, and runs the model through the controller in Icarus: a calibration with noise, a ramp without noise over every code, a near-Nyquist sine with noise, and a ramp with C_C held at 16. doc/model.md describes the model, the blocks it takes its values from, and the figures. The DNL and SNDR are computed by scripts/linearity.py, whose known-answer tests are in tests/test_linearity.py.
+
+## Agreement
+
+The agreement testbench (scripts/agreement_bench.py, command testbench `agreement`) converts five DC inputs of benches/agreement.sp on the transistors with the extracted array, calibration included, and the same inputs on the model with that corner's values and no noise. It finds the input levels in the waveform of the transistor run, as measure.py does for the convert testbench, and prints the codes of both and code_error_lsb, the largest difference.
+
+## Logic and reset
+
+benches/logic/logic.sh compiles the controller with the model and benches/logic/logic_bench.sv and runs it in Icarus. It prints checks, failures, and unlisted_failures, the failures that signoff/pending does not list as misses plus the listed misses that no longer fail (scripts/listed_misses.py). benches/logic/reset.sh runs benches/logic/reset_test.sv and prints unknown_outputs and reset_failures. Both are command testbenches with no corners, and doc/controller.md lists what they check.
+
+## Flow
+
+flow/run.sh runs the stock OpenROAD flow on the controller and times the routed result at the slow and fast corners (doc/flow.md). It is the command testbench `flow` and prints route_violations, slack_slow_ns, slack_fast_ns and area_um2. tests/test_flow_figures.py tests the script that reads the flow's reports.
+
 ## Failures of the testbenches
 
 | What failed | Cause | Fix |
