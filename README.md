@@ -23,25 +23,29 @@ The design is in these files.
 | StrongARM comparator with SR latch | cells/comparator.sp |
 | Analog top of both sides, with kit buffers on every controller line | cells/analog.sp |
 | Controller | rtl/ginkgo_ctrl.sv |
+| Controller through the stock OpenROAD flow on sky130hd | flow/run.sh |
+| Real-number model of the analog part | model/ginkgo_model.sv |
 | Macro with the controller in co-simulation | benches/ginkgo_bridge.sp |
 
-The blocks are described in doc/comparator.md, doc/switches.md, doc/dac.md, doc/layout.md and doc/controller.md, the testbenches in doc/testbenches.md and doc/cdac_bench.md, and the runs of each block at the corner crossings in doc/crossings.md. The findings of the design review and the test or run that covers each are in doc/design_review.rst.
+doc/datasheet.md is the datasheet. The blocks are described in doc/comparator.md, doc/switches.md, doc/dac.md, doc/layout.md, doc/controller.md and doc/flow.md, the model in doc/model.md, the testbenches in doc/testbenches.md and doc/cdac_bench.md, and the runs of each block at the corner crossings in doc/crossings.md. The findings of the design review and the test or run that covers each are in doc/design_review.rst.
 
 ![DAC array](doc/cdac_layout.png)
 
 ## Getting started
 
-You need the sign-off tool `signoff`, ngspice with its d_cosim code model for Icarus, Icarus Verilog, Magic, Netgen, KLayout with its Python module klayout.db (in $PYTHON_EXE), GNU make, Python 3 and the sky130A PDK under `PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items that are listed in signoff/pending.
+You need the sign-off tool `signoff`, ngspice with its d_cosim code model for Icarus, Icarus Verilog, Magic, Netgen, KLayout with its Python module klayout.db (in $PYTHON_EXE), Yosys, OpenROAD with the OpenROAD-flow-scripts under `FLOW_HOME`, GNU make, Python 3 with numpy, and the sky130A PDK under `PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items that are listed in signoff/pending.
 
 Run a conversion at the typical corner (about 7 minutes):
 
     make convert
 
-Run the tests and the whole sign-off (about 15 minutes on 8 cores):
+Run the tests and the whole sign-off (about 32 minutes on 8 cores):
 
     make test
 
-`make convert` builds the controller for co-simulation, draws the DAC array and runs the convert testbench at tt on the extracted array. It prints the six codes, the fit error, the power and the node ranges. `make test` installs pytest when it is missing, builds the controller and the array, runs the measurement tests and the controller testbench, then runs `signoff run signoff/cdac.toml` (the drawn array: DRC, LVS, extraction and its C_C step) and `signoff run signoff/ginkgo.toml` (the converter), and prints the open items. It fails when either sign-off ends with FAIL or ERROR, or when a controller test fails that is not listed in signoff/pending. `make sweep` runs the input sweep, which is too long for CI, at tt and ff_hot.
+`make convert` builds the controller for co-simulation, draws the DAC array and runs the convert testbench at tt on the extracted array. It prints the six codes, the fit error, the power and the node ranges. `make test` installs pytest when it is missing, builds the controller and the array, runs the measurement tests, then runs `signoff run signoff/cdac.toml` (the drawn array: DRC, LVS, extraction and its C_C step) and `signoff run signoff/ginkgo.toml` (the converter, the model, the controller's testbenches and its flow), and prints the open items. It fails when either sign-off ends with FAIL or ERROR.
+
+Other targets run one testbench while you work: `make model` (the model on two seeds at tt), `make agreement`, `make logic`, `make reset`, `make flow`, `make bridge`, `make comparator`, `make bootstrap` and `make array`. `make sweep` runs the input sweep, which is too long for CI, at tt and ff_hot. `make plots` draws the datasheet's plots from the last sign-off run, outside CI.
 
 ## Ports
 
@@ -62,7 +66,7 @@ Run the tests and the whole sign-off (about 15 minutes on 8 cores):
 
 ## Results
 
-Every figure below was made by `signoff run` through `.ci/run` in a clean clone of main at commit 32be138 on 2026-12-24, next to a read-only copy of the shared folder, with an empty HOME. The convert and bridge testbenches simulate the DAC as the extracted array and every other block as its schematic. The comparator and bootstrap rows are on the schematic. The bridge rows draw 5 fixed mismatch seeds at each corner and the comparator row 30. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high) and ff_hot (1.89 V, 85 C, passives low).
+Every figure below was made by `signoff run` through `.ci/run` in a clean clone of main at commit 6e9ff89 on 2026-12-24, next to a read-only copy of the shared folder, with an empty HOME. `signoff run signoff/cdac.toml` ended SIGNOFF PASS and `signoff run signoff/ginkgo.toml` SIGNOFF OPEN, with only the two rows listed in signoff/pending failing. The convert, bridge and agreement testbenches simulate the DAC as the extracted array and every other block as its schematic. The comparator and bootstrap rows are on the schematic. The model rows run the real-number model with the values that its testbench takes from the extracted array and the block schematics at the same corner and seed (doc/model.md). The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high) and ff_hot (1.89 V, 85 C, passives low). doc/datasheet.md lists every row with its worst figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -72,11 +76,23 @@ Every figure below was made by `signoff run` through `.ci/run` in a clean clone 
 | offset_sigma, 30 seeds | 6 mV | 2.56 mV | 2.55 mV | 2.57 mV | schematic | met |
 | power, VDDA and VREF at 1 MS/s | 100 uW at tt | 30.4 uW | | | extracted array | met |
 | cc_step, drawn array alone | 0.25 LSB | 0.163 LSB | 0.206 LSB | 0.128 LSB | extracted array | met |
-| Model, agreement, logic and flow rows | | | | | | not built yet |
+| model_dnl, worst of 20 seeds | 0.5 LSB | 0.41 LSB | 0.41 LSB | 0.35 LSB | model | met |
+| model_dnl_uncal (printed) | | 0.29 LSB | 0.29 LSB | 0.24 LSB | model | printed |
+| model_sndr, 499 kHz at -0.5 dBFS, worst of 20 seeds | 56 dB | 61.08 dB | 60.83 dB | 60.75 dB | model | met |
+| model_dnl_stretch | 0.3 LSB | 0.41 LSB | 0.41 LSB | 0.35 LSB | model | missed on 4, 4 and 3 of 20 seeds (stretch) |
+| model_sndr_stretch | 59 dB | 61.08 dB | 60.83 dB | 60.75 dB | model | met |
+| model_agreement, five DC inputs | 1 LSB | 0 | 0 | 0 | model and extracted array | met |
+| logic_bench, failed checks | 0 | 15 | | | RTL and model | missed, listed in signoff/pending |
+| reset_test, unknown outputs | 0 | 0 | | | RTL | met |
+| flow_violations | 0 | 0 | | | routed controller | met |
+| slack_slow, 5 % derate | 0 ns | 0.50 ns | | | routed controller | met |
+| slack_fast, 5 % derate | 0 ns | 0.11 ns | | | routed controller | met |
 
-The six inputs convert to 53, 232, 418, 584, 770 and 949 at tt and ff_hot, and to 52, 232, 417, 584, 770 and 949 at ss_cold. With mismatch the stored C_C codes are 14 or 15 at tt, 14 to 16 at ss_cold, and 13 to 15 at ff_hot, and no run raises CAL_ERR. The flip codes of the searches stay within 5 to 23. Without mismatch at ff_hot the flips of side P are 27 and 3, three codes from the ends of their range (doc/dac.md, Input sweep). The drawn array is 118.44 x 107.66 um (12751 um2 in signoff's figure), with zero DRC errors in the KLayout deck and Magic's full rules and an LVS match of 130 devices and 43 ports.
+The six inputs convert to 53, 232, 418, 584, 770 and 949 at tt and ff_hot, and to 52, 232, 417, 584, 770 and 949 at ss_cold. The gain error is +0.013 % at tt and ff_hot and +0.11 % at ss_cold, and the offset error -0.90 LSB at tt and ff_hot and -1.22 LSB at ss_cold (doc/datasheet.md). With mismatch the model stores C_C codes of 12 to 17 and no run raises CAL_ERR. The controller takes 9325 um2 of cells in the flow, and the drawn array is 118.44 x 107.66 um (12751 um2 in signoff's figure), with zero DRC errors in the KLayout deck and Magic's full rules and an LVS match of 130 devices and 43 ports.
 
-The project's own rows cover findings of the design review (doc/design_review.rst).
+logic_bench fails on 15 checks of five cases that plant a bridge error of +/-2 LSB together with a comparator offset of +/-20 mV. The C_C range of about +/-2 LSB does not cover the bridge error and the offset that the trim leaves, so CAL_ERR rises (doc/controller.md, Unmet case). The checks are listed one by one in signoff/pending, and the project row logic_unlisted_failures holds every other check of the testbench at zero.
+
+The project's own rows cover findings of the design review (doc/design_review.rst) and the parts that the locked rows do not reach.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -88,10 +104,13 @@ The project's own rows cover findings of the design review (doc/design_review.rs
 | sampling_lag, tracking lag at 0.1 to 1.6 V | 2 ns | 0.71 ns | 1.05 ns | 0.54 ns | schematic | met |
 | bootstrap_device_voltage | 1.95 V | 1.83 V | 1.76 V | 1.91 V | schematic | met |
 | layout_unit_count, MIM units in the extracted array | 130 | 130 | 130 | 130 | extracted array | met |
+| model_dnl_nominal, model DNL without mismatch | 0.5 LSB | 0.12 LSB | 0.12 LSB | 0.18 LSB | model | met |
+| logic_unlisted_failures | 0 | 0 | | | RTL and model | met |
+| reset_failures | 0 | 0 | | | RTL | met |
 
-Both planted faults are caught: the comparator's input pair drawn 1.5 um wide by offset_sigma, and one unit's bottom plate on its neighbour's track by LVS of the drawn array.
+All four planted faults are caught: the comparator's input pair drawn 1.5 um wide by offset_sigma, one unit's bottom plate on its neighbour's track by LVS of the drawn array, the lower bridge sized for seven units by model_dnl_nominal, and one flipped entry of the controller's six-case direction table by logic_unlisted_failures.
 
-signoff/pending lists every row that is missed or not measured yet and every part that is not built yet, each with its reason. `make test` prints it at the end.
+signoff/pending lists every row that is missed and every logic check that fails, each with its reason. `make test` prints it at the end.
 
 ## Testbenches
 
@@ -102,24 +121,32 @@ signoff/pending lists every row that is missed or not measured yet and every par
 | benches/comparator.sp | Comparator alone through 1 kohm and 2.2 pF a side, kit gate clock and kit buffer load, staircase ramps both ways | offset_mv |
 | benches/bootstrap.sp | Sampling switch with its real loads, slow input ramps at four levels, inputs to 1.7 V | track_tau_ns, lag_spread_ns, max_device_v |
 | scripts/cdac_steps.py (signoff/cdac.toml) | The extracted array through the real C_C switches at all 32 codes of each side | cc_step_lsb, balance codes, C_P1, C_P2 and mim_units read back from the extraction |
+| scripts/model_bench.py with benches/model/ | Block decks for the capacitors of the extracted array, the switch capacitance of MID and LOW, the comparator's offset and noise and the sampling lag, then the model through the controller: calibration, a ramp over every code, a 499 kHz sine | dnl_lsb, dnl_uncal_lsb, sndr_db, enob_bits, stored codes and their error against the noiseless balance |
+| scripts/agreement_bench.py with benches/agreement.sp | Five DC inputs on the transistors with the extracted array and on the model | code_error_lsb and the codes of both |
+| benches/logic/logic.sh | The controller around the model, planted bridge errors, offsets and noise | failures, checks, unlisted_failures |
+| benches/logic/reset.sh | RTL reset test at fifteen release phases | unknown_outputs, reset_failures |
+| flow/run.sh | Stock OpenROAD flow of the controller on sky130hd, timed at slow and fast with a 5 % derate | route_violations, slack_slow_ns, slack_fast_ns, area_um2 |
 | benches/sweep.sp (benches/long.toml, `make sweep`) | 17 differential inputs from -1.6 V to +1.6 V, one conversion each, at tt and ff_hot | the codes and the range of MID and LOW |
 
 The block testbenches in benches/blocks/ are run by hand while designing, at the corners of benches/blocks/blocks.toml or the crossings of benches/blocks/crossings.toml; each design note gives the command and the figures.
 
 ## Run times
 
-Each ngspice run uses one thread. The times below were measured on 8 cores in the `.ci/run` of the results above, with nothing else running.
+Each ngspice and Icarus run uses one thread. The times below were measured on 8 cores in the `.ci/run` of the results above, with nothing else running.
 
 | Run | Time |
 |---|---|
-| convert testbench, one corner | 6.5 to 7 minutes (393 to 416 s) |
-| bridge testbench, one seed at one corner | 3.5 to 5 minutes (214 to 287 s) |
-| comparator testbench, one seed | 5 s |
-| bootstrap testbench, one corner | 5 s |
-| cdac configuration (DRC, LVS, extraction, C_C step at three corners, layout fault) | under 30 s |
-| converter rows, signoff/ginkgo.toml spec | 774 s |
-| comparator fault, 90 offset runs again | 62 s |
-| `make test` as a whole (`.ci/run`) | 14 minutes 19 s (859 s) |
+| convert testbench, one corner | 6.5 to 7 minutes |
+| bridge testbench, one seed at one corner | 3.5 to 5 minutes |
+| model testbench, one seed at one corner | about 2 minutes, of which the block decks take 15 s |
+| agreement testbench, one corner | about 7 minutes, 390 s of them on the transistors |
+| logic testbench | 10 s |
+| flow | about 5 minutes on two threads |
+| converter rows, signoff/ginkgo.toml spec | 1541 s |
+| the four faults of signoff/ginkgo.toml | 185 s |
+| `make test` as a whole (`.ci/run`) | 29 minutes 6 s (1746 s) |
+
+The run before it, at commit 494287e, failed model_dnl at ff_hot with 0.53 LSB on one seed. The model then counted the wiring between two C_C plates as capacitance to ground, which made its C_C step too small and the comparator noise too large against it (doc/model.md, Design failures). With that mended the worst seed reads 0.35 LSB at ff_hot.
 
 The convert testbench was timed old against new at tt, both started together on one machine while an earlier sign-off run and two input sweeps shared it: the circuit and testbench as they were before the drawn array took 1472 s, and the present ones on the extracted array 711 s, 48 %. The bridges were trimmed by 0.8 fF after that pair, which does not change the run time. Two changes made the difference. One C_C switch a bit, with its unit devices repeated by m on the kit devices, took 643 s against 851 s for the 62 repeated switch instances in an earlier pair, and the convert testbench now converts each input once and releases RST_N 7 cycles earlier. The ccswitch block testbench shows the charge of one `units=16` switch equal to that of 16 unit switches within 1e-7 % (doc/switches.md), and the bridge testbench of the earlier circuit gave the same trims, flips and stored codes (16 on both sides) for its 5 seeds at tt with both forms, and weight errors within 0.006 LSB.
 

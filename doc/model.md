@@ -67,3 +67,7 @@ Every conversion code of the controller is floor(511 + 512 (VINP - VINN) / VREF)
 | The model's C_C step at code 16 was 2.04 fF against 2.85 fF in an AC deck of the extracted array with the real switches, and the steps of bits 0 to 2 were half those of bits 3 and 4 | The wiring between the plates of two C_C bits had been counted as capacitance of one plate to ground. It is shorted when both bits are off and grounded when both are on | Each pair of plates is a capacitance of its own, which joins MID only while one bit is on and the other off. The model then gives 2.84 fF, and the MID capacitance at code 16 agrees with the AC deck to 0.1 fF |
 | The noise estimate read 645 uV rms at tt with mismatch, against 153 uV without | With the comparator's offset at the input, the latch left its balance inside the window and the last frozen point had almost no gain | The noise deck sets its input to the comparator's offset |
 | The first sine clipped at +1.6 dBFS | The amplitude was taken from the peak-to-peak full scale | The amplitude is VREF times 10^(-0.5/20), differential peak |
+
+## Results
+
+In the `.ci/run` of commit 6e9ff89 (20 seeds at each corner) the calibrated DNL was at most 0.41 LSB at tt and ss_cold and 0.35 LSB at ff_hot, the uncalibrated DNL at most 0.29 LSB, and the SNDR at least 60.75 dB (ff_hot). The stored codes were 12 to 17, within -2.1 to +2.2 C_C steps of the noiseless balance, and no run raised CAL_ERR. The agreement testbench gave identical codes on all five inputs at every corner. The stretch row of 0.3 LSB is missed on 4, 4 and 3 of the 20 seeds.

@@ -1,0 +1,139 @@
+# ginkgo-bridge datasheet
+
+ginkgo-bridge is a 10-bit, 1 MS/s fully differential successive-approximation ADC hard macro in SKY130, built on 1.8 V devices. It converts a 3.2 Vpp differential input against a 1.6 V reference. Each side samples its input on the upper section of a split-capacitor MIM DAC through a bootstrapped switch, a StrongARM comparator compares the two top plates, and a synchronous controller runs one conversion in 14 cycles of a 14 MHz clock. After reset the controller calibrates the upper bridge of each side with a 5-bit compensation array, so the DNL at the 64-code boundaries does not depend on the bridge's drawn value.
+
+## Ports
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| VINP, VINN | analog in | 0 to 1.6 V, common mode VCM | Differential input, full scale +/-VREF |
+| VREF | analog in | 1.6 V | Reference and supply of the bottom-plate drivers |
+| VCM | analog in | 0.8 V | Top-plate reset level and input common mode |
+| VDDA | supply | 1.71 to 1.89 V | Comparator, bootstrap, reset switches |
+| VDDD | supply | 1.71 to 1.89 V | Controller and the kit buffers of the controller lines |
+| VSS | ground | | One ground for both domains |
+| CLK | in | 14 MHz | 14 cycles a conversion |
+| RST_N | in | | Reset, asserted asynchronously and released through a two-flop synchronizer. Calibration starts on release |
+| DOUT[9:0] | out | | Offset binary code, 0 at -VREF |
+| DRDY | out | | High for one cycle when DOUT is new |
+| CAL_DONE | out | | High once both bridges are calibrated |
+| CAL_ERR | out | | High if a search or the offset null ended at the end of its range |
+
+## Operating conditions
+
+| Condition | Minimum | Typical | Maximum |
+|---|---|---|---|
+| VDDA, VDDD | 1.71 V | 1.8 V | 1.89 V |
+| VREF | | 1.6 V | |
+| VCM | | 0.8 V | |
+| Temperature | -40 C | 27 C | 85 C |
+| CLK | | 14 MHz | |
+| Source impedance of each input | | 100 ohm (testbenches) | |
+
+The corners of every figure below are tt (typical devices, 1.8 V, 27 C), ss_cold (slow devices, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (fast devices, 1.89 V, 85 C, resistors and capacitors low).
+
+## Timing
+
+| Quantity | Value |
+|---|---|
+| Conversion rate | 1 MS/s, one conversion each 14 cycles (1.0 us) |
+| Sampling instant | The fall of the TOP reset at the rising edge of cycle 3 of a frame |
+| Latency | DOUT and DRDY change at the rising edge of cycle 0 of the next frame, 11 cycles (786 ns) after the sampling instant |
+| Calibration | 34 cycles a side, 68 in all. CAL_DONE rises at the 71st rising CLK edge after RST_N rises (5.0 us), and the first DRDY comes at edge 85 |
+| Reset | RST_N low sets every line at once to its idle level. A release inside the synchronizer's setup window can move the schedule one edge later |
+
+## Performance
+
+Every row of the specification is listed with the worst figure over its corners and seeds, where that figure came from, and its status. The transistor rows simulate the drawn and extracted DAC array with every other block as its schematic. The model rows run the real-number model (doc/model.md) with the values that its testbench takes from these blocks at the same corner and seed. Every figure comes from `signoff run signoff/ginkgo.toml` and `signoff run signoff/cdac.toml` in the `.ci/run` of commit 6e9ff89 on a clean clone, unless the row names another run.
+
+| Row | Limit | Worst figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| dc_fit_typical | at most 1 LSB | 0.211 LSB | tt | transistors, extracted array | met |
+| dc_fit | at most 1.5 LSB | 0.424 LSB | ss_cold | transistors, extracted array | met |
+| bridge_error | at most 0.25 LSB | 0.196 LSB | ss_cold (worst of 15 runs, 5 seeds a corner) | transistors, extracted array | met |
+| offset_sigma | at most 6 mV | 2.567 mV | ff_hot (sigma of 30 seeds) | comparator schematic | met |
+| power | at most 100 uW | 30.37 uW | tt | transistors, extracted array | met |
+| model_dnl | at most 0.5 LSB | 0.4117 LSB | tt (worst of 60 runs, 20 seeds a corner) | model | met |
+| model_dnl_uncal | printed, stretch | 0.294 LSB | tt (worst of 60 runs, 20 seeds a corner) | model | printed |
+| model_sndr | at least 56 dB | 60.75 dB | ff_hot (worst of 60 runs, 20 seeds a corner) | model | met |
+| model_dnl_stretch | at most 0.3 LSB, stretch | 0.4117 LSB | tt (worst of 60 runs, 20 seeds a corner) | model | missed, stretch |
+| model_sndr_stretch | at least 59 dB, stretch | 60.75 dB | ff_hot (worst of 60 runs, 20 seeds a corner) | model | met |
+| model_agreement | at most 1 LSB | 0 LSB | every corner | model and transistors, extracted array | met |
+| logic_bench | at most 0 | 15 | no corner | RTL and model | missed, listed |
+| reset_test | at most 0 | 0 | no corner | RTL | met |
+| flow_violations | at most 0 | 0 | no corner | routed controller | met |
+| slack_slow | at least 0 ns | 0.5 ns | no corner | routed controller | met |
+| slack_fast | at least 0 ns | 0.11 ns | no corner | routed controller | met |
+| cc_step | at most 0.25 LSB | 0.2064 LSB | ss_cold | extracted array | met |
+| convert_node_floor (project row) | at least -0.1 V | -0.02156 V | tt | transistors, extracted array | met |
+| convert_node_headroom (project row) | at least 0 V | 0.0547 V | ss_cold | transistors, extracted array | met |
+| calibration_node_floor (project row) | at least -0.1 V | -0.08048 V | ss_cold (worst of 15 runs, 5 seeds a corner) | transistors, extracted array | met |
+| calibration_node_headroom (project row) | at least 0 V | 0.04339 V | ss_cold (worst of 15 runs, 5 seeds a corner) | transistors, extracted array | met |
+| calibration_plate_floor (project row) | at least -0.1 V | -0.1067 V | ff_hot (worst of 15 runs, 5 seeds a corner) | transistors, extracted array | missed, listed |
+| sampling_lag (project row) | at most 2 ns | 1.05 ns | ss_cold | schematic | met |
+| bootstrap_device_voltage (project row) | at most 1.95 V | 1.915 V | ff_hot | schematic | met |
+| layout_unit_count (project row) | 130 | 130 | every corner | extracted array | met |
+| logic_unlisted_failures (project row) | at most 0 | 0 | no corner | logic | met |
+| reset_failures (project row) | at most 0 | 0 | no corner | logic | met |
+| model_dnl_nominal (project row) | at most 0.5 LSB | 0.1768 LSB | ff_hot | model | met |
+
+The model's calibrated DNL is larger than its DNL with C_C held at 16 on the worst seeds, because the drawn bridges already sit within a step or two of code 16, while the calibration leaves the half step that its rounding carries (design review R4) and up to two steps of comparator noise (V2) on each side. The worst seed's DNL lies at code 511, where both sides' residuals add to the mismatch of the H units. The agreement row compared the transistors and the model on five DC inputs at each corner, and every code agreed. The limits of the specification are met except for two rows. logic_bench counts 15 failed checks, all from five cases of the logic testbench that plant a bridge error of +/-2 LSB together with a comparator offset of +/-20 mV: the C_C range of about +/-2 LSB does not cover the bridge error and the offset left by the trim together, so CAL_ERR rises (doc/controller.md, Unmet case). calibration_plate_floor reads -0.107 V at ff_hot on 2 of 5 seeds against -0.1 V (doc/dac.md). Both are listed in signoff/pending.
+
+## Static and dynamic figures
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| Gain error, transistors | +0.013 % | +0.11 % | +0.013 % | convert testbench, extracted array |
+| Offset error, transistors | -0.90 LSB | -1.22 LSB | -0.90 LSB | convert testbench, extracted array |
+| Fit error of six DC inputs | 0.21 LSB | 0.42 LSB | 0.21 LSB | convert testbench, extracted array |
+| DNL after calibration, worst of 20 seeds | 0.41 LSB | 0.41 LSB | 0.35 LSB | model |
+| INL after calibration (end points), worst of 20 seeds | 0.24 LSB | 0.28 LSB | 0.25 LSB | model |
+| DNL with C_C held at 16, worst of 20 seeds | 0.29 LSB | 0.29 LSB | 0.24 LSB | model |
+| SNDR at 499 kHz, -0.5 dBFS, worst of 20 seeds | 61.08 dB | 60.83 dB | 60.75 dB | model |
+| ENOB, worst of 20 seeds | 9.85 bits | 9.81 bits | 9.80 bits | model |
+| Largest spur | -75.7 dBc | -76.4 dBc | -76.0 dBc | model |
+| Comparator input noise (estimate from .noise) | 154 uV rms | 123 uV rms | 193 uV rms | comparator schematic, in the model testbench |
+| Stored C_C code less its noiseless balance | -2.1 to +2.2 steps | -1.7 to +1.0 steps | -1.6 to +1.7 steps | model |
+| Walden figure of merit | 32.8 fJ/step | | | convert power at tt, model ENOB at tt |
+
+Gain and offset errors come from the best-fit line through the six DC inputs of the convert testbench (one conversion each), against the ideal 320 LSB/V and a code of 511.5 at 0 V. Each code carries up to half an LSB of quantization, so these figures are good to about +/-0.3 LSB. Every code is floor(511 + 512 (VINP - VINN) / VREF), one LSB under the midpoint convention, because side P holds its code with the dummy unit at 1 and side N the complement with the dummy at 0 (doc/model.md). The Walden figure of merit uses the power of the convert testbench at tt and the worst ENOB of the model at tt.
+
+![Model DNL, worst seed](model_dnl.png)
+
+![Model spectrum](model_spectrum.png)
+
+![Model transfer](model_transfer.png)
+
+scripts/plots.py drew these three plots from the model runs of the sign-off run above (`make plots`, outside CI). The DNL plot is the seed with the largest calibrated DNL, with the uncalibrated DNL of the same seed (C_C held at 16) beside it.
+
+## Power
+
+| Supply | tt |
+|---|---|
+| VDDA and VREF together, 1 MS/s | 30.4 uW |
+
+The figure is the mean power of the VDDA and VREF sources of the convert testbench over its six conversion frames at tt, with the extracted array. VDDD, which feeds the controller and the kit buffers, is not included. The specification binds power at tt alone.
+
+## Area
+
+| Part | Area | Source |
+|---|---|---|
+| DAC array | 118.44 x 107.66 um, 12751 um2 | Drawn by layout/cdac.py, DRC clean, LVS matched |
+| Controller | 9325 um2 of cells on a 20092 um2 floorplan | Stock OpenROAD flow on sky130hd (doc/flow.md) |
+| Comparator, bootstrap switches, reset switches, drivers, C_C switches, kit buffers | about 6500 um2, an estimate | Not drawn yet. Three times the summed device area W (L + 1.2 um) with 0.6 um of diffusion per device, 2059 um2, plus 307 um2 of kit cells |
+| Macro | about 28600 um2, an estimate | The array, the controller's cells and the estimate above, with no allowance for routing between the blocks |
+
+![DAC array](cdac_layout.png)
+
+layout/plot_cdac.py drew the layout plot (`make layout-plot`).
+
+## Calibration
+
+After the release of RST_N the controller nulls the comparator offset with a 6-bit trim on the other side's lower bits, and then searches the C_C code of each side twice, with MID and LOW reset to VSS (search A) and to VREF (search B). The stored code is the rounded mean of the two flip codes, (c_A + c_B + 1) >> 1. CAL_ERR rises with CAL_DONE when a trim or flip code ended at either end of its range, which means that the offset or the bridge error lies beyond what the calibration can take. The stored codes of the drawn array are 12 to 17 over the seeds and corners of the model testbench, well inside the range of 0 to 31, and no run raised CAL_ERR.
+
+## Known limitations
+
+- A bridge error beyond about +/-1.7 LSB with a large comparator offset raises CAL_ERR, because the trim leaves up to one LSB of offset (doc/controller.md).
+- The plates of C_C units dip to -0.107 V in calibration at ff_hot (doc/dac.md).
+- The comparator's noise is an estimate from .noise at frozen points of its integration window, since ngspice has no periodic noise analysis.
+- Only the DAC array and the controller are drawn. The other blocks are simulated as schematics with estimated junction areas.
