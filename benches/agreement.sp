@@ -6,7 +6,7 @@ ginkgo-bridge conversion of five DC inputs for the model agreement
 .param period=71.428571n
 .param tclock=300n
 .param trelease={tclock + 3.25*period}
-.param tframes={tclock + 74*period}
+.param tframes={tclock + 86*period}
 .param tend={tframes + 5*1u + 2*period}
 
 * supplies, ramped from zero

@@ -9,8 +9,8 @@ ginkgo-bridge upper-bridge weight after calibration
 .param period=71.428571n
 .param tclock=100n
 .param trelease={tclock + 2.25*period}
-.param tcal={tclock + 74*period}
-.param tend={tclock + 103.5*period}
+.param tcal={tclock + 86*period}
+.param tend={tclock + 115.5*period}
 
 * supplies from the operating point
 vvdda vdda 0 {vdd}

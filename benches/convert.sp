@@ -6,7 +6,7 @@ ginkgo-bridge conversion of six DC inputs
 .param period=71.428571n
 .param tclock=300n
 .param trelease={tclock + 3.25*period}
-.param tframes={tclock + 74*period}
+.param tframes={tclock + 86*period}
 .param tend={tframes + 6*1u + 2*period}
 
 * supplies, ramped from zero

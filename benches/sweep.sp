@@ -6,7 +6,7 @@ ginkgo-bridge input sweep over the whole range
 .param period=71.428571n
 .param tclock=300n
 .param trelease={tclock + 10.25*period}
-.param tframes={tclock + 81*period}
+.param tframes={tclock + 93*period}
 .param levels=17
 .param tend={tframes + levels*1u + 2*period}
 

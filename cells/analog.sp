@@ -1,6 +1,6 @@
 * Analog top, both sides
 
-.subckt analog VINP VINN VREF VCM VDDA VDDD VSS CLK COMP SAMPLE DRV_ON RST_TOP CMP_EN H9P H8P H7P H6P SAP SBP M5P M4P M3P L2P L1P L0P DP CC4P CC3P CC2P CC1P CC0P MIDCMP MIDLOP MIDHIP LOWLOP LOWHIP H9N H8N H7N H6N SAN SBN M5N M4N M3N L2N L1N L0N DN CC4N CC3N CC2N CC1N CC0N MIDCMN MIDLON MIDHIN LOWLON LOWHIN
+.subckt analog VINP VINN VREF VCM VDDA VDDD VSS CLK COMP SAMPLE DRV_ON RST_TOP CMP_EN H9P H8P H7P H6P SAP SBP M5P M4P M3P L2P L1P L0P DP CC4P CC3P CC2P CC1P CC0P MIDCMP MIDLOP MIDHIP LOWLOP LOWHIP FT4P FT3P FT2P FT1P FT0P H9N H8N H7N H6N SAN SBN M5N M4N M3N L2N L1N L0N DN CC4N CC3N CC2N CC1N CC0N MIDCMN MIDLON MIDHIN LOWLON LOWHIN FT4N FT3N FT2N FT1N FT0N
 
 * shared lines
 XBSMP SAMPLE VSS VSS VDDD VDDD smp sky130_fd_sc_hd__buf_4 $ two bootstrap generators, about 40 fF
@@ -51,6 +51,11 @@ XBMIDLOP MIDLOP VSS VSS VDDD VDDD b_midlop sky130_fd_sc_hd__buf_2
 XBMIDHIP MIDHIP VSS VSS VDDD VDDD b_midhip sky130_fd_sc_hd__buf_2
 XBLOWLOP LOWLOP VSS VSS VDDD VDDD b_lowlop sky130_fd_sc_hd__buf_2
 XBLOWHIP LOWHIP VSS VSS VDDD VDDD b_lowhip sky130_fd_sc_hd__buf_2
+XBFT4P FT4P VSS VSS VDDD VDDD b_ft4p sky130_fd_sc_hd__buf_2
+XBFT3P FT3P VSS VSS VDDD VDDD b_ft3p sky130_fd_sc_hd__buf_2
+XBFT2P FT2P VSS VSS VDDD VDDD b_ft2p sky130_fd_sc_hd__buf_2
+XBFT1P FT1P VSS VSS VDDD VDDD b_ft1p sky130_fd_sc_hd__buf_2
+XBFT0P FT0P VSS VSS VDDD VDDD b_ft0p sky130_fd_sc_hd__buf_2
 
 * side P: bottom-plate drivers, tri-stated on H and C_S while sampling
 XDH9P b_h9p drv H9P_PLATE VREF VDDA VSS driver size=8
@@ -73,6 +78,9 @@ XS3P b_cc3p C3P_PLATE MIDP VDDA VSS ccswitch units=8
 XS2P b_cc2p C2P_PLATE MIDP VDDA VSS ccswitch units=4
 XS1P b_cc1p C1P_PLATE MIDP VDDA VSS ccswitch units=2
 XS0P b_cc0p C0P_PLATE MIDP VDDA VSS ccswitch units=1
+
+* side P: fine offset trim on TOP, at code 0 outside calibration
+XFTP TOPP b_ft4p b_ft3p b_ft2p b_ft1p b_ft0p rsttop VREF VDDA VSS finetrim
 
 * side P: resets and sampling switch
 XRP TOPP MIDP LOWP rsttop b_midcmp b_midlop b_midhip b_lowlop b_lowhip VCM VREF VDDA VSS topreset
@@ -102,6 +110,11 @@ XBMIDLON MIDLON VSS VSS VDDD VDDD b_midlon sky130_fd_sc_hd__buf_2
 XBMIDHIN MIDHIN VSS VSS VDDD VDDD b_midhin sky130_fd_sc_hd__buf_2
 XBLOWLON LOWLON VSS VSS VDDD VDDD b_lowlon sky130_fd_sc_hd__buf_2
 XBLOWHIN LOWHIN VSS VSS VDDD VDDD b_lowhin sky130_fd_sc_hd__buf_2
+XBFT4N FT4N VSS VSS VDDD VDDD b_ft4n sky130_fd_sc_hd__buf_2
+XBFT3N FT3N VSS VSS VDDD VDDD b_ft3n sky130_fd_sc_hd__buf_2
+XBFT2N FT2N VSS VSS VDDD VDDD b_ft2n sky130_fd_sc_hd__buf_2
+XBFT1N FT1N VSS VSS VDDD VDDD b_ft1n sky130_fd_sc_hd__buf_2
+XBFT0N FT0N VSS VSS VDDD VDDD b_ft0n sky130_fd_sc_hd__buf_2
 
 * side N: bottom-plate drivers, tri-stated on H and C_S while sampling
 XDH9N b_h9n drv H9N_PLATE VREF VDDA VSS driver size=8
@@ -124,6 +137,9 @@ XS3N b_cc3n C3N_PLATE MIDN VDDA VSS ccswitch units=8
 XS2N b_cc2n C2N_PLATE MIDN VDDA VSS ccswitch units=4
 XS1N b_cc1n C1N_PLATE MIDN VDDA VSS ccswitch units=2
 XS0N b_cc0n C0N_PLATE MIDN VDDA VSS ccswitch units=1
+
+* side N: fine offset trim on TOP, at code 0 outside calibration
+XFTN TOPN b_ft4n b_ft3n b_ft2n b_ft1n b_ft0n rsttop VREF VDDA VSS finetrim
 
 * side N: resets and sampling switch
 XRN TOPN MIDN LOWN rsttop b_midcmn b_midlon b_midhin b_lowlon b_lowhin VCM VREF VDDA VSS topreset

@@ -15,6 +15,7 @@ module ginkgo_model (
   input  logic [4:0] cc_p, cc_n,
   input  logic       mid_cm_p, mid_lo_p, mid_hi_p, low_lo_p, low_hi_p,
   input  logic       mid_cm_n, mid_lo_n, mid_hi_n, low_lo_n, low_hi_n,
+  input  logic [4:0] ft_p, ft_n,
   output logic       comp);
 
   localparam int P = 0, N = 1;
@@ -40,6 +41,14 @@ module ginkgo_model (
   real c_top [2], c_p1 [2], c_plow [2];
   real cross_c [2][3][GROUPS];
 
+  // Fine offset trim on TOP: a binary bank on node X, one bridge unit from X into TOP, and
+  // the parasitic of X. X is reset with TOP, so it enters TOP as a series capacitance and
+  // a share of the bank's plate charge.
+  int fine_units [BITS_CC] = '{1, 2, 4, 8, 16};
+  real fine_unit_c [2][BITS_CC][16];
+  real fine_bridge_c [2], fine_x_c [2];
+  real fine_series [2], fine_table [2][32];
+
   // Switch junctions against level on MID and LOW, one point every 0.2 V from 0 V
   real level_step = 0.2;
   real mid_reset_c [LEVELS], low_reset_c [LEVELS];
@@ -55,8 +64,9 @@ module ginkgo_model (
   bit  comparator_noise_on = 1, ktc_noise_on = 1;
   int  comparator_seed = 1, ktc_seed = 2;
 
-  // Calibration bypass: C_C held at mid-scale
-  bit  hold_cc_mid = 0;
+  // Calibration bypass: C_C held at mid-scale, or at a given code of each side
+  bit  hold_cc_mid = 0, hold_cc_given = 0;
+  logic [4:0] given_cc [2] = '{5'd16, 5'd16};
 
   // Node voltages, the charges of floating nodes, and which nodes float
   real v_top [2], v_mid [2], v_low [2];
@@ -110,6 +120,11 @@ module ginkgo_model (
       c_p2[side] = 0.0;
       c_pbl[side] = 0.0;
       c_tl[side] = 0.0;
+      for (int bit_index = 0; bit_index < BITS_CC; bit_index++)
+        for (int index = 0; index < 16; index++)
+          fine_unit_c[side][bit_index][index] = cc_mim;
+      fine_bridge_c[side] = cc_mim;
+      fine_x_c[side] = 5e-15;
 
       // C_BL = (8C + C_P,LOW) / 7 and C_BU = (8C + C_P1 + C_C at code 16) / 7 - C_P2
       c_bl[side] = (8 * unit + c_plow[side]) / 7;
@@ -266,6 +281,25 @@ module ginkgo_model (
       base_mid[side] += weight[side][1][group];
       linear_low[side] += weight[side][2][group];
     end
+    // X holds the bank, the bridge and its parasitic; TOP sees the bridge in series with the
+    // rest of X, and the bank's plate charge through the bridge's share of X
+    begin
+      real bank, x_total;
+      bank = 0.0;
+      for (int bit_index = 0; bit_index < BITS_CC; bit_index++)
+        for (int index = 0; index < fine_units[bit_index]; index++)
+          bank += fine_unit_c[side][bit_index][index];
+      x_total = bank + fine_bridge_c[side] + fine_x_c[side];
+      fine_series[side] = fine_bridge_c[side] * (x_total - fine_bridge_c[side]) / x_total;
+      for (int code = 0; code < 32; code++) begin
+        fine_table[side][code] = 0.0;
+        for (int bit_index = 0; bit_index < BITS_CC; bit_index++)
+          if (code[bit_index])
+            for (int index = 0; index < fine_units[bit_index]; index++)
+              fine_table[side][code] += vref * fine_unit_c[side][bit_index][index] * fine_bridge_c[side] / x_total;
+      end
+    end
+    base_top[side] += fine_series[side];
     linear_top[side] = base_top[side];
     tracked_h[side][0] = weight[side][0][0] + weight[side][0][1] + weight[side][0][2] + weight[side][0][3];
     tracked_h[side][1] = weight[side][1][0] + weight[side][1][1] + weight[side][1][2] + weight[side][1][3];
@@ -421,12 +455,15 @@ module ginkgo_model (
 
   // Plate charges on each node, C times the level of each driven plate; the drivers sit on
   // VREF and VSS, and the lines run H9 first and the dummy last
-  task automatic drive_plates(input int side, input logic [12:0] lines, input bit upper);
+  task automatic drive_plates(input int side, input logic [12:0] lines, input bit upper, input logic [4:0] fine);
     logic [5:0] high;
     if ($isunknown(lines))
       lines = 13'b0;
+    if ($isunknown(fine))
+      fine = 5'b0;
     high = upper ? lines[12:7] : 6'b0;
-    plates_top[side] = upper_table[side][0][high] + middle_table[side][0][lines[6:4]] + lower_table[side][0][lines[3:0]];
+    plates_top[side] = upper_table[side][0][high] + middle_table[side][0][lines[6:4]] + lower_table[side][0][lines[3:0]]
+                     + fine_table[side][fine];
     plates_mid[side] = upper_table[side][1][high] + middle_table[side][1][lines[6:4]] + lower_table[side][1][lines[3:0]];
     plates_low[side] = upper_table[side][2][high] + middle_table[side][2][lines[6:4]] + lower_table[side][2][lines[3:0]];
   endtask
@@ -445,23 +482,25 @@ module ginkgo_model (
   // Apply the lines of one side: open resets, close resets, C_C, plates, then solve
   task automatic update(input int side);
     logic [12:0] lines;
-    logic [4:0] code;
+    logic [4:0] code, fine;
     logic mid_cm, mid_lo, mid_hi, low_lo, low_hi;
     bit hold_top, hold_mid, hold_low;
     real level, slope;
     if (side == P) begin
-      {lines, code} = {h_p, cs_p, m_p, l_p, dmy_p, cc_p};
+      {lines, code, fine} = {h_p, cs_p, m_p, l_p, dmy_p, cc_p, ft_p};
       {mid_cm, mid_lo, mid_hi, low_lo, low_hi} = {mid_cm_p, mid_lo_p, mid_hi_p, low_lo_p, low_hi_p};
       level = vinp;
       slope = slope_p;
     end else begin
-      {lines, code} = {h_n, cs_n, m_n, l_n, dmy_n, cc_n};
+      {lines, code, fine} = {h_n, cs_n, m_n, l_n, dmy_n, cc_n, ft_n};
       {mid_cm, mid_lo, mid_hi, low_lo, low_hi} = {mid_cm_n, mid_lo_n, mid_hi_n, low_lo_n, low_hi_n};
       level = vinn;
       slope = slope_n;
     end
     if (hold_cc_mid)
       code = 5'b10000;
+    else if (hold_cc_given)
+      code = given_cc[side];
     hold_top = (rst_top === 1'b1);
     hold_mid = (mid_cm === 1'b1) || (mid_lo === 1'b1) || (mid_hi === 1'b1);
     hold_low = (low_lo === 1'b1) || (low_hi === 1'b1);
@@ -514,7 +553,7 @@ module ginkgo_model (
     end
 
     // Move the plates, drivers on VREF and VSS
-    drive_plates(side, lines, drv_on === 1'b1);
+    drive_plates(side, lines, drv_on === 1'b1, fine);
     if (drv_on !== 1'b1)
       track_plates(side, level, slope);
     stale[side] = 1;
@@ -527,14 +566,14 @@ module ginkgo_model (
     v_top[side] = vcm;
     v_mid[side] = vcm;
     v_low[side] = (side == P) ? vref : 0.0;
-    drive_plates(side, first, 1);
+    drive_plates(side, first, 1, 5'b0);
     float_top[side] = 1;
     float_mid[side] = 1;
     float_low[side] = 1;
     q_top[side] = charge_top(side);
     q_mid[side] = charge_mid(side);
     q_low[side] = charge_low(side);
-    drive_plates(side, second, 1);
+    drive_plates(side, second, 1, 5'b0);
     settle(side);
     step = v_top[side] - vcm;
   endtask
@@ -588,7 +627,7 @@ module ginkgo_model (
 
   always @(h_p or cs_p or m_p or l_p or dmy_p or cc_p or mid_cm_p or mid_lo_p or mid_hi_p or low_lo_p or low_hi_p
            or h_n or cs_n or m_n or l_n or dmy_n or cc_n or mid_cm_n or mid_lo_n or mid_hi_n or low_lo_n or low_hi_n
-           or sample or drv_on or rst_top or vinp or vinn or hold_cc_mid)
+           or ft_p or ft_n or sample or drv_on or rst_top or vinp or vinn or hold_cc_mid or hold_cc_given)
     if (!scheduled) begin
       scheduled = 1;
       #0.001;

@@ -14,20 +14,38 @@ module ginkgo_ctrl (
   output logic       dmy_p, dmy_n,
   output logic [4:0] cc_p, cc_n,
   output logic       mid_cm_p, mid_lo_p, mid_hi_p, low_lo_p, low_hi_p,
-  output logic       mid_cm_n, mid_lo_n, mid_hi_n, low_lo_n, low_hi_n);
+  output logic       mid_cm_n, mid_lo_n, mid_hi_n, low_lo_n, low_hi_n,
+  output logic [4:0] ft_p, ft_n);
 
   localparam logic [1:0] IDLE = 2'd0, CALIBRATE = 2'd1, CONVERT = 2'd2;
-  localparam logic [1:0] SETUP = 2'd0, OFFSET_NULL = 2'd1, SEARCH_A = 2'd2, SEARCH_B = 2'd3;
+  localparam logic [1:0] COARSE_NULL = 2'd0, FINE_NULL = 2'd1, SEARCH_A = 2'd2, SEARCH_B = 2'd3;
   localparam logic SIDE_P = 1'b0, SIDE_N = 1'b1;
-  localparam logic [5:0] LAST_CAL_CYCLE = 6'd33;
+  localparam logic [5:0] LAST_CAL_CYCLE = 6'd39;
   localparam logic [5:0] TRIM_MID = 6'b100000;
   localparam logic [4:0] CC_MID = 5'b10000;
 
-  // Keep the trial bit when comp equals this level (the six search cases)
+  // Fine trim code of the coarse null's test cycles. The coarse null leaves up to one
+  // LSB step (about 13 fine codes) that the fine trim takes away in one direction, so
+  // the fine null lands from 8 to about 21, inside its range with 8 codes spare.
+  localparam logic [4:0] FINE_START = 5'd8;
+
+  // Lower six bits held while sampling, 32 LSB on each side with side P's dummy at 1
+  localparam logic [5:0] SAMPLE_P = 6'b011111, SAMPLE_N = 6'b100000;
+
+  // Fine trim code of side N in the conversion cycles 4 to 13. The lower bits and dummies
+  // leave the transfer one LSB low (2.8 mV at TOP differentially); 26 codes of about
+  // 0.107 mV raise TOP_N by 2.8 mV, so the 511/512 transition falls at 0 V.
+  localparam logic [4:0] CENTRE_FINE_N = 5'd26;
+
+  // Keep the trial bit when comp equals this level (Controller, Direction of the search
+  // cases). The coarse and fine trims both raise the other side's TOP, so the two nulls
+  // share a level; search B runs against search A.
   function automatic logic keep_level(input logic [1:0] step, input logic side);
     case ({step, side})
-      {OFFSET_NULL, SIDE_P}: keep_level = 1'b1;
-      {OFFSET_NULL, SIDE_N}: keep_level = 1'b0;
+      {COARSE_NULL, SIDE_P}: keep_level = 1'b1;
+      {COARSE_NULL, SIDE_N}: keep_level = 1'b0;
+      {FINE_NULL, SIDE_P}:   keep_level = 1'b1;
+      {FINE_NULL, SIDE_N}:   keep_level = 1'b0;
       {SEARCH_A, SIDE_P}:    keep_level = 1'b1;
       {SEARCH_A, SIDE_N}:    keep_level = 1'b0;
       {SEARCH_B, SIDE_P}:    keep_level = 1'b0;
@@ -36,41 +54,66 @@ module ginkgo_ctrl (
     endcase
   endfunction
 
-  // Step of a calibration cycle
+  // Step of a calibration cycle: 20 two-cycle trials, 6 coarse, 5 fine, 5 of search A
+  // and 4 of search B
   function automatic logic [1:0] step_of(input logic [5:0] cal_cycle);
-    if (cal_cycle < 6'd2)
-      step_of = SETUP;
-    else if (cal_cycle < 6'd14)
-      step_of = OFFSET_NULL;
-    else if (cal_cycle < 6'd24)
+    if (cal_cycle < 6'd12)
+      step_of = COARSE_NULL;
+    else if (cal_cycle < 6'd22)
+      step_of = FINE_NULL;
+    else if (cal_cycle < 6'd32)
       step_of = SEARCH_A;
     else
       step_of = SEARCH_B;
   endfunction
 
-  // Phase of a calibration cycle
+  // Phase of a calibration cycle: even cycles apply the pre pattern, odd ones test
   function automatic logic is_pre(input logic [5:0] cal_cycle);
-    is_pre = (cal_cycle >= 6'd2) && (cal_cycle & 6'd1) == 6'd0;
+    is_pre = (cal_cycle & 6'd1) == 6'd0;
   endfunction
 
   function automatic logic is_test(input logic [5:0] cal_cycle);
-    is_test = (cal_cycle >= 6'd2) && (cal_cycle & 6'd1) != 6'd0;
+    is_test = (cal_cycle & 6'd1) != 6'd0;
   endfunction
 
   // One-hot mask of the bit under trial in a calibration cycle
   function automatic logic [5:0] trial_mask(input logic [5:0] cal_cycle);
     logic [5:0] trial;
-    trial = (cal_cycle - 6'd2) >> 1;
+    trial = cal_cycle >> 1;
     case (step_of(cal_cycle))
-      OFFSET_NULL: trial_mask = 6'b100000 >> trial;
-      SEARCH_A:    trial_mask = 6'b010000 >> (trial - 6'd6);
-      SEARCH_B:    trial_mask = 6'b010000 >> (trial - 6'd11);
-      default:     trial_mask = 6'b000000;
+      COARSE_NULL: trial_mask = 6'b100000 >> trial;
+      FINE_NULL:   trial_mask = 6'b010000 >> (trial - 6'd6);
+      SEARCH_A:    trial_mask = 6'b010000 >> (trial - 6'd11);
+      default:     trial_mask = 6'b001000 >> (trial - 6'd16);
     endcase
   endfunction
 
-  function automatic logic [4:0] flip_mask(input logic [5:0] cal_cycle);
-    flip_mask = 5'(trial_mask(cal_cycle));
+  function automatic logic [4:0] short_mask(input logic [5:0] cal_cycle);
+    short_mask = 5'(trial_mask(cal_cycle));
+  endfunction
+
+  // Search B runs over 16 codes around the flip of search A: after the fine trim the two
+  // flips lie within two codes of each other, and noise adds a few
+  function automatic logic [4:0] window_base(input logic [4:0] flip_a);
+    if (flip_a < 5'd8)
+      window_base = 5'd0;
+    else if (flip_a > 5'd24)
+      window_base = 5'd16;
+    else
+      window_base = flip_a - 5'd8;
+  endfunction
+
+  function automatic logic [4:0] flip_b_of(input logic [4:0] flip_a, input logic [3:0] offset_b);
+    flip_b_of = window_base(flip_a) + 5'(offset_b);
+  endfunction
+
+  // The flips of a side fail when both end at the same end of the C_C range, where the
+  // balance lies outside it, or when they lie more than 6 codes apart, which the offset
+  // left by the fine null cannot do. A single flip at an end is a balance within a code
+  // of the end, which the stored code still holds.
+  function automatic logic flips_fail(input logic [4:0] flip_a, flip_b);
+    flips_fail = (flip_a == 5'd0 && flip_b == 5'd0) || (flip_a == 5'd31 && flip_b == 5'd31)
+              || (6'(flip_a) > 6'(flip_b) + 6'd6) || (6'(flip_b) > 6'(flip_a) + 6'd6);
   endfunction
 
   // Stored code, rounded mean of the two flip codes
@@ -97,11 +140,14 @@ module ginkgo_ctrl (
   logic [3:0] cycle, cycle_next;
   logic [9:0] sar, sar_next;
 
-  // Calibration results
+  // Calibration results: coarse and fine trims, the flip of search A, the offset of
+  // search B in its window, and the stored C_C codes
   logic [5:0] trim_p, trim_n, trim_p_next, trim_n_next;
+  logic [4:0] fine_p, fine_n, fine_p_next, fine_n_next;
   logic [4:0] flip_a_p, flip_a_n, flip_a_p_next, flip_a_n_next;
-  logic [4:0] flip_b_p, flip_b_n, flip_b_p_next, flip_b_n_next;
-  logic [4:0] stored_p_next, stored_n_next;
+  logic [3:0] offset_b_p, offset_b_n, offset_b_p_next, offset_b_n_next;
+  logic [4:0] stored_p, stored_n, stored_p_next, stored_n_next;
+  logic [4:0] flip_b_p, flip_b_n;
   logic       error_next;
 
   // Registered levels of the reset lines before the half-cycle cut
@@ -116,13 +162,18 @@ module ginkgo_ctrl (
   logic [1:0] cs_p_next, cs_n_next;
   logic [2:0] m_p_next, m_n_next, l_p_next, l_n_next;
   logic       dmy_p_next, dmy_n_next;
+  logic [4:0] ft_p_next, ft_n_next;
 
   // Scratch values of the sequencer
   logic [5:0] mask;
-  logic [4:0] mask_cc;
+  logic [4:0] mask_short;
   logic [1:0] step;
   logic       keep;
   logic [9:0] sar_mask;
+
+  // Flip codes of search B, for the reports of the testbenches
+  assign flip_b_p = flip_b_of(flip_a_p, offset_b_p);
+  assign flip_b_n = flip_b_of(flip_a_n, offset_b_n);
 
   // Advance the sequencer
   always_comb begin
@@ -133,20 +184,22 @@ module ginkgo_ctrl (
     sar_next = sar;
     trim_p_next = trim_p;
     trim_n_next = trim_n;
+    fine_p_next = fine_p;
+    fine_n_next = fine_n;
     flip_a_p_next = flip_a_p;
     flip_a_n_next = flip_a_n;
-    flip_b_p_next = flip_b_p;
-    flip_b_n_next = flip_b_n;
-    stored_p_next = cc_p;
-    stored_n_next = cc_n;
+    offset_b_p_next = offset_b_p;
+    offset_b_n_next = offset_b_n;
+    stored_p_next = stored_p;
+    stored_n_next = stored_n;
     error_next = 1'b0;
     dout_next = dout;
     drdy_next = 1'b0;
     cal_done_next = cal_done;
     cal_err_next = cal_err;
     mask = 6'b0;
-    mask_cc = 5'b0;
-    step = SETUP;
+    mask_short = 5'b0;
+    step = COARSE_NULL;
     keep = 1'b0;
     sar_mask = 10'b0;
 
@@ -162,15 +215,17 @@ module ginkgo_ctrl (
         if (is_test(cal_cycle)) begin
           step = step_of(cal_cycle);
           mask = trial_mask(cal_cycle);
-          mask_cc = flip_mask(cal_cycle);
+          mask_short = short_mask(cal_cycle);
           keep = ~(comp ^ keep_level(step, side));
           case ({step, side})
-            {OFFSET_NULL, SIDE_P}: trim_p_next = (trim_p & ~mask) | ({6{keep}} & mask);
-            {OFFSET_NULL, SIDE_N}: trim_n_next = (trim_n & ~mask) | ({6{keep}} & mask);
-            {SEARCH_A, SIDE_P}: flip_a_p_next = (flip_a_p & ~mask_cc) | ({5{keep}} & mask_cc);
-            {SEARCH_A, SIDE_N}: flip_a_n_next = (flip_a_n & ~mask_cc) | ({5{keep}} & mask_cc);
-            {SEARCH_B, SIDE_P}: flip_b_p_next = (flip_b_p & ~mask_cc) | ({5{keep}} & mask_cc);
-            {SEARCH_B, SIDE_N}: flip_b_n_next = (flip_b_n & ~mask_cc) | ({5{keep}} & mask_cc);
+            {COARSE_NULL, SIDE_P}: trim_p_next = (trim_p & ~mask) | ({6{keep}} & mask);
+            {COARSE_NULL, SIDE_N}: trim_n_next = (trim_n & ~mask) | ({6{keep}} & mask);
+            {FINE_NULL, SIDE_P}: fine_p_next = (fine_p & ~mask_short) | ({5{keep}} & mask_short);
+            {FINE_NULL, SIDE_N}: fine_n_next = (fine_n & ~mask_short) | ({5{keep}} & mask_short);
+            {SEARCH_A, SIDE_P}: flip_a_p_next = (flip_a_p & ~mask_short) | ({5{keep}} & mask_short);
+            {SEARCH_A, SIDE_N}: flip_a_n_next = (flip_a_n & ~mask_short) | ({5{keep}} & mask_short);
+            {SEARCH_B, SIDE_P}: offset_b_p_next = (offset_b_p & ~4'(mask)) | ({4{keep}} & 4'(mask));
+            {SEARCH_B, SIDE_N}: offset_b_n_next = (offset_b_n & ~4'(mask)) | ({4{keep}} & 4'(mask));
             default: ;
           endcase
         end
@@ -179,39 +234,25 @@ module ginkgo_ctrl (
         if (cal_cycle == LAST_CAL_CYCLE) begin
           cal_cycle_next = 6'd0;
           if (side == SIDE_P) begin
-            stored_p_next = stored_code(flip_a_p_next, flip_b_p_next);
+            stored_p_next = stored_code(flip_a_p_next, flip_b_of(flip_a_p_next, offset_b_p_next));
             side_next = SIDE_N;
           end else begin
-            stored_n_next = stored_code(flip_a_n_next, flip_b_n_next);
+            stored_n_next = stored_code(flip_a_n_next, flip_b_of(flip_a_n_next, offset_b_n_next));
             mode_next = CONVERT;
             cycle_next = 4'd0;
             cal_done_next = 1'b1;
             error_next = (trim_p_next == 6'd0) || (trim_p_next == 6'd63)
                       || (trim_n_next == 6'd0) || (trim_n_next == 6'd63)
-                      || (flip_a_p_next == 5'd0) || (flip_a_p_next == 5'd31)
-                      || (flip_b_p_next == 5'd0) || (flip_b_p_next == 5'd31)
-                      || (flip_a_n_next == 5'd0) || (flip_a_n_next == 5'd31)
-                      || (flip_b_n_next == 5'd0) || (flip_b_n_next == 5'd31);
+                      || (fine_p_next == 5'd0) || (fine_p_next == 5'd31)
+                      || (fine_n_next == 5'd0) || (fine_n_next == 5'd31)
+                      || flips_fail(flip_a_p_next, flip_b_of(flip_a_p_next, offset_b_p_next))
+                      || flips_fail(flip_a_n_next, flip_b_of(flip_a_n_next, offset_b_n_next));
             cal_err_next = error_next;
           end
         end else begin
           cal_cycle_next = cal_cycle + 6'd1;
         end
 
-        // Set the trial bit of the next pre cycle
-        if (mode_next == CALIBRATE && is_pre(cal_cycle_next)) begin
-          mask = trial_mask(cal_cycle_next);
-          mask_cc = flip_mask(cal_cycle_next);
-          case ({step_of(cal_cycle_next), side_next})
-            {OFFSET_NULL, SIDE_P}: trim_p_next = trim_p_next | mask;
-            {OFFSET_NULL, SIDE_N}: trim_n_next = trim_n_next | mask;
-            {SEARCH_A, SIDE_P}: flip_a_p_next = flip_a_p_next | mask_cc;
-            {SEARCH_A, SIDE_N}: flip_a_n_next = flip_a_n_next | mask_cc;
-            {SEARCH_B, SIDE_P}: flip_b_p_next = flip_b_p_next | mask_cc;
-            {SEARCH_B, SIDE_N}: flip_b_n_next = flip_b_n_next | mask_cc;
-            default: ;
-          endcase
-        end
       end
 
       CONVERT: begin
@@ -236,6 +277,23 @@ module ginkgo_ctrl (
 
       default: mode_next = IDLE;
     endcase
+
+    // Set the trial bit of the next pre cycle, the first one included
+    if (mode_next == CALIBRATE && is_pre(cal_cycle_next)) begin
+      mask = trial_mask(cal_cycle_next);
+      mask_short = short_mask(cal_cycle_next);
+      case ({step_of(cal_cycle_next), side_next})
+        {COARSE_NULL, SIDE_P}: trim_p_next = trim_p_next | mask;
+        {COARSE_NULL, SIDE_N}: trim_n_next = trim_n_next | mask;
+        {FINE_NULL, SIDE_P}: fine_p_next = fine_p_next | mask_short;
+        {FINE_NULL, SIDE_N}: fine_n_next = fine_n_next | mask_short;
+        {SEARCH_A, SIDE_P}: flip_a_p_next = flip_a_p_next | mask_short;
+        {SEARCH_A, SIDE_N}: flip_a_n_next = flip_a_n_next | mask_short;
+        {SEARCH_B, SIDE_P}: offset_b_p_next = offset_b_p_next | 4'(mask);
+        {SEARCH_B, SIDE_N}: offset_b_n_next = offset_b_n_next | 4'(mask);
+        default: ;
+      endcase
+    end
   end
 
   // Output lines of the cycle being entered
@@ -245,7 +303,7 @@ module ginkgo_ctrl (
   logic [2:0] m_s, l_s;
   logic       dmy_s;
   logic [5:0] lower_o;
-  logic [4:0] cc_s, resets_s, resets_o;
+  logic [4:0] cc_s, fine_o, resets_s, resets_o;
   logic       in_frame_dac, in_frame_sampling;
 
   // Reset line order: mid_cm, mid_lo, mid_hi, low_lo, low_hi
@@ -265,6 +323,7 @@ module ginkgo_ctrl (
     dmy_s = 1'b0;
     h_o = 4'b0000;
     lower_o = TRIM_MID;
+    fine_o = 5'b00000;
     cc_s = CC_MID;
     resets_s = 5'b0;
     resets_o = 5'b0;
@@ -284,6 +343,8 @@ module ginkgo_ctrl (
     l_n_next = 3'b000;
     dmy_p_next = 1'b0;
     dmy_n_next = 1'b0;
+    ft_p_next = 5'b00000;
+    ft_n_next = 5'b00000;
 
     case (mode_next)
       CALIBRATE: begin
@@ -300,7 +361,8 @@ module ginkgo_ctrl (
             resets_s = RESET_LO_LO;
           end
           SEARCH_B: begin
-            cc_s = (side_next == SIDE_P) ? flip_b_p_next : flip_b_n_next;
+            cc_s = (side_next == SIDE_P) ? flip_b_of(flip_a_p_next, offset_b_p_next)
+                                         : flip_b_of(flip_a_n_next, offset_b_n_next);
             if (test_cycle)
               h_s = 4'b0001;
             else begin
@@ -313,9 +375,11 @@ module ginkgo_ctrl (
           default: resets_s = RESET_CM_LO;
         endcase
 
-        // Other side steps from mid-scale to the trim code
-        if (test_cycle)
+        // Other side steps from mid-scale to the coarse trim code, and its fine trim from 0
+        if (test_cycle) begin
           lower_o = (side_next == SIDE_P) ? trim_p_next : trim_n_next;
+          fine_o = (line_step == COARSE_NULL) ? FINE_START : (side_next == SIDE_P) ? fine_p_next : fine_n_next;
+        end
         resets_o = RESET_CM_LO;
 
         rst_top_level_next = !test_cycle;
@@ -325,11 +389,13 @@ module ginkgo_ctrl (
         if (side_next == SIDE_P) begin
           {h_p_next, m_p_next, l_p_next, dmy_p_next} = {h_s, m_s, l_s, dmy_s};
           {h_n_next, m_n_next, l_n_next, dmy_n_next} = {h_o, lower_o, 1'b0};
+          ft_n_next = fine_o;
           resets_p_next = test_cycle ? 5'b0 : resets_s;
           resets_n_next = test_cycle ? 5'b0 : resets_o;
         end else begin
           {h_n_next, m_n_next, l_n_next, dmy_n_next} = {h_s, m_s, l_s, dmy_s};
           {h_p_next, m_p_next, l_p_next, dmy_p_next} = {h_o, lower_o, 1'b0};
+          ft_p_next = fine_o;
           resets_n_next = test_cycle ? 5'b0 : resets_s;
           resets_p_next = test_cycle ? 5'b0 : resets_o;
         end
@@ -345,15 +411,16 @@ module ginkgo_ctrl (
         cs_n_next = 2'b10;
         dmy_p_next = 1'b1;
         dmy_n_next = 1'b0;
+        ft_n_next = in_frame_dac ? CENTRE_FINE_N : 5'b00000;
         if (in_frame_dac) begin
           {h_p_next, m_p_next, l_p_next} = sar_next;
           {h_n_next, m_n_next, l_n_next} = ~sar_next;
         end else begin
-          // Hold H while its drivers are off, apply the 32 LSB sampling pattern
+          // Hold H while its drivers are off, apply the sampling pattern
           h_p_next = h_p;
           h_n_next = h_n;
-          {m_p_next, l_p_next} = 6'b011111;
-          {m_n_next, l_n_next} = 6'b100000;
+          {m_p_next, l_p_next} = SAMPLE_P;
+          {m_n_next, l_n_next} = SAMPLE_N;
         end
       end
 
@@ -371,10 +438,14 @@ module ginkgo_ctrl (
       sar <= 10'b0;
       trim_p <= 6'b0;
       trim_n <= 6'b0;
+      fine_p <= 5'b0;
+      fine_n <= 5'b0;
       flip_a_p <= 5'b0;
       flip_a_n <= 5'b0;
-      flip_b_p <= 5'b0;
-      flip_b_n <= 5'b0;
+      offset_b_p <= 4'b0;
+      offset_b_n <= 4'b0;
+      stored_p <= CC_MID;
+      stored_n <= CC_MID;
       dout <= 10'b0;
       drdy <= 1'b0;
       cal_done <= 1'b0;
@@ -396,6 +467,8 @@ module ginkgo_ctrl (
       dmy_n <= 1'b0;
       cc_p <= CC_MID;
       cc_n <= CC_MID;
+      ft_p <= 5'b0;
+      ft_n <= 5'b0;
     end else begin
       mode <= mode_next;
       side <= side_next;
@@ -404,10 +477,14 @@ module ginkgo_ctrl (
       sar <= sar_next;
       trim_p <= trim_p_next;
       trim_n <= trim_n_next;
+      fine_p <= fine_p_next;
+      fine_n <= fine_n_next;
       flip_a_p <= flip_a_p_next;
       flip_a_n <= flip_a_n_next;
-      flip_b_p <= flip_b_p_next;
-      flip_b_n <= flip_b_n_next;
+      offset_b_p <= offset_b_p_next;
+      offset_b_n <= offset_b_n_next;
+      stored_p <= stored_p_next;
+      stored_n <= stored_n_next;
       dout <= dout_next;
       drdy <= drdy_next;
       cal_done <= cal_done_next;
@@ -429,6 +506,8 @@ module ginkgo_ctrl (
       dmy_n <= dmy_n_next;
       cc_p <= (mode_next == CALIBRATE && side_next == SIDE_P) ? cc_s : stored_p_next;
       cc_n <= (mode_next == CALIBRATE && side_next == SIDE_N) ? cc_s : stored_n_next;
+      ft_p <= ft_p_next;
+      ft_n <= ft_n_next;
     end
 
   // Negedge flops, a timing exception: both sample state that the posedge

@@ -18,6 +18,8 @@ DECK = ROOT / "benches" / "agreement.sp"
 SOURCES = [ROOT / "rtl" / "ginkgo_ctrl.sv", ROOT / "model" / "ginkgo_model.sv", ROOT / "benches" / "model" / "agreement.sv"]
 INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?', re.I)
 MODEL_CODE = re.compile(r"^model_code_(\d+) = (\d+)$", re.M)
+CALIBRATION = re.compile(r"^((?:trim|fine|flip_a|flip_b|stored)_[pn]|cal_err) = (\d+)", re.M)
+MODEL_CALIBRATION = re.compile(r"^((?:trim|fine|flip_a|flip_b|stored)_[pn]|cal_err)_model = (\d+)", re.M)
 
 say = model_bench.say
 
@@ -72,19 +74,21 @@ def transistor_codes(env):
             raise model_bench.BenchError(f"input {index} converts to several codes: {per_input[index]}")
         levels.append(level)
         codes.append(per_input[index][0])
-    stored = {name: value for name, value in re.findall(r"^(stored_[pn]|cal_err) = (\d+)", text, re.M)}
+    stored = {name: int(value) for name, value in re.findall(CALIBRATION, text)}
     return levels, codes, stored
 
 
 def model_codes(env, levels):
     """Block parameters at this corner, then the model through the controller on the same inputs."""
-    caps = model_bench.capacitor_parameters(model_bench.run_deck(env, "capacitors"), env["netlist"])
+    capacitors = model_bench.run_deck(env, "capacitors")
+    caps = model_bench.capacitor_parameters(capacitors, env["netlist"])
+    fine = model_bench.fine_trim_parameters(capacitors)
     curves = model_bench.switch_curves(model_bench.run_deck(env, "switches"))
     offset_mv = model_bench.need(model_bench.figures_of(model_bench.run_deck(env, "offset"), "offset"),
                                  "offset_mv", "offset")
     curves.update(model_bench.lag_curves(model_bench.figures_of(model_bench.run_deck(env, "lag"), "lag")))
     folder = Path(env["dir"])
-    (folder / "ginkgo_parameters.svh").write_text(model_bench.parameter_file(env, caps, curves, offset_mv * 1e-3, 0.0))
+    (folder / "ginkgo_parameters.svh").write_text(model_bench.parameter_file(env, caps, fine, curves, offset_mv * 1e-3, 0.0))
     (folder / "levels.txt").write_text("".join(f"{level:.6f}\n" for level in levels))
     binary = folder / "agreement.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-DGINKGO_PARAMETERS", "-I", str(folder),
@@ -100,8 +104,32 @@ def model_codes(env, levels):
     found = {int(index): int(code) for index, code in MODEL_CODE.findall(text)}
     if sorted(found) != list(range(len(levels))):
         raise model_bench.BenchError(f"the model gave codes for inputs {sorted(found)}, not 0 to {len(levels) - 1}")
-    stored = dict(re.findall(r"^(stored_[pn]_model|cal_err_model) = (\d+)", text, re.M))
+    stored = {name: int(value) for name, value in re.findall(MODEL_CALIBRATION, text)}
     return [found[index] for index in range(len(levels))], stored, offset_mv
+
+
+def calibration_comparison(transistors, model):
+    """Both flips and the flip spread of each side, from the transistors and the model."""
+    figures = {}
+    for side in "pn":
+        for kind in ("trim", "fine", "flip_a", "flip_b", "stored"):
+            name = f"{kind}_{side}"
+            for source, found in (("transistors", transistors), ("model", model)):
+                if name not in found:
+                    raise model_bench.BenchError(f"the {source} reported no {name}")
+        say(f"agreement: side {side.upper()}: transistors trim {transistors[f'trim_{side}']} fine {transistors[f'fine_{side}']} "
+            f"flips {transistors[f'flip_a_{side}']} {transistors[f'flip_b_{side}']} stored {transistors[f'stored_{side}']}; "
+            f"model trim {model[f'trim_{side}']} fine {model[f'fine_{side}']} "
+            f"flips {model[f'flip_a_{side}']} {model[f'flip_b_{side}']} stored {model[f'stored_{side}']}")
+        spread_transistors = abs(transistors[f"flip_a_{side}"] - transistors[f"flip_b_{side}"])
+        spread_model = abs(model[f"flip_a_{side}"] - model[f"flip_b_{side}"])
+        figures[f"flip_spread_{side}_transistors"] = spread_transistors
+        figures[f"flip_spread_{side}_model"] = spread_model
+        figures[f"flip_error_{side}_codes"] = max(abs(transistors[f"flip_{which}_{side}"] - model[f"flip_{which}_{side}"])
+                                                  for which in "ab")
+    figures["spread_error_codes"] = max(abs(figures[f"flip_spread_{side}_transistors"] - figures[f"flip_spread_{side}_model"])
+                                        for side in "pn")
+    return figures
 
 
 def main():
@@ -110,9 +138,9 @@ def main():
         say(f"agreement: corner {env['corner']}, VDD {env['vdd']:g} V, {env['temp']:g} C")
         levels, codes, stored = transistor_codes(env)
         model, model_stored, offset_mv = model_codes(env, levels)
-        say(f"agreement: transistors stored P {stored.get('stored_p')} N {stored.get('stored_n')}, "
-            f"the model {model_stored.get('stored_p_model')} and {model_stored.get('stored_n_model')}; "
-            f"comparator offset {offset_mv:.3f} mV")
+        say(f"agreement: comparator offset {offset_mv:.3f} mV")
+        for name, value in calibration_comparison(stored, model_stored).items():
+            print(f"{name} = {value}")
         for index, (level, code, other) in enumerate(zip(levels, codes, model)):
             say(f"agreement: input {index} at {level:+.4f} V: transistors {code}, model {other}")
             print(f"transistor_code_{index} = {code}")

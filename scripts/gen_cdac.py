@@ -34,8 +34,8 @@ LOW_SWITCH_FF = 4.0
 # M unit in the bit weights of benches/blocks/cdac.sp. Part of C_P1 and C_P,LOW is the
 # fringe of the units' own plates, which moves with them, so the formulas alone overshoot.
 TRIM = {
-    "P": {"upper": -1.5, "lower": -7.7},
-    "N": {"upper": -1.3, "lower": -7.7},
+    "P": {"upper": -0.7, "lower": -7.7},
+    "N": {"upper": -0.5, "lower": -7.7},
 }
 
 

@@ -10,10 +10,12 @@ from pathlib import Path
 
 CLOCK_NS = 1e3 / 14.0
 SAMPLE_TO_CODE_CYCLES = 11
+IDEAL_CODE_AT_ZERO = 511.5
 TRACK_CYCLES = 3
 
 CODE_LINE = re.compile(r"^ginkgo: code (\d+) at (\S+)\s*$")
 TRIAL_LINE = re.compile(r"^ginkgo: trial ([PNpn]) ([a-z0-9_]+) pre (\S+) test (\S+)\s*$")
+CALIBRATION_LINE = re.compile(r"^(trim|fine|flip_a|flip_b|stored)_([pn]) = (\d+)\s*$")
 TRIALS = ("a_lower", "a_bit6", "b_lower", "b_bit6", "c_up", "c_down", "c_bit6")
 
 # an input counts as held while it stays within this of its first value, for this long at least
@@ -115,6 +117,9 @@ def fit_figures(text, times, vdiffs, least_per_input=1):
     figures["repeat_spread_lsb"] = max(max(found) - min(found) for found in per_input.values())
     figures["fit_gain_lsb_per_v"] = slope
     figures["fit_offset_lsb"] = intercept
+    # against the ideal transfer, 511.5 at 0 V
+    figures["offset_error_lsb"] = intercept - IDEAL_CODE_AT_ZERO
+    figures["offset_error_magnitude_lsb"] = abs(intercept - IDEAL_CODE_AT_ZERO)
     figures["fit_error_lsb"] = max(abs(residual) for residual in residuals)
     return figures
 
@@ -182,6 +187,35 @@ def weight_figures(text, times, tops, before_ns=2.0, after_ns=30.0):
     return figures
 
 
+# codes that the calibration reports at CAL_DONE
+
+CODE_RANGES = {"trim": 63, "fine": 31, "flip_a": 31, "flip_b": 31, "stored": 31}
+
+
+def calibration_figures(text):
+    """Range margin and flip spread of the calibration's codes, from the report at CAL_DONE."""
+    codes = {}
+    for line in text.splitlines():
+        match = CALIBRATION_LINE.match(line.strip())
+        if match:
+            kind, side, value = match.group(1), match.group(2), int(match.group(3))
+            if (kind, side) in codes:
+                raise MeasureError(f"the log reports {kind}_{side} twice")
+            if value > CODE_RANGES[kind]:
+                raise MeasureError(f"{kind}_{side} = {value} is outside 0 to {CODE_RANGES[kind]}")
+            codes[kind, side] = value
+    for kind in CODE_RANGES:
+        for side in "pn":
+            if (kind, side) not in codes:
+                raise MeasureError(f"the log reports no {kind}_{side}")
+    figures = {}
+    # distance of every trim, fine and flip code to the ends of its range
+    figures["range_margin_codes"] = min(min(codes[kind, side], CODE_RANGES[kind] - codes[kind, side])
+                                        for kind in ("trim", "fine", "flip_a", "flip_b") for side in "pn")
+    figures["flip_spread_codes"] = max(abs(codes["flip_a", side] - codes["flip_b", side]) for side in "pn")
+    return figures
+
+
 def show(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -212,6 +246,7 @@ def main(argv=None):
             print(f"measure: reading trials from {log} and TOP waveforms from {waves}")
             times, tops = read_waveforms(waves, 2)
             figures = weight_figures(text, times, tops)
+            figures.update(calibration_figures(text))
     except MeasureError as error:
         print(f"measure: error: {error}", file=sys.stderr)
         return 1

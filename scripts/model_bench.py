@@ -268,6 +268,29 @@ def capacitor_parameters(text, netlist):
     return values
 
 
+def fine_trim_parameters(text):
+    """Units of the fine trim's bank, its bridge into TOP and the wire of X, per side, in farads."""
+    shown = shown_capacitances(text)
+    values = {}
+    for side in SIDES:
+        units = {}
+        for bit, count in zip(CC_BITS, CC_UNITS):
+            units[bit] = []
+            for index in range(count):
+                device = f"c.xft{side}.xf{bit[1:]}_{index}.c1"
+                if device not in shown:
+                    raise BenchError(f"capacitors: ngspice gave no value for {device}")
+                units[bit].append(shown[device])
+        bridge = f"c.xft{side}.xcx.c1"
+        wire = f"c.xft{side}.cwire_x"
+        for device in (bridge, wire):
+            if device not in shown:
+                raise BenchError(f"capacitors: ngspice gave no value for {device}")
+        values[side] = {"units": units, "bridge": shown[bridge], "x": shown[wire]}
+    say(f"capacitors: fine trims with bridges {values['p']['bridge'] * 1e15:.3f} and {values['n']['bridge'] * 1e15:.3f} fF")
+    return values
+
+
 # switch curves and lag
 
 def switch_curves(text):
@@ -303,7 +326,7 @@ def sv_real(value):
     return f"{value:.9e}"
 
 
-def parameter_file(env, caps, curves, offset_v, noise_v):
+def parameter_file(env, caps, fine, curves, offset_v, noise_v):
     lines = ["// Model parameters of one corner and seed, written by scripts/model_bench.py",
              f"vref = {sv_real(env['vref'])};", f"vcm = {sv_real(env['vcm'])};", f"temp_c = {sv_real(env['temp'])};",
              f"offset_v = {sv_real(offset_v)};", f"noise_v = {sv_real(noise_v)};",
@@ -330,6 +353,11 @@ def parameter_file(env, caps, curves, offset_v, noise_v):
         lines.append(f"c_top[{index}] = {sv_real(here['ground']['top'])};")
         lines.append(f"c_p1[{index}] = {sv_real(here['ground']['mid'])};")
         lines.append(f"c_plow[{index}] = {sv_real(here['ground']['low'])};")
+        for number, bit in enumerate(CC_BITS):
+            for unit, farads in enumerate(fine[side]["units"][bit]):
+                lines.append(f"fine_unit_c[{index}][{number}][{unit}] = {sv_real(farads)};")
+        lines.append(f"fine_bridge_c[{index}] = {sv_real(fine[side]['bridge'])};")
+        lines.append(f"fine_x_c[{index}] = {sv_real(fine[side]['x'])};")
     for name, values in curves.items():
         for k, value in enumerate(values):
             lines.append(f"{name}[{k}] = {sv_real(value)};")
@@ -366,7 +394,9 @@ def main():
         say(f"corner {env['corner']}, seed {env['seed']}, VDD {env['vdd']:g} V, {env['temp']:g} C")
 
         # Simulate the blocks at this corner and seed
-        caps = capacitor_parameters(run_deck(env, "capacitors"), env["netlist"])
+        capacitors = run_deck(env, "capacitors")
+        caps = capacitor_parameters(capacitors, env["netlist"])
+        fine = fine_trim_parameters(capacitors)
         curves = switch_curves(run_deck(env, "switches"))
         offset_mv = need(figures_of(run_deck(env, "offset"), "offset"), "offset_mv", "offset")
         noise_uv = need(figures_of(run_deck(env, "noise", {"input_dc": offset_mv * 1e-3}), "noise"), "noise_uv", "noise")
@@ -382,7 +412,7 @@ def main():
 
         # Run the model through the controller
         cycles = linearity.coherent_cycles(SINE_SAMPLES, 1 / FRAME_S, 0.4999 / FRAME_S)
-        parameters = parameter_file(env, caps, curves, offset_mv * 1e-3, noise_uv * 1e-6)
+        parameters = parameter_file(env, caps, fine, curves, offset_mv * 1e-3, noise_uv * 1e-6)
         found = run_model(env, parameters, cycles)
         for name in ("cal_err", "shorted_resets", "floating_cc_changes"):
             if need(found, name, "model") != 0:
@@ -393,10 +423,14 @@ def main():
         calibrated = linearity.dnl_from_ramp(linearity.read_codes(folder / "ramp.txt"), least_mean_hits=RAMP_HITS)
         uncalibrated = linearity.dnl_from_ramp(linearity.read_codes(folder / "ramp_uncalibrated.txt"),
                                                least_mean_hits=RAMP_HITS)
+        at_balance = linearity.dnl_from_ramp(linearity.read_codes(folder / "ramp_balance.txt"),
+                                             least_mean_hits=RAMP_HITS)
         spectrum = linearity.sndr_from_codes(linearity.read_codes(folder / "sine.txt"), cycles)
         bits = linearity.enob(spectrum.sndr_db)
         print(f"dnl_lsb = {calibrated.dnl_lsb:.4f}")
         print(f"inl_lsb = {calibrated.inl_lsb:.4f}")
+        print(f"dnl_balance_lsb = {at_balance.dnl_lsb:.4f}")
+        print(f"calibration_loss_lsb = {calibrated.dnl_lsb - at_balance.dnl_lsb:.4f}")
         print(f"dnl_uncal_lsb = {uncalibrated.dnl_lsb:.4f}")
         print(f"inl_uncal_lsb = {uncalibrated.inl_lsb:.4f}")
         print(f"missing_codes = {len(calibrated.missing_codes)}")

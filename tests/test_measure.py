@@ -236,3 +236,37 @@ def test_command_line_fails_without_its_files(tmp_path, capsys):
     print("cli: a missing log gives a non-zero exit")
     assert measure.main(["fit", "--dir", str(tmp_path)]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+# calibration codes reported at CAL_DONE
+
+def calibration_report(**codes):
+    lines = ["ngspice progress\r"]
+    for side in "pn":
+        for kind in ("trim", "fine", "flip_a", "flip_b", "stored"):
+            lines.append(f"{kind}_{side} = {codes.get(f'{kind}_{side}', {'trim': 32}.get(kind, 16))}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("codes, margin, spread", [
+    ({}, 15, 0),
+    ({"flip_a_p": 14, "flip_b_p": 12, "stored_p": 13}, 12, 2),
+    ({"trim_n": 57, "fine_p": 9}, 6, 0),
+    ({"flip_a_n": 27, "flip_b_n": 23}, 4, 4),
+])
+def test_calibration_known_answers(codes, margin, spread):
+    print(f"calibration: codes {codes} give margin {margin} and spread {spread}")
+    figures = measure.calibration_figures(calibration_report(**codes))
+    assert figures["range_margin_codes"] == margin
+    assert figures["flip_spread_codes"] == spread
+
+
+def test_calibration_missing_or_repeated_code_is_an_error():
+    print("calibration: a missing code and a repeated code are errors")
+    text = calibration_report()
+    with pytest.raises(measure.MeasureError):
+        measure.calibration_figures(text.replace("fine_n = 16\n", ""))
+    with pytest.raises(measure.MeasureError):
+        measure.calibration_figures(text + "trim_p = 30\n")
+    with pytest.raises(measure.MeasureError):
+        measure.calibration_figures(text.replace("trim_p = 32", "trim_p = 64"))

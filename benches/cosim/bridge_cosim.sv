@@ -2,22 +2,22 @@
 
 `timescale 1ns/1ps
 
-// The lines leave in three ports of at most 23 bits, in the order of q, because
+// The lines leave in three ports of at most 28 bits, in the order of q, because
 // the Icarus shim of ngspice keeps a port in one 32-bit word and hangs on a
 // wider one. Each port maps to its nodes most significant bit first.
-module bridge_cosim (input [2:0] din, output [16:0] q_status, output [22:0] q_side_p, output [22:0] q_side_n);
+module bridge_cosim (input [2:0] din, output [16:0] q_status, output [27:0] q_side_p, output [27:0] q_side_n);
 
   // Run the calibration through the conversion wrapper, which also reports it
   wire [16:0] ctrl_status;
-  wire [22:0] ctrl_side_p, ctrl_side_n;
+  wire [27:0] ctrl_side_p, ctrl_side_n;
 
   ginkgo_cosim conversion (.din, .q_status(ctrl_status), .q_side_p(ctrl_side_p), .q_side_n(ctrl_side_n));
 
   wire clk = din[2];
   wire cal_done = ctrl_status[5];
   wire cal_err = ctrl_status[4];
-  wire [4:0] cc_p = ctrl_side_p[9:5];
-  wire [4:0] cc_n = ctrl_side_n[9:5];
+  wire [4:0] cc_p = ctrl_side_p[14:10];
+  wire [4:0] cc_n = ctrl_side_n[14:10];
 
   // Trials of each side, in the conditions of search A, search B and a conversion
   localparam int TRIALS = 7;
@@ -71,6 +71,7 @@ module bridge_cosim (input [2:0] din, output [16:0] q_status, output [22:0] q_si
   logic [4:0] resets_s, resets_o, resets_trial;
   logic [4:0] cc_s, cc_o;
   logic [5:0] trim;
+  logic [4:0] fine;
   logic resets_on;
 
   always_comb begin
@@ -78,7 +79,8 @@ module bridge_cosim (input [2:0] din, output [16:0] q_status, output [22:0] q_si
     cc_s = side ? cc_n : cc_p;
     cc_o = side ? cc_p : cc_n;
     trim = side ? conversion.ctrl.trim_n : conversion.ctrl.trim_p;
-    held = side ? 6'b100000 : 6'b011111;
+    fine = side ? conversion.ctrl.fine_n : conversion.ctrl.fine_p;
+    held = side ? conversion.ctrl.SAMPLE_N : conversion.ctrl.SAMPLE_P;
     dmy_held = !side;
 
     // Resets: {mid_cm, mid_lo, mid_hi, low_lo, low_hi}
@@ -110,17 +112,18 @@ module bridge_cosim (input [2:0] din, output [16:0] q_status, output [22:0] q_si
     if (trial <= 3)
       lower_o = pre ? 6'b100000 : trim;
     else
-      lower_o = side ? 6'b011111 : 6'b100000;
+      lower_o = side ? conversion.ctrl.SAMPLE_P : conversion.ctrl.SAMPLE_N;
 
     resets_s = resets_on ? resets_trial : 5'b00000;
     resets_o = resets_on ? ((trial <= 3) ? 5'b10010 : (side ? 5'b10001 : 5'b10010)) : 5'b00000;
   end
 
   wire dmy_o = (trial <= 3) ? 1'b0 : side;
-  wire [22:0] trial_s = {h_s, 2'b10, lower_s, dmy_s, cc_s, resets_s};
-  wire [22:0] trial_o = {4'b0000, 2'b10, lower_o, dmy_o, cc_o, resets_o};
-  wire [22:0] trial_p = side ? trial_o : trial_s;
-  wire [22:0] trial_n = side ? trial_s : trial_o;
+  wire [4:0] fine_o = (trial <= 3 && !pre) ? fine : 5'b00000;
+  wire [27:0] trial_s = {h_s, 2'b10, lower_s, dmy_s, cc_s, resets_s, 5'b00000};
+  wire [27:0] trial_o = {4'b0000, 2'b10, lower_o, dmy_o, cc_o, resets_o, fine_o};
+  wire [27:0] trial_p = side ? trial_o : trial_s;
+  wire [27:0] trial_n = side ? trial_s : trial_o;
 
   // Sample low, drivers on, comparator idle so that it does not kick TOP
   wire [6:0] trial_flags = {1'b0, 1'b1, cal_err, 1'b0, 1'b1, resets_on, 1'b0};

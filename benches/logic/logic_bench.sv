@@ -9,10 +9,19 @@ module logic_bench;
 
   // Schedule in rising edges after the RST_N release (Controller, Start-up)
   localparam int CAL_START = 3;
-  localparam int SIDE_N_START = 37;
-  localparam int FIRST_FRAME = 71;
+  localparam int SIDE_N_START = 43;
+  localparam int FIRST_FRAME = 83;
   localparam int SIDE_LIMIT = 40;
-  localparam int SEARCH_CYCLE = 14;
+
+  // Trials of a side: coarse null 0..5, fine null 6..10, search A 11..15, search B 16..19
+  localparam int FINE_TRIAL = 6;
+  localparam int SEARCH_A_TRIAL = 11;
+  localparam int SEARCH_B_TRIAL = 16;
+  localparam int SEARCH_CYCLE = 2 * SEARCH_A_TRIAL;
+
+  // Fine trim codes: the coarse null's test cycles, and side N in conversion cycles 4 to 13
+  localparam int FINE_START = 8;
+  localparam int CENTRE_FINE_N = 26;
 
   // Comparator noise of the noisy cases (design review V2)
   localparam real NOISE_V = 0.2e-3;
@@ -46,6 +55,7 @@ module logic_bench;
   logic [4:0] cc_p, cc_n;
   logic mid_cm_p, mid_lo_p, mid_hi_p, low_lo_p, low_hi_p;
   logic mid_cm_n, mid_lo_n, mid_hi_n, low_lo_n, low_hi_n;
+  logic [4:0] ft_p, ft_n;
   real vinp = 0.8, vinn = 0.8, slope_p = 0.0, slope_n = 0.0;
 
   ginkgo_ctrl ctrl (.*);
@@ -68,9 +78,9 @@ module logic_bench;
   wire [9:0] code_n = {h_n, m_n, l_n};
   wire [5:0] lower_p = {m_p, l_p};
   wire [5:0] lower_n = {m_n, l_n};
-  wire [62:0] all_outputs = {dout, drdy, cal_done, cal_err, sample, drv_on, rst_top, cmp_en,
-                             h_p, cs_p, m_p, l_p, dmy_p, cc_p, resets_p,
-                             h_n, cs_n, m_n, l_n, dmy_n, cc_n, resets_n};
+  wire [72:0] all_outputs = {dout, drdy, cal_done, cal_err, sample, drv_on, rst_top, cmp_en,
+                             h_p, cs_p, m_p, l_p, dmy_p, cc_p, resets_p, ft_p,
+                             h_n, cs_n, m_n, l_n, dmy_n, cc_n, resets_n, ft_n};
 
   // Reset line order: mid_cm, mid_lo, mid_hi, low_lo, low_hi
   localparam logic [4:0] RESET_CM_LO = 5'b10010, RESET_LO_LO = 5'b01010, RESET_HI_HI = 5'b00101;
@@ -124,6 +134,7 @@ module logic_bench;
   real weight_error [2][32];
   real search_step [2][32];
   real trim_step [2][32];
+  real fine_step [2][32];
   real bit_9_step [2];
   real balance [2];
   bit in_range [2];
@@ -139,6 +150,33 @@ module logic_bench;
     model.cc_code[side] = code;
     model.prepare_side(side);
     model.pattern_step(side, first, second, step);
+    model.cc_code[side] = saved_code;
+    model.prepare_side(side);
+  endtask
+
+  // Step of TOP on one side when its fine trim moves between two codes, with the plates
+  // at the trim's pre level and the nodes released from the levels of a null. The model's
+  // pattern_step holds the fine trim at 0, so its steps are repeated here with a fine code.
+  // The same caution as for plate_step applies.
+  task automatic fine_plate_step(input int side, input logic [4:0] code,
+                                 input logic [4:0] first, input logic [4:0] second, output real step);
+    logic [4:0] saved_code;
+    saved_code = model.cc_code[side];
+    model.cc_code[side] = code;
+    model.prepare_side(side);
+    model.v_top[side] = model.vcm;
+    model.v_mid[side] = model.vcm;
+    model.v_low[side] = 0.0;
+    model.drive_plates(side, TRIM_PRE, 1, first);
+    model.float_top[side] = 1;
+    model.float_mid[side] = 1;
+    model.float_low[side] = 1;
+    model.q_top[side] = model.charge_top(side);
+    model.q_mid[side] = model.charge_mid(side);
+    model.q_low[side] = model.charge_low(side);
+    model.drive_plates(side, TRIM_PRE, 1, second);
+    model.settle(side);
+    step = model.v_top[side] - model.vcm;
     model.cc_code[side] = saved_code;
     model.prepare_side(side);
   endtask
@@ -191,7 +229,8 @@ module logic_bench;
     model.prepare();
   endtask
 
-  // Measure both sides: weight errors, balance, and the TOP steps of a search and a trim code
+  // Measure both sides: weight errors, balance, and the TOP steps of a search, a trim code
+  // and a fine code
   task automatic measure_dac;
     real error, step, low_step, high_step;
 
@@ -206,6 +245,8 @@ module logic_bench;
         plate_step(side, 5'(code), TRIM_PRE, TRIM_LOW, low_step);
         plate_step(side, 5'(code), TRIM_PRE, TRIM_HIGH, high_step);
         trim_step[side][code] = (high_step - low_step) / 63.0;
+        fine_plate_step(side, 5'(code), 5'd0, 5'd31, step);
+        fine_step[side][code] = step / 31.0;
       end
       plate_step(side, 5'd16, TRIM_LOW, BIT_9, step);
       bit_9_step[side] = step;
@@ -248,29 +289,48 @@ module logic_bench;
     return (side == P) ? (difference > threshold) : !(difference > threshold);
   endfunction
 
-  // Trim: the last code of the other side's lower part that leaves the side under test ahead
-  function automatic int noiseless_trim(input int side, input real step_other, input real threshold);
+  // Nulls: the last code of the other side's trim that leaves the side under test ahead,
+  // with the other side's TOP at base + code x unit in the test cycle
+  function automatic int noiseless_null(input int side, input int width, input real base,
+                                        input real unit, input real threshold);
     int code = 0;
-    for (int b = 5; b >= 0; b--) begin
+    for (int b = width - 1; b >= 0; b--) begin
       int trial = code | (1 << b);
-      real other = (trial - 32) * step_other;
+      real other = base + trial * unit;
       if (ahead(side, (side == P) ? -other : other, threshold))
         code = trial;
     end
     return code;
   endfunction
 
-  // Search A keeps a code while the lower part still outweighs bit 6, search B while it does not
-  function automatic int noiseless_flip(input int side, input bit search_b, input real other, input real threshold);
-    int code = 0;
-    for (int b = 4; b >= 0; b--) begin
-      int trial = code | (1 << b);
-      real own = search_b ? -search_step[side][trial] : search_step[side][trial];
+  // First code of search B's window of 16 codes
+  function automatic int window_base(input int flip_a);
+    if (flip_a < 8)
+      return 0;
+    if (flip_a > 24)
+      return 16;
+    return flip_a - 8;
+  endfunction
+
+  // Search A keeps a code while the lower part still outweighs bit 6, search B while it
+  // does not; search A runs over all 32 codes, search B over 16 from its window's base
+  function automatic int noiseless_flip(input int side, input bit search_b, input int base, input int width,
+                                        input real other, input real threshold);
+    int offset = 0;
+    for (int b = width - 1; b >= 0; b--) begin
+      int trial = offset | (1 << b);
+      real own = search_b ? -search_step[side][base + trial] : search_step[side][base + trial];
       bit side_ahead = ahead(side, (side == P) ? own - other : other - own, threshold);
       if (search_b ? !side_ahead : side_ahead)
-        code = trial;
+        offset = trial;
     end
-    return code;
+    return base + offset;
+  endfunction
+
+  // CAL_ERR rule of the flips of one side
+  function automatic bit flips_fail(input int flip_a, input int flip_b);
+    return (flip_a == 0 && flip_b == 0) || (flip_a == 31 && flip_b == 31)
+        || flip_a - flip_b > 6 || flip_b - flip_a > 6;
   endfunction
 
   // Edge count and schedule
@@ -338,9 +398,83 @@ module logic_bench;
     return (resets[4] + resets[3] + resets[2] > 1) || (resets[1] && resets[0]);
   endfunction
 
+  // Steps of a side's calibration
+  localparam int COARSE_NULL = 0, FINE_NULL = 1, SEARCH_A = 2, SEARCH_B = 3;
+
+  function automatic int step_of_trial(input int trial);
+    if (trial < FINE_TRIAL)
+      return COARSE_NULL;
+    if (trial < SEARCH_A_TRIAL)
+      return FINE_NULL;
+    if (trial < SEARCH_B_TRIAL)
+      return SEARCH_A;
+    return SEARCH_B;
+  endfunction
+
+  // Bit under trial, counted from the least significant bit of the step's code
+  function automatic int trial_bit(input int trial);
+    case (step_of_trial(trial))
+      COARSE_NULL: return 5 - trial;
+      FINE_NULL:   return 4 - (trial - FINE_TRIAL);
+      SEARCH_A:    return 4 - (trial - SEARCH_A_TRIAL);
+      default:     return 3 - (trial - SEARCH_B_TRIAL);
+    endcase
+  endfunction
+
+  // Level of comp that keeps the trial bit (Controller, Direction of the search cases)
+  function automatic logic keep_level(input int step, input int side);
+    return (step == SEARCH_B) ? (side == N) : (side == P);
+  endfunction
+
+  // Codes of each side's searches, followed from the decisions that comp shows at each edge
+  int follow_trim [2], follow_fine [2], follow_a [2], follow_b [2];
+
+  task automatic follow_decision(input int n);
+    int side, c, trial, mask;
+    if (n - 1 < CAL_START || n - 1 >= FIRST_FRAME)
+      return;
+    side = (n - 1 >= SIDE_N_START) ? N : P;
+    c = n - 1 - (side == N ? SIDE_N_START : CAL_START);
+    if (c % 2 == 0)
+      return;
+    trial = c / 2;
+    mask = 1 << trial_bit(trial);
+    if (comp !== keep_level(step_of_trial(trial), side))
+      case (step_of_trial(trial))
+        COARSE_NULL: follow_trim[side] &= ~mask;
+        FINE_NULL:   follow_fine[side] &= ~mask;
+        SEARCH_A:    follow_a[side] &= ~mask;
+        default:     follow_b[side] &= ~mask;
+      endcase
+  endtask
+
+  task automatic follow_trial(input int side, input int c);
+    int trial, mask;
+    if (c == 0) begin
+      follow_trim[side] = 0;
+      follow_fine[side] = 0;
+      follow_a[side] = 0;
+      follow_b[side] = 0;
+    end
+    if (c % 2 == 1)
+      return;
+    trial = c / 2;
+    mask = 1 << trial_bit(trial);
+    case (step_of_trial(trial))
+      COARSE_NULL: follow_trim[side] |= mask;
+      FINE_NULL:   follow_fine[side] |= mask;
+      SEARCH_A:    follow_a[side] |= mask;
+      default:     follow_b[side] |= mask;
+    endcase
+  endtask
+
+  function automatic int followed_stored(input int side);
+    return (follow_a[side] + window_base(follow_a[side]) + follow_b[side] + 1) >> 1;
+  endfunction
+
   // Monitor after each rising edge
   always @(posedge clk) begin : rising_monitor
-    int n, c, k, trial, bit_index;
+    int n, c, k, trial, step, bit_index;
     bit side, test, search_a, search_b;
     logic [9:0] allowed;
     #0.5;
@@ -349,25 +483,31 @@ module logic_bench;
     n = edge_number();
     note(unknown_errors, $isunknown(all_outputs), "unknown output");
     note(reset_conflicts, conflict(resets_p) || conflict(resets_n), "two resets on one node");
+    follow_decision(n);
 
     if (n < CAL_START) begin
       note(idle_errors, {rst_top, resets_p, resets_n} !== {1'b1, RESET_CM_LO, RESET_CM_LO}, "idle resets");
       note(idle_errors, {sample, drv_on, cmp_en, drdy, cal_done, cal_err} !== 6'b010000, "idle flags");
       note(idle_errors, {code_p, code_n, cs_p, cs_n, dmy_p, dmy_n} !== 0, "idle codes");
       note(idle_errors, {cc_p, cc_n} !== {5'd16, 5'd16}, "idle C_C codes");
+      note(idle_errors, {ft_p, ft_n} !== 10'b0, "idle fine trims");
     end else if (n < FIRST_FRAME) begin
       side = (n >= SIDE_N_START);
       c = n - (side ? SIDE_N_START : CAL_START);
-      test = (c >= 2) && (c % 2 == 1);
-      trial = (c - 2) / 2;
-      search_a = (c >= 2) && (trial >= 6) && (trial <= 10);
-      search_b = (c >= 2) && (trial >= 11);
+      test = (c % 2 == 1);
+      trial = c / 2;
+      step = step_of_trial(trial);
+      search_a = (step == SEARCH_A);
+      search_b = (step == SEARCH_B);
+      follow_trial(side, c);
       if (side_p_start < 0 && cs_p == 2'b10 && lower_n == 6'b100000)
         side_p_start = n;
       if (side_n_start < 0 && lower_p == 6'b100000 && lower_n == 6'b000000)
         side_n_start = n;
-      if (n == SIDE_N_START)
+      if (n == SIDE_N_START) begin
         stored_p_seen = cc_p;
+        note(calibration_errors, cc_p !== followed_stored(P), "stored code of side P against its decisions");
+      end
 
       note(calibration_errors, {sample, drv_on, drdy, cal_done} !== 4'b0100, "calibration flags");
       note(calibration_errors, {cs_p, cs_n} !== 4'b1010, "C_S levels");
@@ -378,12 +518,14 @@ module logic_bench;
         logic [3:0] h_s, h_o;
         logic [5:0] lower_s, lower_o;
         logic dmy_s, dmy_o;
-        logic [4:0] cc_s, cc_o, resets_s, resets_o;
+        logic [4:0] cc_s, cc_o, resets_s, resets_o, ft_s, ft_o;
         logic [4:0] expect_resets_s;
         logic [5:0] expect_lower_s;
         logic expect_h6;
-        {h_s, lower_s, dmy_s, cc_s, resets_s} = side ? {h_n, lower_n, dmy_n, cc_n, resets_n} : {h_p, lower_p, dmy_p, cc_p, resets_p};
-        {h_o, lower_o, dmy_o, cc_o, resets_o} = side ? {h_p, lower_p, dmy_p, cc_p, resets_p} : {h_n, lower_n, dmy_n, cc_n, resets_n};
+        {h_s, lower_s, dmy_s, cc_s, resets_s, ft_s} = side ? {h_n, lower_n, dmy_n, cc_n, resets_n, ft_n}
+                                                           : {h_p, lower_p, dmy_p, cc_p, resets_p, ft_p};
+        {h_o, lower_o, dmy_o, cc_o, resets_o, ft_o} = side ? {h_p, lower_p, dmy_p, cc_p, resets_p, ft_p}
+                                                           : {h_n, lower_n, dmy_n, cc_n, resets_n, ft_n};
 
         // Side under test
         expect_resets_s = search_a ? RESET_LO_LO : search_b ? RESET_HI_HI : RESET_CM_LO;
@@ -392,25 +534,38 @@ module logic_bench;
         note(calibration_errors, h_s[0] !== expect_h6, "bit 6 of the side under test");
         note(calibration_errors, {lower_s, dmy_s} !== {expect_lower_s, expect_lower_s[0]}, "lower part of the side under test");
         note(calibration_errors, resets_s !== (test ? 5'b0 : expect_resets_s), "resets of the side under test");
+        note(calibration_errors, ft_s !== 5'd0, "fine trim of the side under test");
         if (!search_a && !search_b)
-          note(calibration_errors, cc_s !== 5'd16, "C_C code during the offset null");
+          note(calibration_errors, cc_s !== 5'd16, "C_C code during the nulls");
         else if (test)
           note(calibration_errors, cc_s !== pre_cc, "C_C code moved at the test edge");
+        if (search_a)
+          note(calibration_errors, cc_s !== follow_a[side], "C_C trial code of search A");
+        if (search_b)
+          note(calibration_errors, cc_s !== window_base(follow_a[side]) + follow_b[side], "C_C trial code of search B in its window");
         pre_cc = cc_s;
 
         // Other side
         note(calibration_errors, {h_o, dmy_o} !== 5'b0, "other side still");
         note(calibration_errors, resets_o !== (test ? 5'b0 : RESET_CM_LO), "resets of the other side");
-        if (!test)
+        if (!test) begin
           note(calibration_errors, lower_o !== 6'b100000, "trim pre level");
-        else if (search_a || search_b)
-          note(calibration_errors, lower_o !== (side ? ctrl.trim_n : ctrl.trim_p), "trim code in a search");
+          note(calibration_errors, ft_o !== 5'd0, "fine trim pre level");
+        end else begin
+          note(calibration_errors, lower_o !== follow_trim[side], "trim code in a test cycle");
+          note(calibration_errors, ft_o !== ((step == COARSE_NULL) ? FINE_START : follow_fine[side]), "fine code in a test cycle");
+          if (search_a || search_b)
+            note(calibration_errors, {lower_o, ft_o} !== (side ? {ctrl.trim_n, ctrl.fine_n} : {ctrl.trim_p, ctrl.fine_p}),
+                 "trim and fine codes in a search");
+        end
         note(calibration_errors, cc_o !== (side ? stored_p_seen : 5'd16), "C_C code of the other side");
       end
     end else begin
       k = (n - FIRST_FRAME) % 14;
-      if (n == FIRST_FRAME)
+      if (n == FIRST_FRAME) begin
         stored_n_seen = cc_n;
+        note(calibration_errors, cc_n !== followed_stored(N), "stored code of side N against its decisions");
+      end
       if (done_edge < 0 && cal_done === 1'b1)
         done_edge = n;
       note(frame_errors, cal_done !== 1'b1, "CAL_DONE low in a frame");
@@ -419,6 +574,7 @@ module logic_bench;
       note(frame_errors, {rst_top, resets_p, resets_n} !== (k <= 2 ? {1'b1, RESET_CM_HI, RESET_CM_LO} : 11'b0), "resets");
       note(frame_errors, {cs_p, cs_n, dmy_p, dmy_n} !== 6'b101010, "C_S and dummy levels");
       note(frame_errors, {cc_p, cc_n} !== {stored_p_seen, stored_n_seen}, "C_C codes");
+      note(frame_errors, {ft_p, ft_n} !== {5'd0, k >= 4 ? 5'(CENTRE_FINE_N) : 5'd0}, "fine trims");
       if (k <= 3) begin
         note(frame_errors, {lower_p, lower_n} !== {6'b011111, 6'b100000}, "sampling pattern");
         if (n > FIRST_FRAME)
@@ -442,7 +598,7 @@ module logic_bench;
 
   // Monitor after each falling edge
   always @(negedge clk) begin : falling_monitor
-    int n, c, k;
+    int n, k;
     #0.5;
     if (!monitor_on)
       disable falling_monitor;
@@ -450,8 +606,7 @@ module logic_bench;
     note(unknown_errors, $isunknown(all_outputs), "unknown output");
     note(reset_conflicts, conflict(resets_p) || conflict(resets_n), "two resets on one node");
     if (n >= CAL_START && n < FIRST_FRAME) begin
-      c = n - (n >= SIDE_N_START ? SIDE_N_START : CAL_START);
-      note(cut_errors, {rst_top, resets_p != 0, resets_n != 0} !== {3{c < 2}}, "resets after the falling edge");
+      note(cut_errors, {rst_top, resets_p != 0, resets_n != 0} !== 3'b000, "resets after the falling edge");
       note(sample_errors, sample !== 1'b0, "SAMPLE in calibration");
     end else if (n >= FIRST_FRAME) begin
       k = (n - FIRST_FRAME) % 14;
@@ -495,6 +650,7 @@ module logic_bench;
   int case_seed;
   real case_phase;
   bit case_expect_error;
+  bit case_exact_null_p;
 
   task automatic new_case(input string name, input real offset);
     case_name = name;
@@ -509,7 +665,19 @@ module logic_bench;
     case_seed = 1;
     case_phase = 0.5;
     case_expect_error = 1'b0;
+    case_exact_null_p = 1'b0;
   endtask
+
+  // Threshold that side P's nulls cancel to 1 uV: the nearest null of the codes that the
+  // offset-free nulls find (trim 31 with the fine trim making up the rest of one trim step),
+  // with side N at C_C 16 as it stands in side P's nulls
+  function automatic real exact_null_threshold_p();
+    int fine;
+    real null_v;
+    fine = $rtoi(trim_step[N][16] / fine_step[N][16] + 0.5);
+    null_v = -trim_step[N][16] + fine * fine_step[N][16];
+    return -null_v - 1e-6;
+  endfunction
 
   // Hold RST_N low, set the model up for a case, and release at a phase of the period
   task automatic restart;
@@ -534,6 +702,8 @@ module logic_bench;
     measure_dac();
 
     // Comparator
+    if (case_exact_null_p)
+      case_offset = exact_null_threshold_p();
     base_offset = case_offset;
     planted_offset = 0.0;
     if (case_residual_steps != 0.0)
@@ -549,6 +719,9 @@ module logic_bench;
     $display("  balance P %.3f, N %.3f (weight error at 16: %.3f and %.3f LSB), offset %.3f mV, residual %.3f mV in the searches%s%s",
              balance[P], balance[N], weight_error[P][16], weight_error[N][16], case_offset * 1e3,
              planted_offset * 1e3, choose(case_noisy, ", comparator noise", ""), choose(case_ktc, ", kT/C noise", ""));
+    $display("  steps at C_C 16: trim %.4f and %.4f mV, fine %.4f and %.4f mV, search from 16 to 17 %.4f and %.4f mV",
+             trim_step[P][16] * 1e3, trim_step[N][16] * 1e3, fine_step[P][16] * 1e3, fine_step[N][16] * 1e3,
+             (search_step[P][16] - search_step[P][17]) * 1e3, (search_step[N][16] - search_step[N][17]) * 1e3);
 
     #(case_phase * PERIOD);
     clear_monitors();
@@ -566,20 +739,24 @@ module logic_bench;
     end
   endtask
 
-  // Results of one side against the noiseless balance and searches
-  task automatic check_side(input int side, input int trim, input int flip_a, input int flip_b,
+  // Results of one side against the noiseless balance, nulls and searches
+  task automatic check_side(input int side, input int trim, input int fine, input int flip_a, input int flip_b,
                             input int stored, input int cc_other);
     string name;
-    real step_other, threshold, search_threshold, null_code, other, mean, noise_codes;
-    int expect_trim, expect_a, expect_b;
+    real step_other, fine_other, threshold, search_threshold, sign, null_code, fine_null, other, mean;
+    real noise_codes, fine_noise_codes;
+    int expect_trim, expect_fine, expect_a, expect_b;
+    bit nulled;
     name = side_word(side);
     step_other = trim_step[1 - side][cc_other];
+    fine_other = fine_step[1 - side][cc_other];
     threshold = case_offset;
     search_threshold = case_offset + planted_offset;
+    sign = (side == P) ? -1.0 : 1.0;
 
-    // Trim against the code that nulls the offset
-    null_code = (side == P) ? 32.0 - threshold / step_other : 32.0 + threshold / step_other;
-    expect_trim = noiseless_trim(side, step_other, threshold);
+    // Coarse trim against the code that nulls the offset with the fine trim at its start code
+    null_code = 32.0 + (sign * threshold - FINE_START * fine_other) / step_other;
+    expect_trim = noiseless_null(side, 6, -32.0 * step_other + FINE_START * fine_other, step_other, threshold);
     noise_codes = case_noisy ? 3.0 * NOISE_V / step_other : 0.0;
     if (null_code < 0.0 || null_code > 63.0)
       check(trim == ((null_code < 0.0) ? 0 : 63), {"trim_", name, "_pinned"},
@@ -594,10 +771,30 @@ module logic_bench;
       check(trim == expect_trim, {"trim_", name, "_matches_noiseless_search"},
             $sformatf("trim %0d, noiseless %0d", trim, expect_trim));
 
-    // Flips against the noiseless searches from the trim that was found
-    other = (trim - 32) * step_other;
-    expect_a = noiseless_flip(side, 1'b0, other, search_threshold);
-    expect_b = noiseless_flip(side, 1'b1, other, search_threshold);
+    // Fine trim against the code that nulls what the coarse trim that was found leaves
+    fine_null = (sign * threshold - (trim - 32) * step_other) / fine_other;
+    expect_fine = noiseless_null(side, 5, (trim - 32) * step_other, fine_other, threshold);
+    fine_noise_codes = case_noisy ? 3.0 * NOISE_V / fine_other : 0.0;
+    if (fine_null < 0.0 || fine_null > 31.0)
+      check(fine == ((fine_null < 0.0) ? 0 : 31), {"fine_", name, "_pinned"},
+            $sformatf("fine %0d for a null at %.2f", fine, fine_null));
+    else
+      check(magnitude(fine - fine_null) < 1.0 + fine_noise_codes, {"fine_", name, "_nulls_offset"},
+            $sformatf("fine %0d for a null at %.2f", fine, fine_null));
+    // Noise turns the decisions of the fine null within about 3 sigma of its threshold,
+    // which is several fine codes: the bound is that many codes, rounded up
+    if (case_noisy)
+      check(magnitude(fine - expect_fine) <= $ceil(fine_noise_codes), {"fine_", name, "_near_noiseless_null"},
+            $sformatf("fine %0d, noiseless %0d", fine, expect_fine));
+    else
+      check(fine == expect_fine, {"fine_", name, "_matches_noiseless_null"},
+            $sformatf("fine %0d, noiseless %0d", fine, expect_fine));
+
+    // Flips against the noiseless searches from the codes that were found, search B over
+    // the window of the flip of search A
+    other = (trim - 32) * step_other + fine * fine_other;
+    expect_a = noiseless_flip(side, 1'b0, 0, 5, other, search_threshold);
+    expect_b = noiseless_flip(side, 1'b1, window_base(flip_a), 4, other, search_threshold);
     if (case_noisy)
       check(magnitude(flip_a - expect_a) <= NOISY_FLIP_STEPS && magnitude(flip_b - expect_b) <= NOISY_FLIP_STEPS,
             {"flips_", name, "_near_noiseless_search"},
@@ -612,8 +809,12 @@ module logic_bench;
 
     // Each search returns the last code before its flip and the residual moves the two
     // flips apart by the same amount, so without noise their mean lies within one step
-    // below the balance and the rounded mean within one step of it
-    if (in_range[side]) begin
+    // below the balance and the rounded mean within one step of it. This needs the nulls
+    // to have cancelled the offset: an offset beyond the trims' range is left in the
+    // searches, where it moves both flips the same way (the flips are then held to the
+    // noiseless searches above, and CAL_ERR to the end codes below).
+    nulled = null_code >= 0.0 && null_code <= 63.0 && fine_null >= 0.0 && fine_null <= 31.0;
+    if (in_range[side] && nulled) begin
       mean = (flip_a + flip_b) / 2.0;
       if (case_noisy) begin
         check(mean > balance[side] - 1.0 - NOISY_FLIP_STEPS && mean <= balance[side] + NOISY_FLIP_STEPS,
@@ -627,7 +828,7 @@ module logic_bench;
         check(magnitude(stored - balance[side]) < 1.0, {"stored_", name, "_within_one_step_of_balance"},
               $sformatf("stored %0d, balance %.3f", stored, balance[side]));
       end
-    end else
+    end else if (!in_range[side])
       check(balance[side] < 0.0 ? (flip_a == 0 || flip_b == 0) : (flip_a == 31 || flip_b == 31),
             {"flips_", name, "_pinned"},
             $sformatf("flips %0d and %0d for a balance at %.2f", flip_a, flip_b, balance[side]));
@@ -636,33 +837,36 @@ module logic_bench;
   // Calibrate once and check every result
   task automatic calibrate;
     bit finished, error;
-    int trim_p, flip_a_p, flip_b_p, stored_p;
-    int trim_n, flip_a_n, flip_b_n, stored_n;
+    int trim_p, fine_p, flip_a_p, flip_b_p, stored_p;
+    int trim_n, fine_n, flip_a_n, flip_b_n, stored_n;
     restart();
     wait_for_calibration(finished);
     check(finished, "cal_done_rises", "no CAL_DONE within the edge limit");
 
-    {trim_p, flip_a_p, flip_b_p, stored_p} = {32'(ctrl.trim_p), 32'(ctrl.flip_a_p), 32'(ctrl.flip_b_p), 32'(cc_p)};
-    {trim_n, flip_a_n, flip_b_n, stored_n} = {32'(ctrl.trim_n), 32'(ctrl.flip_a_n), 32'(ctrl.flip_b_n), 32'(cc_n)};
-    $display("  side P: trim %0d, flips %0d and %0d, stored %0d", trim_p, flip_a_p, flip_b_p, stored_p);
-    $display("  side N: trim %0d, flips %0d and %0d, stored %0d, CAL_ERR %b", trim_n, flip_a_n, flip_b_n, stored_n, cal_err);
+    {trim_p, fine_p, flip_a_p, flip_b_p, stored_p} = {32'(ctrl.trim_p), 32'(ctrl.fine_p), 32'(ctrl.flip_a_p),
+                                                      32'(ctrl.flip_b_p), 32'(cc_p)};
+    {trim_n, fine_n, flip_a_n, flip_b_n, stored_n} = {32'(ctrl.trim_n), 32'(ctrl.fine_n), 32'(ctrl.flip_a_n),
+                                                      32'(ctrl.flip_b_n), 32'(cc_n)};
+    $display("  side P: trim %0d, fine %0d, flips %0d and %0d, stored %0d", trim_p, fine_p, flip_a_p, flip_b_p, stored_p);
+    $display("  side N: trim %0d, fine %0d, flips %0d and %0d, stored %0d, CAL_ERR %b",
+             trim_n, fine_n, flip_a_n, flip_b_n, stored_n, cal_err);
 
     // Schedule
     check(side_p_start == CAL_START, "side_p_from_edge_3", $sformatf("from edge %0d", side_p_start));
-    check(side_n_start == SIDE_N_START, "side_n_from_edge_37", $sformatf("from edge %0d", side_n_start));
-    check(done_edge == FIRST_FRAME, "cal_done_at_edge_71", $sformatf("at edge %0d", done_edge));
+    check(side_n_start == SIDE_N_START, "side_n_from_edge_43", $sformatf("from edge %0d", side_n_start));
+    check(done_edge == FIRST_FRAME, "cal_done_at_edge_83", $sformatf("at edge %0d", done_edge));
     check(side_n_start - side_p_start <= SIDE_LIMIT && done_edge - side_n_start <= SIDE_LIMIT
           && side_p_start > 0 && side_n_start > 0 && done_edge > 0,
           "at_most_40_cycles_a_side", $sformatf("%0d and %0d cycles", side_n_start - side_p_start, done_edge - side_n_start));
 
-    // Each side, with the other side's C_C code as it stood in the offset null
-    check_side(P, trim_p, flip_a_p, flip_b_p, stored_p, 16);
-    check_side(N, trim_n, flip_a_n, flip_b_n, stored_n, stored_p);
+    // Each side, with the other side's C_C code as it stood in the nulls
+    check_side(P, trim_p, fine_p, flip_a_p, flip_b_p, stored_p, 16);
+    check_side(N, trim_n, fine_n, flip_a_n, flip_b_n, stored_n, stored_p);
 
-    // CAL_ERR
+    // CAL_ERR from the end codes and the spread of the flips
     error = trim_p == 0 || trim_p == 63 || trim_n == 0 || trim_n == 63
-         || flip_a_p == 0 || flip_a_p == 31 || flip_b_p == 0 || flip_b_p == 31
-         || flip_a_n == 0 || flip_a_n == 31 || flip_b_n == 0 || flip_b_n == 31;
+         || fine_p == 0 || fine_p == 31 || fine_n == 0 || fine_n == 31
+         || flips_fail(flip_a_p, flip_b_p) || flips_fail(flip_a_n, flip_b_n);
     check(cal_err === error, "cal_err_follows_end_codes", $sformatf("CAL_ERR %b, end codes %b", cal_err, error));
     if (case_expect_error)
       check(cal_err === 1'b1, "cal_err_raised", "CAL_ERR low");
@@ -707,10 +911,11 @@ module logic_bench;
                      $rtoi(magnitude(input_volts[i]) * 1000.0 + 0.5));
   endfunction
 
-  // Ideal transfer of the model: side P holds its code plus the dummy and side N the
-  // complement without it, so the transitions sit at (code - 511) VREF / 512, each one
-  // LSB above those of floor(512 + 512 (vinp - vinn) / VREF)
-  localparam real TRANSFER_ORIGIN = 511.0;
+  // Ideal transfer of the model, floor(512 + 512 (vinp - vinn) / VREF). The lower bits
+  // and dummies held while sampling leave the transitions one LSB high, at (code - 511)
+  // VREF / 512, and side N's fine trim at its centring code in cycles 4 to 13 lifts TOP_N
+  // by about that LSB, which moves them back to (code - 512) VREF / 512.
+  localparam real TRANSFER_ORIGIN = 512.0;
 
   function automatic real transfer_position(input real difference);
     return TRANSFER_ORIGIN + 512.0 * difference / model.vref;
@@ -731,7 +936,8 @@ module logic_bench;
       difference[i] = (input_middle[i] >= 0)
                     ? (input_middle[i] + 0.5 - TRANSFER_ORIGIN) * model.vref / 512.0 - shift
                     : input_volts[i];
-    $display("  converting %0d inputs, offset %.3f LSB at the input", difference.size(), 512.0 * shift / model.vref);
+    $display("  converting %0d inputs, offset %.3f LSB at the input, centring code %.3f LSB", difference.size(),
+             512.0 * shift / model.vref, 512.0 * CENTRE_FINE_N * fine_step[N][cc_n] / (bit_9_step[P] + bit_9_step[N]));
 
     vinp = model.vcm + difference[0] / 2.0;
     vinn = model.vcm - difference[0] / 2.0;
@@ -806,12 +1012,15 @@ module logic_bench;
     rst_n = 1'b0;
     #0.001;
     check({rst_top, resets_p, resets_n, sample, drv_on, cmp_en, cal_done, drdy} === {1'b1, RESET_CM_LO, RESET_CM_LO, 5'b01000}
-          && {code_p, code_n, cs_p, cs_n, dmy_p, dmy_n} === 0 && {cc_p, cc_n} === {5'd16, 5'd16},
+          && {code_p, code_n, cs_p, cs_n, dmy_p, dmy_n, ft_p, ft_n} === 0 && {cc_p, cc_n} === {5'd16, 5'd16},
           "idle_lines_at_once", "lines not idle one step after RST_N falls");
 
-    // Known rounding of the stored code (design review R4). A threshold of -1 uV gives
-    // side P a trim of 32 and no residual, +1 uV does the same for side N.
+    // Known rounding of the stored code (design review R4). The flips must come from
+    // searches without a residual: side P's threshold sits 1 uV beyond a null of its trims
+    // (exact_null_threshold_p), and +1 uV leaves side N's nulls (trim 31, fine 13) a
+    // residual under 0.02 C_C step at these balances.
     new_case("balance_10_01_side_p", -1e-6);
+    case_exact_null_p = 1'b1;
     case_balance_given = 1'b1;
     case_bridge_p = 10.01;
     case_bridge_n = 10.01;
@@ -836,6 +1045,7 @@ module logic_bench;
       for (int sign = 1; sign >= -1; sign -= 2) begin
         new_case($sformatf("residual_%s2_5_steps_side_%s", sign_word(sign), side_word(side)),
                   side == P ? -1e-6 : 1e-6);
+        case_exact_null_p = (side == P);
         case_balance_given = 1'b1;
         case_bridge_p = 15.55;
         case_bridge_n = 15.55;
@@ -906,9 +1116,9 @@ module logic_bench;
     add_boundary(576);
     add_boundary(960);
     convert(codes);
-    check(codes[5] == 949, "plus_1370_mv_gives_949", $sformatf("code %0d", codes[5]));
-    check(codes[0] == 53, "minus_1430_mv_gives_53", $sformatf("code %0d", codes[0]));
-    check(codes[8] == 1022 && codes[9] == 0, "near_full_scale_gives_1022_and_0",
+    check(codes[5] == 950, "plus_1370_mv_gives_950", $sformatf("code %0d", codes[5]));
+    check(codes[0] == 54, "minus_1430_mv_gives_54", $sformatf("code %0d", codes[0]));
+    check(codes[8] == 1023 && codes[9] == 0, "near_full_scale_gives_1023_and_0",
           $sformatf("codes %0d and %0d", codes[8], codes[9]));
     finish_case();
 

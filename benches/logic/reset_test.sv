@@ -14,9 +14,9 @@ module reset_test;
   // Schedule in rising edges after RST_N rises (Controller, Start-up)
   localparam int SYNCHRONIZER_EDGE = 2;
   localparam int SIDE_P_AFTER_SYNCHRONIZER = 1;
-  localparam int SIDE_N_AFTER_SYNCHRONIZER = 35;
-  localparam int DONE_AFTER_SYNCHRONIZER = 69;
-  localparam int SIDE_CYCLES = 34;
+  localparam int SIDE_N_AFTER_SYNCHRONIZER = 41;
+  localparam int DONE_AFTER_SYNCHRONIZER = 81;
+  localparam int SIDE_CYCLES = 40;
   localparam int FRAME = 14;
   localparam int FRAMES_BEFORE_STOP = 3;
 
@@ -50,23 +50,25 @@ module reset_test;
   logic [4:0] cc_p, cc_n;
   logic mid_cm_p, mid_lo_p, mid_hi_p, low_lo_p, low_hi_p;
   logic mid_cm_n, mid_lo_n, mid_hi_n, low_lo_n, low_hi_n;
+  logic [4:0] ft_p, ft_n;
 
   ginkgo_ctrl dut (.*);
 
   wire [4:0] resets_p = {mid_cm_p, mid_lo_p, mid_hi_p, low_lo_p, low_hi_p};
   wire [4:0] resets_n = {mid_cm_n, mid_lo_n, mid_hi_n, low_lo_n, low_hi_n};
-  wire [62:0] all_outputs = {dout, drdy, cal_done, cal_err, sample, drv_on, rst_top, cmp_en,
+  wire [72:0] all_outputs = {dout, drdy, cal_done, cal_err, sample, drv_on, rst_top, cmp_en,
                              h_p, h_n, cs_p, cs_n, m_p, m_n, l_p, l_n, dmy_p, dmy_n,
-                             cc_p, cc_n, resets_p, resets_n};
+                             cc_p, cc_n, resets_p, resets_n, ft_p, ft_n};
 
-  // Idle lines with the TOP reset high, MID to VCM, LOW to VSS, drivers on and C_C at 16
+  // Idle lines with the TOP reset high, MID to VCM, LOW to VSS, drivers on, C_C at 16
+  // and the fine trims at 0
   localparam logic [4:0] RESET_CM_LO = 5'b10010;
-  localparam logic [62:0] IDLE_LINES = {10'b0, 7'b0000110, 8'b0, 4'b0, 12'b0, 2'b0,
-                                        5'd16, 5'd16, RESET_CM_LO, RESET_CM_LO};
+  localparam logic [72:0] IDLE_LINES = {10'b0, 7'b0000110, 8'b0, 4'b0, 12'b0, 2'b0,
+                                        5'd16, 5'd16, RESET_CM_LO, RESET_CM_LO, 5'd0, 5'd0};
 
   // Name of each bit of all_outputs
-  string line_name [63];
-  int unknown_by_line [63];
+  string line_name [73];
+  int unknown_by_line [73];
 
   task automatic name_lines(input string name, input int width, inout int index);
     for (int i = width - 1; i >= 0; i--) begin
@@ -80,7 +82,7 @@ module reset_test;
 
   initial begin
     int index;
-    index = 62;
+    index = 72;
     name_lines("dout", 10, index);
     name_lines("drdy", 1, index);
     name_lines("cal_done", 1, index);
@@ -111,6 +113,8 @@ module reset_test;
     name_lines("mid_hi_n", 1, index);
     name_lines("low_lo_n", 1, index);
     name_lines("low_hi_n", 1, index);
+    name_lines("ft_p", 5, index);
+    name_lines("ft_n", 5, index);
     foreach (unknown_by_line[i])
       unknown_by_line[i] = 0;
   end
@@ -161,9 +165,9 @@ module reset_test;
   // Idle lines are due while RST_N is low and until the edge after the synchronizer lets go
   int idle_until = 0;
 
-  function automatic int count_unknown(input logic [62:0] lines);
+  function automatic int count_unknown(input logic [72:0] lines);
     int count = 0;
-    for (int i = 0; i < 63; i++)
+    for (int i = 0; i < 73; i++)
       if (lines[i] !== 1'b0 && lines[i] !== 1'b1)
         count++;
     return count;
@@ -171,10 +175,10 @@ module reset_test;
 
   // Count unknown bits and check the idle lines at one sample point
   task automatic sample_point(input string where);
-    logic [62:0] lines;
+    logic [72:0] lines;
     lines = all_outputs;
     sample_points++;
-    for (int i = 0; i < 63; i++)
+    for (int i = 0; i < 73; i++)
       if (lines[i] !== 1'b0 && lines[i] !== 1'b1) begin
         unknown_outputs++;
         unknown_by_line[i]++;
@@ -273,12 +277,12 @@ module reset_test;
         k = (n - synchronizer_edge - SIDE_P_AFTER_SYNCHRONIZER) % SIDE_CYCLES;
         if (n == synchronizer_edge + SIDE_P_AFTER_SYNCHRONIZER)
           check({cs_p, cs_n} === 4'b1010 && dut.mode === 2'd1 && dut.side === 1'b0 && dut.cal_cycle === 6'd0,
-                $sformatf("side P's set-up cycle at edge %0d", n));
+                $sformatf("side P's first calibration cycle at edge %0d", n));
         if (n == synchronizer_edge + SIDE_N_AFTER_SYNCHRONIZER)
           check(dut.mode === 2'd1 && dut.side === 1'b1 && dut.cal_cycle === 6'd0,
-                $sformatf("side N's set-up cycle at edge %0d", n));
+                $sformatf("side N's first calibration cycle at edge %0d", n));
         if (n < synchronizer_edge + DONE_AFTER_SYNCHRONIZER)
-          check({cmp_en, rst_top} === {k >= 2 && k % 2 == 1, !(k >= 2 && k % 2 == 1)},
+          check({cmp_en, rst_top} === {k % 2 == 1, k % 2 == 0},
                 $sformatf("trial phase at edge %0d, calibration cycle %0d", n, k));
       end
 
@@ -350,7 +354,7 @@ module reset_test;
 
   // Print the counts, withholding a passing count from a run that stopped short
   task automatic finish_test(input bit finished);
-    $display("%0d sample points of 63 outputs", sample_points);
+    $display("%0d sample points of 73 outputs", sample_points);
     foreach (unknown_by_line[i])
       if (unknown_by_line[i] > 0)
         $display("  %s unknown at %0d sample points", line_name[i], unknown_by_line[i]);
@@ -368,7 +372,7 @@ module reset_test;
     // Power up with RST_N unknown, then assert it before the first edge
     $display("power-up with RST_N unknown");
     #(0.37 * PERIOD);
-    $display("  %0d of 63 outputs unknown before RST_N falls", count_unknown(all_outputs));
+    $display("  %0d of 73 outputs unknown before RST_N falls", count_unknown(all_outputs));
     assert_reset("from power-up");
 
     // Releases at phases of CLK, each followed by an assertion elsewhere

@@ -20,6 +20,7 @@ module agreement;
   logic [4:0] cc_p, cc_n;
   logic mid_cm_p, mid_lo_p, mid_hi_p, low_lo_p, low_hi_p;
   logic mid_cm_n, mid_lo_n, mid_hi_n, low_lo_n, low_hi_n;
+  logic [4:0] ft_p, ft_n;
   real vinp = 0.8, vinn = 0.8, slope_p = 0.0, slope_n = 0.0;
 
   ginkgo_ctrl ctrl (.*);
@@ -51,7 +52,15 @@ module agreement;
     #(PERIOD / 4) rst_n = 1'b1;
     wait (cal_done === 1'b1);
     @(posedge clk);
+    $display("trim_p_model = %0d", ctrl.trim_p);
+    $display("fine_p_model = %0d", ctrl.fine_p);
+    $display("flip_a_p_model = %0d", ctrl.flip_a_p);
+    $display("flip_b_p_model = %0d", ctrl.flip_b_p);
     $display("stored_p_model = %0d", cc_p);
+    $display("trim_n_model = %0d", ctrl.trim_n);
+    $display("fine_n_model = %0d", ctrl.fine_n);
+    $display("flip_a_n_model = %0d", ctrl.flip_a_n);
+    $display("flip_b_n_model = %0d", ctrl.flip_b_n);
     $display("stored_n_model = %0d", cc_n);
     $display("cal_err_model = %0d", cal_err);
 

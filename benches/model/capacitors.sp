@@ -46,6 +46,22 @@ rc2n c2n 0 1
 rc1n c1n 0 1 
 rc0n c0n 0 1 
 
+* Fine trims of both sides, held at code 0 with X released
+vvref_ft vref_ft 0 1.6
+vvdda_ft vdda_ft 0 1.8
+xftp topp f4p f3p f2p f1p f0p 0 vref_ft vdda_ft 0 finetrim
+xftn topn f4n f3n f2n f1n f0n 0 vref_ft vdda_ft 0 finetrim
+rf4p f4p 0 1
+rf3p f3p 0 1
+rf2p f2p 0 1
+rf1p f1p 0 1
+rf0p f0p 0 1
+rf4n f4n 0 1
+rf3n f3n 0 1
+rf2n f2n 0 1
+rf1n f1n 0 1
+rf0n f0n 0 1
+
 .control
 set num_threads=1
 op

@@ -26,6 +26,7 @@ module model_bench;
   logic [4:0] cc_p, cc_n;
   logic mid_cm_p, mid_lo_p, mid_hi_p, low_lo_p, low_hi_p;
   logic mid_cm_n, mid_lo_n, mid_hi_n, low_lo_n, low_hi_n;
+  logic [4:0] ft_p, ft_n;
   real vinp = 0.8, vinn = 0.8, slope_p = 0.0, slope_n = 0.0;
 
   ginkgo_ctrl ctrl (.*);
@@ -119,6 +120,14 @@ module model_bench;
     level = 0.0;
   endtask
 
+  function automatic int abs_of(input int value);
+    abs_of = value < 0 ? -value : value;
+  endfunction
+
+  function automatic int max_of(input int first, second);
+    max_of = first > second ? first : second;
+  endfunction
+
   task automatic set_noise(input bit on);
     model.comparator_noise_on = on;
     model.ktc_noise_on = on;
@@ -158,11 +167,20 @@ module model_bench;
     $display("model_bench: calibrating");
     wait (cal_done === 1'b1);
     @(posedge clk);
-    $display("model_bench: trim P %0d N %0d, flips P %0d %0d, N %0d %0d, stored P %0d N %0d, cal_err %0d",
-             ctrl.trim_p, ctrl.trim_n, ctrl.flip_a_p, ctrl.flip_b_p, ctrl.flip_a_n, ctrl.flip_b_n,
+    $display("model_bench: trim P %0d N %0d, fine P %0d N %0d, flips P %0d %0d, N %0d %0d, stored P %0d N %0d, cal_err %0d",
+             ctrl.trim_p, ctrl.trim_n, ctrl.fine_p, ctrl.fine_n, ctrl.flip_a_p, ctrl.flip_b_p, ctrl.flip_a_n, ctrl.flip_b_n,
              cc_p, cc_n, cal_err);
+    $display("trim_p = %0d", ctrl.trim_p);
+    $display("fine_p = %0d", ctrl.fine_p);
+    $display("flip_a_p = %0d", ctrl.flip_a_p);
+    $display("flip_b_p = %0d", ctrl.flip_b_p);
     $display("stored_p = %0d", cc_p);
+    $display("trim_n = %0d", ctrl.trim_n);
+    $display("fine_n = %0d", ctrl.fine_n);
+    $display("flip_a_n = %0d", ctrl.flip_a_n);
+    $display("flip_b_n = %0d", ctrl.flip_b_n);
     $display("stored_n = %0d", cc_n);
+    $display("flip_spread_codes = %0d", max_of(abs_of(ctrl.flip_a_p - ctrl.flip_b_p), abs_of(ctrl.flip_a_n - ctrl.flip_b_n)));
     $display("cal_err = %0d", cal_err);
 
     // Compare the stored codes with the noiseless balance
@@ -172,6 +190,8 @@ module model_bench;
     $display("balance_n = %.3f", balance_n);
     $display("stored_error_p_steps = %.3f", cc_p - balance_p);
     $display("stored_error_n_steps = %.3f", cc_n - balance_n);
+    $display("stored_code_error_steps = %.3f", (cc_p - balance_p) * (cc_p - balance_p) > (cc_n - balance_n) * (cc_n - balance_n)
+             ? ((cc_p > balance_p) ? cc_p - balance_p : balance_p - cc_p) : ((cc_n > balance_n) ? cc_n - balance_n : balance_n - cc_n));
     $display("stored_error_p_lsb = %.4f", error_p);
     $display("stored_error_n_lsb = %.4f", error_n);
 
@@ -185,6 +205,19 @@ module model_bench;
     set_noise(1);
     run_sine("sine.txt");
     set_noise(0);
+
+    // Ramp with C_C held at the code nearest the noiseless balance, the calibration's ideal
+    frame_start();
+    @(negedge clk);
+    model.given_cc[0] = 5'($rtoi(balance_p + 0.5));
+    model.given_cc[1] = 5'($rtoi(balance_n + 0.5));
+    model.hold_cc_given = 1;
+    $display("model_bench: ramp with C_C held at %0d and %0d, the codes nearest the balance, without noise",
+             model.given_cc[0], model.given_cc[1]);
+    run_ramp("ramp_balance.txt");
+    frame_start();
+    @(negedge clk);
+    model.hold_cc_given = 0;
 
     // Ramp with C_C held at mid-scale, the DAC as drawn
     frame_start();
