@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and again later by reading the plan and the specification. Each finding is listed below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R1 to R10 are those of the design review of the architecture. C1 and C2 come from the second reading of the plan. V1 to V6 come from the review of the first circuit.
+The plan was reviewed before design work by reviewers who had no part in it, and again later by reading the plan and the specification. Each finding is listed below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R1 to R10 are those of the design review of the architecture. C1 and C2 come from the second reading of the plan. V1 to V6 come from the review of the first circuit, and W1 to W5 from the review of the drawn array and the model.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The direction of each search step was implicit, so a wrong trim sign on side N could leave 47 mV of offset while the bridge testbench passed.
      - moderate
      - The controller keeps the six cases in one table, and CAL_ERR is set when a trim or flip code ends at the edge of its range.
-     - The logic testbench plants offsets of +/-20 mV and bridge errors of +/-1 and +/-2 LSB on each side, with and without comparator noise, and checks the trim, flip and stored codes and CAL_ERR (row logic_bench). The cases with +/-2 LSB and +/-20 mV end in CAL_ERR, because the C_C range does not cover the bridge error and the offset left by the trim together, and are listed misses. A flipped entry of the table is a planted fault that the testbench catches.
+     - The logic testbench plants offsets of +/-20 mV and bridge errors of +/-1 and +/-2 LSB on each side, with and without comparator noise, and checks the trim, flip and stored codes and CAL_ERR (row logic_bench). Since the fine null (W2) the cases with +/-2 LSB and +/-20 mV calibrate without CAL_ERR. A flipped entry of the table is a planted fault that the testbench catches.
    * - R6
      - RST_N released without a synchronizer could let part of the state leave reset a cycle late.
      - moderate
@@ -55,8 +55,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R9
      - Off C_C switches add capacitance that extraction of the array alone does not show, so the stored code moves from 16.
      - minor
-     - C_BU is trimmed from the code that the bridge testbench stores at tt with the real switches (doc/dac.md).
-     - C_BU of each side was resized from the extracted C_P1 and C_P2 and the code that the bridge testbench stores at tt (doc/dac.md). The bridge testbench prints the stored codes at every corner.
+     - C_BU of each side is sized from the extracted C_P1 and C_P2 and trimmed (-0.7 and -0.5 fF) from the codes that the bridge testbench stores with the real switches. The trim was first set to store 16 at tt, then lowered to -1.5 and -1.3 fF while the first calibration's flips lay a trim code apart, and set back once the fine null took that spread away, so that every flip keeps at least 8 codes from the ends of the range at every corner (doc/dac.md).
+     - The bridge testbench prints the trim, fine, flip and stored codes at every corner with 5 seeds (rows calibration_range_margin and calibration_flip_spread).
    * - R10
      - A bit group written as one capacitor with m draws one mismatch value.
      - minor
@@ -85,7 +85,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - V3
      - The plates of on C_C units dip below VSS during calibration because MID falls in 0.15 ns.
      - moderate
-     - The VSS resets of MID and LOW turn on over 2 ns, and the C_C lines switch ahead of the drivers (six attempts in doc/dac.md). On the drawn array the lowest plate was -0.092 V at ff_hot, and -0.107 V once the stored code was centred lower to keep calibration off CAL_ERR at ff_hot, so the row is listed as missed.
+     - The VSS resets of MID and LOW turn on over 2 ns, the C_C lines switch ahead of the drivers, and the ground device of each C_C unit turns off about 0.5 ns after its link turns on, so that a unit turning off while MID falls keeps its plate at VSS (eight attempts in doc/dac.md). On the drawn array the lowest plate is -0.093 V at ff_hot with 5 seeds.
      - Row calibration_plate_floor, every corner, 5 seeds.
    * - V4
      - The convert testbench took 16 to 39 minutes a corner, which leaves no room for the agreement testbench.
@@ -102,4 +102,28 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - minor
      - The schedule is stated once, in the sources. measure.py finds it in the input waveform.
      - tests/test_measure.py and the convert testbench.
-
+   * - W1
+     - The calibration resolved below the comparator's noise: the model's stored codes lay -2.1 to +2.2 C_C steps from the noiseless balance, and its worst calibrated DNL was 0.41 LSB against 0.29 LSB with C_C held at 16.
+     - serious
+     - The fine null and the windowed search B (W2) take the trim's residual out of the flips. The model prints the DNL with C_C at the noiseless balance and the calibration's loss beside the calibrated DNL. Three attempts at the noise part are recorded in doc/model.md (a finer null, an unbiased rounding, the comparator's noise halved in the model); the stored code stays more than one step from the balance on some seeds until the comparator's noise is about halved, so the row is listed in signoff/pending with its figures.
+     - The model testbench with noise on every decision, 20 seeds at every corner (row model_stored_code_error, the stretch row model_dnl_stretch printed). The logic testbench's noisy cases.
+   * - W2
+     - The offset null trimmed in steps of one LSB, so the two flips of a side straddled the balance by up to a trim code, and at ff_hot the nominal flips were 27 and 3.
+     - serious
+     - The cause was found with an instrumented bridge testbench and recorded in doc/controller.md: the null's first trial was a step of zero, decided by the comparator's own offset, and one trim code is 12 to 17 C_C steps, not 6.7; leakage and settling play no part. A 5-bit fine trim on each TOP (cells/finetrim.sp) and a fine null below the coarse null leave under one C_C step of offset, search B runs in a window of 16 codes around search A's flip, and C_BU was centred again (-0.7 and -0.5 fF).
+     - The bridge testbench with the extracted array at every corner with 5 seeds (rows calibration_range_margin, calibration_flip_spread and calibration_plate_floor). The logic testbench with its +/-2 LSB and +/-20 mV cases unchanged (row logic_bench).
+   * - W3
+     - The model's comparator had no term for an offset that moves between the null and the searches, and the agreement testbench compared only conversion codes.
+     - serious
+     - The model calibrates with the new controller and carries the fine trim, and both testbenches print the trim, fine, flip and stored codes of each side. doc/model.md says where the model cannot follow the transistors (the reset residue on TOP, the junction charge of a switching C_C unit).
+     - The agreement testbench at every corner without mismatch (row model_flip_spread_agreement, at most two codes).
+   * - W4
+     - The transfer sat one LSB low (0 V converted to 510), R9 and the controller note's bound on the flips were out of date, and the bootstrap's n-well was modelled with the wrong junction.
+     - minor
+     - Side N's fine trim holds a centring code through the conversion cycles, which lifts the transfer by one LSB (doc/controller.md). R9 and the bound on the flips are brought up to date. The well junction goes with W5 and is not mended here.
+     - The convert testbench at every corner (row convert_offset_error, at most 0.5 LSB). The logic testbench checks the transfer floor(512 + 512 (VINP - VINN) / VREF). The well junction: the next piece of work, with bootstrap_device_voltage read again.
+   * - W5
+     - The comparator and the sampling switches are simulated as schematics with estimated wiring, so an asymmetric route or a boost lost to the bottom plate's parasitic cannot show.
+     - moderate
+     - None yet. The next piece of work draws both blocks and simulates the converter with the three drawn blocks extracted.
+     - The next piece of work: signoff/comparator.toml and signoff/bootstrap.toml on the extracted blocks, and the converter's rows with them. Not covered now.

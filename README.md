@@ -1,6 +1,6 @@
 # ginkgo-bridge
 
-ginkgo-bridge is a 10-bit, 1 MS/s fully differential SAR ADC hard macro in SKY130 on 1.8 V devices, for the readout channel of a portable particulate-matter sensor. It converts 3.2 Vpp differential against a 1.6 V VREF, from supplies of 1.71 to 1.89 V over -40 to 85 C. Each side samples its input on the bottom plates of the upper section of a split-capacitor MIM DAC, and a StrongARM comparator compares the two top plates. A synchronous SystemVerilog controller runs a conversion in 14 cycles of the 14 MHz clock. At start-up it calibrates the upper bridge of each side by a binary search on a 5-bit compensation array C_C and then converts.
+ginkgo-bridge is a 10-bit, 1 MS/s fully differential SAR ADC hard macro in SKY130 on 1.8 V devices, for the readout channel of a portable particulate-matter sensor. It converts 3.2 Vpp differential against a 1.6 V VREF, from supplies of 1.71 to 1.89 V over -40 to 85 C. Each side samples its input on the bottom plates of the upper section of a split-capacitor MIM DAC, and a StrongARM comparator compares the two top plates. A synchronous SystemVerilog controller runs a conversion in 14 cycles of the 14 MHz clock. At start-up it nulls the comparator's offset with a coarse and a fine trim, calibrates the upper bridge of each side by two binary searches on a 5-bit compensation array C_C, and then converts.
 
 ```
  VINP --[bootstrap P]--> H and C_S bottom plates --+
@@ -20,6 +20,7 @@ The design is in these files.
 | TOP, MID and LOW reset switches | cells/topreset.sp |
 | Bottom-plate driver | cells/driver.sp |
 | C_C switch of one bit, its unit devices repeated | cells/ccswitch.sp |
+| Fine offset trim on TOP, a 5-bit bank through one unit | cells/finetrim.sp |
 | StrongARM comparator with SR latch | cells/comparator.sp |
 | Analog top of both sides, with kit buffers on every controller line | cells/analog.sp |
 | Controller | rtl/ginkgo_ctrl.sv |
@@ -62,7 +63,7 @@ Other targets run one testbench while you work: `make model` (the model on two s
 | DOUT[9:0] | out | | Offset binary code, 0 at -VREF |
 | DRDY | out | | High for one cycle when DOUT is new |
 | CAL_DONE | out | | High once both bridges are calibrated |
-| CAL_ERR | out | | High if a search or the offset null ended at the edge of its range |
+| CAL_ERR | out | | High if a trim or fine code of the offset null ended at the edge of its range, or the two flips of a side lie at one end of the C_C range or more than 6 codes apart |
 
 ## Results
 
@@ -117,12 +118,12 @@ signoff/pending lists every row that is missed and every logic check that fails,
 | Testbench | What it does | Figures |
 |---|---|---|
 | benches/convert.sp | Supply ramp, RST_N release, calibration, then six differential DC inputs (-1.43, -0.87, -0.29, 0.23, 0.81 and 1.37 V) through 100 ohm sources, one conversion each | fit_error_lsb and power_uw, the six codes, both stored C_C codes, node_min_v and node_headroom_v over the frames |
-| benches/bridge.sp | From the operating point, reset release and the real calibration, then weight trials at the stored code in the conditions of search A, search B and a conversion on each side (benches/cosim/bridge_cosim.sv) | weight_error_lsb and the six errors beside it, flip and stored codes, node and C_C plate ranges during calibration |
+| benches/bridge.sp | From the operating point, reset release and the real calibration, then weight trials at the stored code in the conditions of search A, search B and a conversion on each side (benches/cosim/bridge_cosim.sv) | weight_error_lsb and the six errors beside it, trim, fine, flip and stored codes, range_margin_codes and flip_spread_codes, node and C_C plate ranges during calibration |
 | benches/comparator.sp | Comparator alone through 1 kohm and 2.2 pF a side, kit gate clock and kit buffer load, staircase ramps both ways | offset_mv |
 | benches/bootstrap.sp | Sampling switch with its real loads, slow input ramps at four levels, inputs to 1.7 V | track_tau_ns, lag_spread_ns, max_device_v |
 | scripts/cdac_steps.py (signoff/cdac.toml) | The extracted array through the real C_C switches at all 32 codes of each side | cc_step_lsb, balance codes, C_P1, C_P2 and mim_units read back from the extraction |
-| scripts/model_bench.py with benches/model/ | Block decks for the capacitors of the extracted array, the switch capacitance of MID and LOW, the comparator's offset and noise and the sampling lag, then the model through the controller: calibration, a ramp over every code, a 499 kHz sine | dnl_lsb, dnl_uncal_lsb, sndr_db, enob_bits, stored codes and their error against the noiseless balance |
-| scripts/agreement_bench.py with benches/agreement.sp | Five DC inputs on the transistors with the extracted array and on the model | code_error_lsb and the codes of both |
+| scripts/model_bench.py with benches/model/ | Block decks for the capacitors of the extracted array, the switch capacitance of MID and LOW, the comparator's offset and noise and the sampling lag, then the model through the controller: calibration, a ramp over every code, a 499 kHz sine | dnl_lsb, dnl_balance_lsb, calibration_loss_lsb, dnl_uncal_lsb, sndr_db, enob_bits, trim, fine, flip and stored codes, and the stored codes' error against the noiseless balance |
+| scripts/agreement_bench.py with benches/agreement.sp | Calibration and five DC inputs on the transistors with the extracted array and on the model | code_error_lsb and the codes of both, spread_error_codes and the trim, fine, flip and stored codes of both |
 | benches/logic/logic.sh | The controller around the model, planted bridge errors, offsets and noise | failures, checks, unlisted_failures |
 | benches/logic/reset.sh | RTL reset test at fifteen release phases | unknown_outputs, reset_failures |
 | flow/run.sh | Stock OpenROAD flow of the controller on sky130hd, timed at slow and fast with a 5 % derate | route_violations, slack_slow_ns, slack_fast_ns, area_um2 |

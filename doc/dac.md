@@ -11,7 +11,7 @@ cells/cdac.sp is written by scripts/gen_cdac.py (`make cdac`). Change the genera
 | Unit C | 130 fF, 7.91 um square | The kit's model gives 2 fF/um2 over the drawn side plus 0.15 um. The worst transition (511 to 512) carries 18 unit errors after calibration, and a sigma of 0.47 %·um over the square root of the area keeps three sigma of it inside 0.34 LSB (Design of a 12-bit 1 MSps SAR ADC Based on Capacitor Mismatch Analysis, section 3.1) |
 | C_S | two half units of 65 fF | One half goes to VREF and one to VSS after sampling, which cancels the 32 LSB that M, L and the dummy hold while sampling |
 | C_BL | (8 C + C_P,LOW) / 7 - C_PBL + trim = 141.7 fF (P), 142.0 fF (N) | Makes the lower section weigh one M unit on MID. C_P,LOW is read back from the extraction with 4 fF of reset switch added, C_PBL is the extracted wiring beside C_BL, and the trim (-7.7 fF) comes from the bit weights of the extracted array (below) |
-| C_BU | (8 C + C_P1 + C_C at code 16) / 7 - C_P2 + trim = 172.3 fF (P), 174.4 fF (N) | Makes M and the lower section weigh one unit on TOP with C_C near mid-range. C_P1 and C_P2 are read back, with 57.3 fF of reset and C_C switches added to C_P1, and the trim (-1.5 and -1.3 fF) comes from the code that the bridge testbench stores at tt (Design review of the architecture, R9), centred so that no flip reaches the end of its range at ff_hot (Input sweep, below) |
+| C_BU | (8 C + C_P1 + C_C at code 16) / 7 - C_P2 + trim = 172.3 fF (P), 174.4 fF (N) | Makes M and the lower section weigh one unit on TOP with C_C near mid-range. C_P1 and C_P2 are read back, with 57.3 fF of reset and C_C switches added to C_P1, and the trim (-0.7 and -0.5 fF) comes from the codes that the bridge testbench stores with the real switches (Design review of the architecture, R9), centred so that the flips keep at least 8 codes from the ends of the range at every corner |
 | C_C unit | 5.15 fF (1.46 um square), 1, 2, 4, 8 and 16 copies | A step of 3 fF net of its switch, 0.12 to 0.13 LSB of bridge weight at tt on the drawn array, range about +/-2 LSB |
 
 The sizes of the two sides differ because MID_N carries 12 fF more wiring than MID_P in the drawn array (doc/layout.md).
@@ -30,7 +30,7 @@ scripts/parasitics.py reads the extracted netlist of the drawn array (build/extr
 
 About 42 fF of C_P1 and 47 fF of C_P,LOW is the capacitance that the extraction adds between the top plate and the bottom plate of every unit (about 5.7 fF a unit). It moves with the plates, so it acts as part of the units, and the formulas count it as load. That is why the C_BL trim is large. The units of every group carry the same share, so the binary ratios hold.
 
-The resize was made in two steps on the extracted array at tt. First the bit weights of benches/blocks/cdac.sp (`signoff sim benches/long.toml weights --corner tt`) showed L, the dummy and C_BL weighing 8.48 LSB against 8.09 LSB for the M3 unit (4.8 % heavy) with the sizes of the schematic, and 8.32 against 8.33 LSB after the trim. Then the bridge testbench (`signoff sim signoff/ginkgo.toml bridge --corner tt --samples 2`) stored codes 22 to 23 with the upper trims at +5.3 and +5.6 fF, and 15 to 16 with -0.7 and -0.5 fF. Once the TOP reset was delayed (design failures below), those trims stored 16 to 17 at tt and 16 to 18 at ff_hot, where the nominal run raised CAL_ERR. The trims of -1.5 and -1.3 fF store 14 or 15 at tt and 13 to 15 at ff_hot.
+The resize was made in two steps on the extracted array at tt. First the bit weights of benches/blocks/cdac.sp (`signoff sim benches/long.toml weights --corner tt`) showed L, the dummy and C_BL weighing 8.48 LSB against 8.09 LSB for the M3 unit (4.8 % heavy) with the sizes of the schematic, and 8.32 against 8.33 LSB after the trim. Then the bridge testbench (`signoff sim signoff/ginkgo.toml bridge --corner tt --samples 2`) stored codes 22 to 23 with the upper trims at +5.3 and +5.6 fF, and 15 to 16 with -0.7 and -0.5 fF. Once the TOP reset was delayed (design failures below), those trims stored 16 to 17 at tt and 16 to 18 at ff_hot, where the nominal run raised CAL_ERR. The trims of -1.5 and -1.3 fF stored 14 or 15 at tt and 13 to 15 at ff_hot, which kept the flips of the first calibration, a trim code apart, off the ends of the range. Once the fine null took that spread away (doc/controller.md), the trims went back to -0.7 and -0.5 fF: with 5 seeds at ff_hot they store 16 or 17 on side P and 16 on side N, with every flip and trim code at least 9 codes from an end (`signoff sim signoff/ginkgo.toml bridge --corner ff_hot --samples 5`, with the ground gate of attempt 8 below).
 
 ## Block testbench
 
@@ -105,7 +105,14 @@ What was left after these three is a dip of about 0.1 V for under 0.3 ns on the 
 | 5b. As 4, with three delay gates on each C_C line instead of one | -0.107 V | the same effect as 5, with 20 more cells; not kept |
 | 6. As 5, with the pre-inverters of the M, L and dummy drivers slowed (0.42/1 um) | -0.102 V | MID fell to -0.090 V under its reset, because the reset now acts before the plates have fallen; not kept |
 
-Attempt 4 alone moved the worst dip to a unit that turns on or off at a trial's pre edge. The delay gate let it change state 0.3 ns after the edge, while the slower MID was still falling, and its plate fell to -0.127 V. Attempt 5 removes that. What remains is the dip of units that stay on in the test step of search B, where the lower part falls by VREF and MID, which floats then, falls with the drivers' edge. No reset acts there, so the slowed reset cannot help it, and slowing the drivers moves the undershoot to MID itself (attempt 6). With attempts 4 and 5 and the drawn array, the row calibration_plate_floor was met at every corner with 5 seeds: the lowest plate was -0.092 V at ff_hot, -0.089 V at tt and -0.083 V at ss_cold, in a sign-off run with the upper trims at -0.7 and -0.5 fF. The extraction adds capacitance from each C_C plate net to VSS, which divides the kick of the falling MID further than the schematic did (-0.108 V at tt). Centring the stored code lower (Input sweep) then took that margin away: with the stored code one to three codes lower, the lowest plate is -0.107 V at ff_hot on 2 of 5 seeds in the sign-off run of README.md, and the row is listed as missed again. A stronger ground device that does not load MID when the bit is off, or a falling edge of the M and L drivers slowed in calibration alone, are the ways left open.
+Attempt 4 alone moved the worst dip to a unit that turns on or off at a trial's pre edge. The delay gate let it change state 0.3 ns after the edge, while the slower MID was still falling, and its plate fell to -0.127 V. Attempt 5 removes that. What remains is the dip of units that stay on in the test step of search B, where the lower part falls by VREF and MID, which floats then, falls with the drivers' edge. No reset acts there, so the slowed reset cannot help it, and slowing the drivers moves the undershoot to MID itself (attempt 6). With attempts 4 and 5 and the drawn array, the row calibration_plate_floor was met at every corner with 5 seeds: the lowest plate was -0.092 V at ff_hot, -0.089 V at tt and -0.083 V at ss_cold, in a sign-off run with the upper trims at -0.7 and -0.5 fF. The extraction adds capacitance from each C_C plate net to VSS, which divides the kick of the falling MID further than the schematic did (-0.108 V at tt). Centring the stored code lower (Input sweep) then took that margin away: with the stored code one to three codes lower, the lowest plate is -0.107 V at ff_hot on 2 of 5 seeds in the sign-off run of README.md, and the row is listed as missed again. Two more attempts followed with the fine null in place. Each figure is the lowest C_C plate of `signoff sim signoff/ginkgo.toml bridge --corner ff_hot --samples 5` on the extracted array.
+
+| Attempt | Lowest C_C plate at ff_hot | Other effect |
+|---|---|---|
+| 7. The upper trims back to -0.7 and -0.5 fF, so the stored code sits at 16 to 17 again | -0.113 V on 3 of 5 seeds | The worst dip moved to a unit of bit 4 on side N that turns off at a pre edge of search A while MID falls by 1.1 V in 0.3 ns: its ground device turned off with the edge, before the link had taken the plate, and the plate followed MID down. Kept, for the range margin |
+| 8. As 7, with the ground device of each C_C unit on its own gate, which turns on with ON at once and off about 0.5 ns after it (a 0.42/4 um NMOS and a minimum PMOS, cells/ccswitch.sp) | -0.093 V (5 values from -0.093 to -0.089 V) | The plate stays at VSS through the falling edge of MID while the link takes it over. For that half nanosecond the link and the ground device both conduct, so the MID reset supplies about 350 fC for a bit of 16 units (tt); MID is reset for 35 ns after the edge. The lowest MID fell from -0.074 to -0.091 V and bridge_error read 0.224 LSB on one seed. Kept |
+
+In an ngspice deck with an ideal MID falling 1.14 V in 0.3 ns at ff_hot and one 16-unit bit, the plate dipped to -0.146 V with the old switch and to -0.057 V with the slow-off gate, for gate lengths of the slow NMOS from 1 to 8 um alike; 4 um gives the ground gate its 0.5 ns.
 
 ### Stored code 17 at tt
 

@@ -17,7 +17,7 @@ ginkgo-bridge is a 10-bit, 1 MS/s fully differential successive-approximation AD
 | DOUT[9:0] | out | | Offset binary code, 0 at -VREF |
 | DRDY | out | | High for one cycle when DOUT is new |
 | CAL_DONE | out | | High once both bridges are calibrated |
-| CAL_ERR | out | | High if a search or the offset null ended at the end of its range |
+| CAL_ERR | out | | High if a trim or fine code of the offset null ended at the end of its range, or the two flips of a side lie at one end of the C_C range or more than 6 codes apart |
 
 ## Operating conditions
 
@@ -39,7 +39,7 @@ The corners of every figure below are tt (typical devices, 1.8 V, 27 C), ss_cold
 | Conversion rate | 1 MS/s, one conversion each 14 cycles (1.0 us) |
 | Sampling instant | The fall of the TOP reset at the rising edge of cycle 3 of a frame |
 | Latency | DOUT and DRDY change at the rising edge of cycle 0 of the next frame, 11 cycles (786 ns) after the sampling instant |
-| Calibration | 34 cycles a side, 68 in all. CAL_DONE rises at the 71st rising CLK edge after RST_N rises (5.0 us), and the first DRDY comes at edge 85 |
+| Calibration | 40 cycles a side, 80 in all (5.7 us). CAL_DONE rises at the 83rd rising CLK edge after RST_N rises, and the first DRDY comes at edge 97 |
 | Reset | RST_N low sets every line at once to its idle level. A release inside the synchronizer's setup window can move the schedule one edge later |
 
 ## Performance
@@ -96,7 +96,7 @@ The model's calibrated DNL is larger than its DNL with C_C held at 16 on the wor
 | Stored C_C code less its noiseless balance | -2.1 to +2.2 steps | -1.7 to +1.0 steps | -1.6 to +1.7 steps | model |
 | Walden figure of merit | 32.8 fJ/step | | | convert power at tt, model ENOB at tt |
 
-Gain and offset errors come from the best-fit line through the six DC inputs of the convert testbench (one conversion each), against the ideal 320 LSB/V and a code of 511.5 at 0 V. Each code carries up to half an LSB of quantization, so these figures are good to about +/-0.3 LSB. Every code is floor(511 + 512 (VINP - VINN) / VREF), one LSB under the midpoint convention, because side P holds its code with the dummy unit at 1 and side N the complement with the dummy at 0 (doc/model.md). The Walden figure of merit uses the power of the convert testbench at tt and the worst ENOB of the model at tt.
+Gain and offset errors come from the best-fit line through the six DC inputs of the convert testbench (one conversion each), against the ideal 320 LSB/V and a code of 511.5 at 0 V. Each code carries up to half an LSB of quantization, so these figures are good to about +/-0.3 LSB. Every code is floor(512 + 512 (VINP - VINN) / VREF): side P holds its code with the dummy unit at 1 and side N the complement with the dummy at 0, which would put the transfer one LSB low, and side N's fine trim holds a centring code through the conversion cycles, which lifts it by one LSB (doc/controller.md). The Walden figure of merit uses the power of the convert testbench at tt and the worst ENOB of the model at tt.
 
 ![Model DNL, worst seed](model_dnl.png)
 
@@ -121,7 +121,8 @@ The figure is the mean power of the VDDA and VREF sources of the convert testben
 | DAC array | 118.44 x 107.66 um, 12751 um2 | Drawn by layout/cdac.py, DRC clean, LVS matched |
 | Controller | 9325 um2 of cells on a 20092 um2 floorplan | Stock OpenROAD flow on sky130hd (doc/flow.md) |
 | Comparator, bootstrap switches, reset switches, drivers, C_C switches, kit buffers | about 6500 um2, an estimate | Not drawn yet. Three times the summed device area W (L + 1.2 um) with 0.6 um of diffusion per device, 2059 um2, plus 307 um2 of kit cells |
-| Macro | about 28600 um2, an estimate | The array, the controller's cells and the estimate above, with no allowance for routing between the blocks |
+| Fine trims, a bank of 31 units and a bridge unit on each side | about 700 um2, an estimate | Not drawn. 64 units of 5.15 fF at the 3.2 um pitch of the C_C units in the drawn array, and 20 small devices a side |
+| Macro | about 29300 um2, an estimate | The array, the controller's cells and the estimates above, with no allowance for routing between the blocks |
 
 ![DAC array](cdac_layout.png)
 
@@ -129,11 +130,10 @@ layout/plot_cdac.py drew the layout plot (`make layout-plot`).
 
 ## Calibration
 
-After the release of RST_N the controller nulls the comparator offset with a 6-bit trim on the other side's lower bits, and then searches the C_C code of each side twice, with MID and LOW reset to VSS (search A) and to VREF (search B). The stored code is the rounded mean of the two flip codes, (c_A + c_B + 1) >> 1. CAL_ERR rises with CAL_DONE when a trim or flip code ended at either end of its range, which means that the offset or the bridge error lies beyond what the calibration can take. The stored codes of the drawn array are 12 to 17 over the seeds and corners of the model testbench, well inside the range of 0 to 31, and no run raised CAL_ERR.
+After the release of RST_N the controller calibrates side P and then side N, 40 cycles each. It first nulls the comparator offset with a 6-bit coarse trim on the other side's lower bits, one LSB a code, and then with a 5-bit fine trim on the other side's TOP, about 0.1 mV a code, a fraction of one C_C step. It then searches the C_C code of the side twice, with MID and LOW reset to VSS (search A, 5 trials) and to VREF (search B, 4 trials over 16 codes around search A's flip). The stored code is the rounded mean of the two flip codes, (c_A + c_B + 1) >> 1. CAL_ERR rises with CAL_DONE when a trim or fine code ended at an end of its range, when both flips of a side lie at one end of the C_C range, or when they lie more than 6 codes apart, which means that the offset or the bridge error lies beyond what the calibration can take. Outside calibration the fine trims stay at 0, except that side N's holds a centring code through the conversion cycles, which puts the 511/512 transition near 0 V.
 
 ## Known limitations
 
-- A bridge error beyond about +/-1.7 LSB with a large comparator offset raises CAL_ERR, because the trim leaves up to one LSB of offset (doc/controller.md).
-- The plates of C_C units dip to -0.107 V in calibration at ff_hot (doc/dac.md).
+- The stored C_C code lies more than one step from its noiseless balance on some seeds of the model, because the comparator's noise is about one C_C step (doc/model.md). The row model_stored_code_error is listed as missed.
 - The comparator's noise is an estimate from .noise at frozen points of its integration window, since ngspice has no periodic noise analysis.
-- Only the DAC array and the controller are drawn. The other blocks are simulated as schematics with estimated junction areas.
+- Only the DAC array and the controller are drawn. The other blocks, the fine trims among them, are simulated as schematics with estimated junction areas.

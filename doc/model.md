@@ -14,6 +14,7 @@ where the sum runs over the unit capacitors of every plate group on the node, th
 |---|---|---|
 | Units | One capacitance for each MIM unit of H, C_S, M, L and the dummy, with that seed's mismatch | ngspice `show c` on the extracted array |
 | C_C | One capacitance for each 3 fF unit. An on bit puts its units from MID to ground, an off bit ties its plate to MID, so the unit drops out and the plate's own capacitance joins MID. The wiring between the plates of two bits joins MID to ground only while one of them is on and the other off | extracted array |
+| Fine trim | One capacitance for each unit of the 5-bit bank on node X of each side (cells/finetrim.sp), the bridge unit from X into TOP and the wire of X. A code adds VREF C_code C_bridge / C_X to TOP's charge, and the bridge in series with the rest of X adds to TOP's capacitance | benches/model/capacitors.sp with that seed's mismatch |
 | C_BU, C_BL | The bridge MIMs, with C_P2 and C_PBL, the extracted wiring beside them | extracted array |
 | Parasitics | C_P1 on MID, C_P,LOW on LOW and TOP's own parasitic, to ground. Fringe between a node and the plates of its own groups adds to the group. Couplings between a node and the plates of another node's groups, and between TOP and LOW, are kept as such | extracted array |
 | Switch junctions | Capacitance of MID and of LOW against level, from 0 to 1.6 V in 0.2 V steps: the reset switches, and a C_C unit switch on and off. The MID curve is summed for the present C_C code, and its integral gives the charge (V1) | small-signal deck, benches/model/switches.sp |
@@ -35,28 +36,50 @@ scripts/model_bench.py is the command testbench `model` of signoff/ginkgo.toml. 
 5. benches/bootstrap.sp gives the tracking lag at nine input levels.
 6. The script writes these values into ginkgo_parameters.svh, compiles the model with the controller and benches/model/model_bench.sv, and runs it.
 
-The model testbench releases RST_N and calibrates with noise on every decision. It then converts a ramp over the whole range without noise, with at least 16 conversions a code, so the calibrated DNL is the static transfer that the noisy calibration leaves. Next it converts a coherent sine of 1024 samples with 511 cycles (499 kHz) at -0.5 dBFS with kT/C and comparator noise, and last a second ramp with C_C held at code 16 for the uncalibrated DNL. scripts/linearity.py computes the DNL by code density and the SNDR from the spectrum, and tests/test_linearity.py holds its known-answer tests.
+The model testbench releases RST_N and calibrates with noise on every decision. It then converts a ramp over the whole range without noise, with at least 16 conversions a code, so the calibrated DNL is the static transfer that the noisy calibration leaves. Next it converts a coherent sine of 1024 samples with 511 cycles (499 kHz) at -0.5 dBFS with kT/C and comparator noise. Then it converts a ramp with C_C held on each side at the code nearest its noiseless balance, the calibration's ideal, and last a ramp with C_C held at code 16 for the uncalibrated DNL. scripts/linearity.py computes the DNL by code density and the SNDR from the spectrum, and tests/test_linearity.py holds its known-answer tests.
 
 | Figure | Meaning |
 |---|---|
+| trim_p, fine_p, flip_a_p, flip_b_p, stored_p (and N), cal_err | The codes that the calibration found, as the controller holds them |
+| flip_spread_codes | The largest difference between the two flips of a side |
 | dnl_lsb, inl_lsb | Largest DNL and end-point INL after calibration, every code |
+| dnl_balance_lsb | The same with C_C held at the codes nearest the noiseless balance |
+| calibration_loss_lsb | dnl_lsb less dnl_balance_lsb: what the calibration's own error costs |
 | dnl_uncal_lsb, inl_uncal_lsb | The same with C_C held at 16 |
 | sndr_db, enob_bits, spur_dbc | Near-Nyquist sine with noise |
-| stored_p, stored_n, balance_p, balance_n | Stored C_C codes, and the fractional code where the weight error of bits 5 to 0 against bit 6 in the conversion's condition crosses zero, without noise |
-| stored_error_p_steps, stored_error_p_lsb (and N) | The stored code less the balance, in C_C steps, and the weight error left at the stored code |
+| balance_p, balance_n | The fractional code where the weight error of bits 5 to 0 against bit 6 in the conversion's condition crosses zero, without noise |
+| stored_error_p_steps, stored_error_p_lsb (and N), stored_code_error_steps | The stored code less the balance, in C_C steps, the weight error left at the stored code, and the larger distance of the two sides (row model_stored_code_error) |
 | offset_mv, noise_uv | The comparator figures that the run used |
 
-The stored code sits on average half a step below the balance, because each search returns the last code before the flip (design review R4 and C1). Comparator noise moves the last decisions of a search and adds to that (V2).
+### Stored code against the balance
+
+Three things move the stored code away from the noiseless balance. The nulls stop one fine code short of their flip, which leaves up to about one C_C step of offset in the searches; the mean of the two flips takes it away. Each search returns the last code before its flip, so the mean (c_A + c_B + 1) >> 1 rounds half a step at most (design review R4). And the comparator's noise moves the last decisions of each search. With the present comparator the noise estimate is 0.15 mV rms at tt and 0.19 mV at ff_hot, while a C_C step near the balance is 0.16 to 0.2 mV at TOP in the searches, so the last two trials of each search are decided at a signal-to-noise ratio under one, and kT/C adds about half a step rms to every trial.
+
+Three attempts at the row model_stored_code_error (at most one step, 20 seeds at every corner) are recorded here. Each figure comes from the model testbench with the parameters of a tt run without mismatch (the drawn array with the upper trims of -0.7 and -0.5 fF), run with 20 noise seeds in a copy of the testbench's folder.
+
+| Attempt | Largest stored-code error, mean | Result |
+|---|---|---|
+| 1. Fine null below the coarse null, and search B in a window of 16 codes around search A's flip (doc/controller.md), so that the flips straddle the balance by about one step and no longer by a trim code | 2.17 steps, mean 0.95 (1.05 with the array trimmed to -1.5 and -1.3 fF) | Kept. Without any noise the error is 1.17 steps on side P (stored 16, balance 17.17): the mean of the searches' crossings sits 0.36 code (N 0.54 code) under the balance in the conversion's condition, because MID sits at other levels in the searches (design review V1), and the two floors take half a step more |
+| 2. As 1, with the stored code (c_A + c_B + 2) >> 1, which takes away the bias of two searches that return the last code before the flip | 2.17 steps, mean 0.75; 0.17 without noise | The mean falls, the worst seed does not, and the rounding cases of the logic testbench (design review R4 and C1) then store one code high. Not kept |
+| 3. As 1, with the comparator's noise halved and then taken away in the model, kT/C kept, to learn how far the noise must fall | 1.17 with half the noise, 1.17 with none (0.83 with the rounding of 2, 0.17 without kT/C either) | A comparator with at most half its present noise, and an unbiased mean, would be needed; the calibration cannot average the noise away within 40 cycles a side. Not done here |
+
+The row stays listed in signoff/pending with these attempts and the figures of the sign-off run. The ways left are a quieter comparator, which belongs with the drawn comparator, and repeated decisions of the last trials, which need more cycles than the 40 a side that the specification allows for the present schedule.
 
 ## Agreement testbench
 
 scripts/agreement_bench.py is the command testbench `agreement`. It runs benches/agreement.sp, a conversion of five differential DC inputs (-1.13, -0.41, 0.2, 0.67 and 1.29 V) on the transistors with the extracted array and the controller in co-simulation, and then the model with that corner's parameters on the same inputs, read from the input waveform of the transistor run. The transistors are silent in transient, so the model runs without noise. The input of 0.2 V lies half an LSB under the step from 575 to 576, near the boundary of bit 6. code_error_lsb is the largest difference of the two codes.
 
+The two runs also print the trim, fine, flip and stored codes of each side. spread_error_codes (row model_flip_spread_agreement, at most 2) is the larger difference, of the two sides, between the transistors' flip spread and the model's, and flip_error_p_codes and flip_error_n_codes give the largest difference of a flip code itself.
+
+### Where the model cannot follow the transistors
+
+The model has no charge injection and no settling, and its comparator has a fixed offset. On the transistors the reset openings leave a residue on TOP that differs between the nulls and the searches: search B's openings leave -0.05 to -0.07 mV on side P and +0.06 mV on side N against the null (doc/controller.md), about half a C_C step. Both flips move by that residue in opposite directions against the model's, so the transistors' spread can differ from the model's by about one code, and the stored mean does not move. The level dependence of MID's switch junctions is in the model, but the junction charge that a C_C switch carries across a change of its state is not, so the model's balance can sit a fraction of a step away from the transistors' (the model's noiseless calibration crosses -0.36 code on side P and -0.54 code on side N from its own conversion balance, in a probe of the tt parameters without mismatch).
+
 ## Logic and reset testbenches
 
 benches/logic/logic_bench.sv is the self-checking testbench of the controller around the model (row logic_bench). It plants bridge errors and comparator offsets on each side, adds a noisy comparator, and checks the trim, flip and stored codes, CAL_ERR, the calibration schedule and the conversion codes against the model's transfer. benches/logic/reset_test.sv releases RST_N at fifteen phases of CLK and in the middle of each side's calibration and of a conversion, and counts every output bit that is unknown (row reset_test).
 
-Every conversion code of the controller is floor(511 + 512 (VINP - VINN) / VREF), one LSB under the midpoint convention, because side P holds its code with the dummy at 1 and side N the complement with the dummy at 0. The transistors show the same (+1.37 V converts to 949), and the datasheet gives it as the offset error.
+Every conversion code of the controller is floor(512 + 512 (VINP - VINN) / VREF). Side P holds its code with the dummy at 1 and side N the complement with the dummy at 0, which would leave the transfer one LSB low; side N's fine trim holds a centring code through the conversion cycles (doc/controller.md), which lifts it by one LSB. The transistors show the same (+1.37 V converts to 950), and the convert testbench prints the offset error (row convert_offset_error).
 
 ## Design failures
 

@@ -173,6 +173,8 @@ Every figure in this table is from `signoff sim -j 1 benches/blocks/blocks.toml 
 | Leakage out of MID, bit off, MID = 1.54 V, leak_off_1v54_pa | 0.20 pA | 0.0045 pA | 12.1 pA | |
 | Leakage out of MID, bit off, MID = 0.06 V, leak_off_0v06_pa | 0.071 pA | -0.003 pA | 4.6 pA | |
 
+The ground device of each unit has its own gate, on_gnd, from a local inverter with a minimum PMOS and a 0.42/4 um NMOS. It turns on with ON at once and turns off about half a nanosecond after ON falls, so that a unit turning off while MID falls keeps its plate at VSS until the link holds it (doc/dac.md, attempt 8). After that change the testbench was run again at tt only (`signoff sim -j 1 benches/blocks/blocks.toml ccswitch --corner tt`): link_settle_unit_ns 1.30 ns and link_settle_bit_ns 1.38 ns, slower than before because the long NMOS loads on_bar, ground_settle_bit_ns 0.53 ns, repeat_error_pct 3.6e-9 %, and added_on_ff, added_off_ff and residue_ff_0v8 unchanged (0.55, 2.70 and 2.15 fF at 0.8 V). link_charge_bit_fc rose from 12.67 to 350.3 fC, because the link and the ground device conduct together for half a nanosecond and the MID source feeds that current; in the converter the MID reset supplies it while MID is held for the rest of the pre cycle. The ss_cold and ff_hot columns of the table are of the switch before that change.
+
 The plate settles slowest at ss_cold, in the dead band of the transmission gate near MID = 0.85 V. A bit on one `units=16` switch settles within 0.2 ns of a single unit, and it draws the same charge from MID as 16 unit switches, so the `m` on the kit devices acts as repeated instances. The leakage figures are set with gmin at 1e-15 S, since the default 1e-12 S posed as several picoamperes. A unit leaks most with the bit on at 1.71 V with fast devices (73.7 pA, Corner crossings, Compensation switch).
 
 ## Open points

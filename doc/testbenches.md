@@ -4,7 +4,7 @@ The transistor testbenches are plain ngspice decks that signoff runs at each cor
 
 ## Convert
 
-The supplies ramp from zero in 200 ns, the clock starts at 300 ns and RST_N is released a quarter cycle into cycle 3. Calibration ends at the 71st rising edge after the release, where the first frame starts. Each of the six inputs is applied half a frame before its frame and held for one frame. measure.py takes every stretch over which the input holds within 1 mV for at least 100 ns as one input. A conversion counts for an input only if its whole tracking window (cycles 0 to 3) lies inside that stretch. The fit error is the largest distance of the six codes from their least-squares line. Power is the mean of VDDA and VREF power over the six frames, taken at the sources.
+The supplies ramp from zero in 200 ns, the clock starts at 300 ns and RST_N is released a quarter cycle into cycle 3. Calibration ends at the 83rd rising edge after the release, where the first frame starts. Each of the six inputs is applied half a frame before its frame and held for one frame. measure.py takes every stretch over which the input holds within 1 mV for at least 100 ns as one input. A conversion counts for an input only if its whole tracking window (cycles 0 to 3) lies inside that stretch. The fit error is the largest distance of the six codes from their least-squares line. Power is the mean of VDDA and VREF power over the six frames, taken at the sources.
 
 ## Bridge
 
@@ -22,6 +22,8 @@ The bridge testbench starts from the operating point, runs the real calibration,
 
 The lower part is M, L and the dummy. In the conversion trials the dummy stays where it is held (1 on side P, 0 on side N), as it does in a conversion. The other side steps its trim code as in calibration during the search trials and holds its sampling pattern during the conversion trials.
 
+Beside the weight errors the testbench prints the trim, fine, flip and stored codes of each side that the controller reports at CAL_DONE. range_margin_codes is the least distance from a flip or fine code to 0 or 31 and from a trim code to 0 or 63 (row calibration_range_margin), and flip_spread_codes the larger difference between the two flips of a side (row calibration_flip_spread).
+
 The weight error of each condition is printed per side, and a heavier lower part reads positive. In the search conditions it is -64 times the step of the lower trial over the step of the bit-6 trial. In the conversion's condition the two swings of bits 5 to 0 add to their whole weight, so the error is 64 (c_up - c_down) / c_bit6 - 63. weight_error_lsb is the largest magnitude of the six. The node and plate ranges are taken from the release of RST_N to CAL_DONE.
 
 ## Sweep
@@ -30,11 +32,11 @@ benches/sweep.sp runs like the convert testbench with a staircase of 17 differen
 
 ## Model
 
-The model testbench (scripts/model_bench.py, command testbench `model`) simulates its blocks at the corner and seed of the run, writes their values into the real-number model, and runs the model through the controller in Icarus: a calibration with noise, a ramp without noise over every code, a near-Nyquist sine with noise, and a ramp with C_C held at 16. doc/model.md describes the model, the blocks it takes its values from, and the figures. The DNL and SNDR are computed by scripts/linearity.py, whose known-answer tests are in tests/test_linearity.py.
+The model testbench (scripts/model_bench.py, command testbench `model`) simulates its blocks at the corner and seed of the run, writes their values into the real-number model, and runs the model through the controller in Icarus: a calibration with noise, a ramp without noise over every code, a near-Nyquist sine with noise, a ramp with C_C held at the codes nearest the noiseless balance, and a ramp with C_C held at 16. doc/model.md describes the model, the blocks it takes its values from, and the figures. The DNL and SNDR are computed by scripts/linearity.py, whose known-answer tests are in tests/test_linearity.py.
 
 ## Agreement
 
-The agreement testbench (scripts/agreement_bench.py, command testbench `agreement`) converts five DC inputs of benches/agreement.sp on the transistors with the extracted array, calibration included, and the same inputs on the model with that corner's values and no noise. It finds the input levels in the waveform of the transistor run, as measure.py does for the convert testbench, and prints the codes of both and code_error_lsb, the largest difference.
+The agreement testbench (scripts/agreement_bench.py, command testbench `agreement`) converts five DC inputs of benches/agreement.sp on the transistors with the extracted array, calibration included, and the same inputs on the model with that corner's values and no noise. It finds the input levels in the waveform of the transistor run, as measure.py does for the convert testbench, and prints the codes of both and code_error_lsb, the largest difference. It also prints the trim, fine, flip and stored codes of both calibrations and spread_error_codes, the larger difference between the two flip spreads of a side (row model_flip_spread_agreement).
 
 ## Logic and reset
 
