@@ -107,6 +107,16 @@ module ginkgo_ctrl (
     flip_b_of = window_base(flip_a) + 5'(offset_b);
   endfunction
 
+  // Fine code of the other side in search B: one code above the null. Each search returns
+  // the last code before its flip, so with both flips on one code the rounded mean
+  // truncated the balance, a loss of half a C_C step on average and up to a whole one.
+  // One fine code (about half a C_C step) moves search B's flip up and leaves search A's,
+  // so the two straddle the balance by half a fine code more and the mean rounds to
+  // within about 0.8 step of it
+  function automatic logic [4:0] search_b_fine(input logic [4:0] fine);
+    search_b_fine = (fine == 5'd31) ? fine : fine + 5'd1;
+  endfunction
+
   // The flips of a side fail when both end at the same end of the C_C range, where the
   // balance lies outside it, or when they lie more than 6 codes apart, which the offset
   // left by the fine null cannot do. A single flip at an end is a balance within a code
@@ -378,7 +388,11 @@ module ginkgo_ctrl (
         // Other side steps from mid-scale to the coarse trim code, and its fine trim from 0
         if (test_cycle) begin
           lower_o = (side_next == SIDE_P) ? trim_p_next : trim_n_next;
-          fine_o = (line_step == COARSE_NULL) ? FINE_START : (side_next == SIDE_P) ? fine_p_next : fine_n_next;
+          case (line_step)
+            COARSE_NULL: fine_o = FINE_START;
+            SEARCH_B:    fine_o = search_b_fine((side_next == SIDE_P) ? fine_p_next : fine_n_next);
+            default:     fine_o = (side_next == SIDE_P) ? fine_p_next : fine_n_next;
+          endcase
         end
         resets_o = RESET_CM_LO;
 

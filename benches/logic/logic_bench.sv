@@ -327,6 +327,11 @@ module logic_bench;
     return base + offset;
   endfunction
 
+  // Fine code of the other side in search B: one above the null, held at the end of the range
+  function automatic int search_b_fine(input int fine);
+    return (fine == 31) ? 31 : fine + 1;
+  endfunction
+
   // CAL_ERR rule of the flips of one side
   function automatic bit flips_fail(input int flip_a, input int flip_b);
     return (flip_a == 0 && flip_b == 0) || (flip_a == 31 && flip_b == 31)
@@ -553,10 +558,16 @@ module logic_bench;
           note(calibration_errors, ft_o !== 5'd0, "fine trim pre level");
         end else begin
           note(calibration_errors, lower_o !== follow_trim[side], "trim code in a test cycle");
-          note(calibration_errors, ft_o !== ((step == COARSE_NULL) ? FINE_START : follow_fine[side]), "fine code in a test cycle");
-          if (search_a || search_b)
+          note(calibration_errors, ft_o !== ((step == COARSE_NULL) ? FINE_START
+                                             : search_b ? search_b_fine(follow_fine[side]) : follow_fine[side]),
+               "fine code in a test cycle");
+          if (search_a)
             note(calibration_errors, {lower_o, ft_o} !== (side ? {ctrl.trim_n, ctrl.fine_n} : {ctrl.trim_p, ctrl.fine_p}),
-                 "trim and fine codes in a search");
+                 "trim and fine codes in search A");
+          if (search_b)
+            note(calibration_errors, {lower_o, ft_o} !== (side ? {ctrl.trim_n, 5'(search_b_fine(ctrl.fine_n))}
+                                                                : {ctrl.trim_p, 5'(search_b_fine(ctrl.fine_p))}),
+                 "trim and fine codes in search B, the fine code one above the null");
         end
         note(calibration_errors, cc_o !== (side ? stored_p_seen : 5'd16), "C_C code of the other side");
       end
@@ -743,7 +754,9 @@ module logic_bench;
   task automatic check_side(input int side, input int trim, input int fine, input int flip_a, input int flip_b,
                             input int stored, input int cc_other);
     string name;
-    real step_other, fine_other, threshold, search_threshold, sign, null_code, fine_null, other, mean;
+    real step_other, fine_other, threshold, search_threshold, sign, null_code, fine_null, other, other_b, mean;
+    real lift;
+    int below;
     real noise_codes, fine_noise_codes;
     int expect_trim, expect_fine, expect_a, expect_b;
     bit nulled;
@@ -791,10 +804,11 @@ module logic_bench;
             $sformatf("fine %0d, noiseless %0d", fine, expect_fine));
 
     // Flips against the noiseless searches from the codes that were found, search B over
-    // the window of the flip of search A
+    // the window of the flip of search A with the other side's fine code one above its null
     other = (trim - 32) * step_other + fine * fine_other;
+    other_b = (trim - 32) * step_other + search_b_fine(fine) * fine_other;
     expect_a = noiseless_flip(side, 1'b0, 0, 5, other, search_threshold);
-    expect_b = noiseless_flip(side, 1'b1, window_base(flip_a), 4, other, search_threshold);
+    expect_b = noiseless_flip(side, 1'b1, window_base(flip_a), 4, other_b, search_threshold);
     if (case_noisy)
       check(magnitude(flip_a - expect_a) <= NOISY_FLIP_STEPS && magnitude(flip_b - expect_b) <= NOISY_FLIP_STEPS,
             {"flips_", name, "_near_noiseless_search"},
@@ -808,22 +822,25 @@ module logic_bench;
           $sformatf("stored %0d from flips %0d and %0d", stored, flip_a, flip_b));
 
     // Each search returns the last code before its flip and the residual moves the two
-    // flips apart by the same amount, so without noise their mean lies within one step
-    // below the balance and the rounded mean within one step of it. This needs the nulls
+    // flips apart by the same amount. Search B's extra fine code lifts its flip by one fine
+    // step in C_C steps, so without noise the mean of the flips lies in the step that ends
+    // half a fine step above the balance, and the rounded mean within one step of it. This needs the nulls
     // to have cancelled the offset: an offset beyond the trims' range is left in the
     // searches, where it moves both flips the same way (the flips are then held to the
     // noiseless searches above, and CAL_ERR to the end codes below).
     nulled = null_code >= 0.0 && null_code <= 63.0 && fine_null >= 0.0 && fine_null <= 31.0;
     if (in_range[side] && nulled) begin
       mean = (flip_a + flip_b) / 2.0;
+      below = (balance[side] < 0.0) ? 0 : (balance[side] > 30.0) ? 30 : $rtoi(balance[side]);
+      lift = 0.5 * fine_other / magnitude(search_step[side][below] - search_step[side][below + 1]);
       if (case_noisy) begin
-        check(mean > balance[side] - 1.0 - NOISY_FLIP_STEPS && mean <= balance[side] + NOISY_FLIP_STEPS,
+        check(mean > balance[side] + lift - 1.0 - NOISY_FLIP_STEPS && mean <= balance[side] + lift + NOISY_FLIP_STEPS,
               {"flips_", name, "_around_balance"},
               $sformatf("mean of the flips %.1f, balance %.3f", mean, balance[side]));
         check(magnitude(stored - balance[side]) <= NOISY_FLIP_STEPS, {"stored_", name, "_near_balance"},
               $sformatf("stored %0d, balance %.3f", stored, balance[side]));
       end else begin
-        check(mean > balance[side] - 1.0 && mean <= balance[side] + 0.02, {"flips_", name, "_around_balance"},
+        check(mean > balance[side] + lift - 1.0 && mean <= balance[side] + lift + 0.02, {"flips_", name, "_around_balance"},
               $sformatf("mean of the flips %.1f, balance %.3f", mean, balance[side]));
         check(magnitude(stored - balance[side]) < 1.0, {"stored_", name, "_within_one_step_of_balance"},
               $sformatf("stored %0d, balance %.3f", stored, balance[side]));

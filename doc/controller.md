@@ -43,7 +43,7 @@ In the tables, S is the side under test and O the other side. Lower part means M
 | Coarse null | 6 | S all 0, trim 100000, fine 0 | trim = trial code, fine 8 | MID to VCM, LOW to VSS | MID to VCM, LOW to VSS |
 | Fine null | 5 | S all 0, trim 100000, fine 0 | trim = found code, fine = trial code | MID to VCM, LOW to VSS | MID to VCM, LOW to VSS |
 | Search A | 5 | lower part 0, bit 6 = 1, trim 100000, fine 0 | lower part all 1, bit 6 = 0, trim and fine = found codes | MID and LOW to VSS | MID to VCM, LOW to VSS |
-| Search B | 4 | lower part all 1, bit 6 = 0, trim 100000, fine 0 | lower part 0, bit 6 = 1, trim and fine = found codes | MID and LOW to VREF | MID to VCM, LOW to VSS |
+| Search B | 4 | lower part all 1, bit 6 = 0, trim 100000, fine 0 | lower part 0, bit 6 = 1, trim = found code, fine = found code + 1 (31 stays 31) | MID and LOW to VREF | MID to VCM, LOW to VSS |
 
 S's C_C code is 16 in the two nulls. In a search it takes the trial code at the pre edge and keeps it through the test cycle. While side P is calibrated, side N's C_C stays at 16. While side N is calibrated, side P holds its stored code. The coarse null searches 6 bits from 100000, the fine null 5 bits from 10000 and search A 5 bits from 10000. Search B searches 4 bits over a window of 16 codes, from c_A - 8 to c_A + 7, clamped to 0 to 15 or 16 to 31 at the ends of the range; its first trial is c_A.
 
@@ -62,7 +62,11 @@ A larger trim code and a larger fine code both raise O's TOP, so the two nulls s
 
 ### Offset left by the nulls
 
-The coarse null steps one LSB of the lower part, 1.40 mV at TOP on the transistors, and stops one code short of its flip, so it leaves up to 1.40 mV. Its test cycles carry fine code 8, so that the fine null finds the remainder above 8: with 0.09 to 0.11 mV a fine code, one coarse step is 13 to 16 fine codes, and the fine code lands from 8 to about 24. The fine null stops one code short of its flip too, so r is under one fine code, 0.09 to 0.11 mV, which is about one C_C step of the searches (0.08 to 0.12 mV at TOP). The two flip codes therefore lie within about two codes of each other, and search B's window of 16 codes holds its flip with noise to spare.
+The coarse null steps one LSB of the lower part, 1.40 mV at TOP on the transistors, and stops one code short of its flip, so it leaves up to 1.40 mV. Its test cycles carry fine code 8, so that the fine null finds the remainder above 8: with 0.09 to 0.11 mV a fine code, one coarse step is 13 to 16 fine codes, and the fine code lands from 8 to about 24. The fine null stops one code short of its flip too, so r is under one fine code, 0.09 to 0.11 mV, which is 0.4 to 0.6 of a C_C step of the searches (0.16 to 0.23 mV between TOP_P and TOP_N near code 16). The two flip codes therefore lie within about two codes of each other, and search B's window of 16 codes holds its flip with noise to spare.
+
+### Rounding of the stored code
+
+With r that small, both searches often return the same code, the floor of the balance, and the rounded mean (c_A + c_B + 1) >> 1 then truncates the balance: the stored code lay on average half a step below it and up to a whole step. In search B the other side's fine code is therefore one above the null. That lifts search B's flip by one fine step, f, about half a C_C step, and leaves search A's, so the mean of the flips lies between balance + f/2 - 1 and balance + f/2, and the stored code within about 0.8 step of the balance without noise, rounded rather than truncated. The rounding cases of the logic testbench keep their codes (balance 10.01 stores 10 with flips 10 and 10, balance 15.55 with 2.5 steps of residual offset stores 16 with flips 18 and 13).
 
 ### Centring the transfer
 
@@ -102,7 +106,7 @@ ginkgo_cosim gives the controller a reset edge at 1 ps, because RST_N may start 
 
 ### Bridge trials
 
-bridge_cosim instantiates ginkgo_cosim, so the calibration and its report are the same as in a conversion run. From CAL_DONE on, it drives the lines itself with drv_on high, SAMPLE and cmp_en low (so the comparator cannot kick TOP), C_S at 10 and both sides at their stored C_C codes. Edge 83 starts a set-up cycle with the resets high. Seven trials follow on side P and then seven on side N, each made of a pre cycle, with the resets high until its falling edge, and a test cycle. The trials and their resets are tabled in doc/testbenches.md. In the search trials O steps from trim 100000 and fine code 0 to S's trim and fine codes at the test edge, as in calibration, with its MID reset to VCM and LOW to VSS. In the conversion trials O holds its sampling pattern under the conversion's resets. Each trial prints `ginkgo: trial p a_lower pre T1 test T2` at the edge that ends its pre cycle, where T1 and T2 are the times in ns of the pre and test edges. After the last trial of side N, every line stays still.
+bridge_cosim instantiates ginkgo_cosim, so the calibration and its report are the same as in a conversion run. From CAL_DONE on, it drives the lines itself with drv_on high, SAMPLE and cmp_en low (so the comparator cannot kick TOP), C_S at 10 and both sides at their stored C_C codes. Edge 83 starts a set-up cycle with the resets high. Seven trials follow on side P and then seven on side N, each made of a pre cycle, with the resets high until its falling edge, and a test cycle. The trials and their resets are tabled in doc/testbenches.md. In the search trials O steps from trim 100000 and fine code 0 to S's trim and fine codes at the test edge, as in search A (the trials read S's TOP alone, so O's extra fine code of search B is left out), with its MID reset to VCM and LOW to VSS. In the conversion trials O holds its sampling pattern under the conversion's resets. Each trial prints `ginkgo: trial p a_lower pre T1 test T2` at the edge that ends its pre cycle, where T1 and T2 are the times in ns of the pre and test edges. After the last trial of side N, every line stays still.
 
 ## Verification
 
@@ -164,4 +168,5 @@ The fine null below the coarse null is the mend (see Calibration). The rows cali
 | Testbench: the direction loop reused its first offset and balance | Variables declared with an initializer in a static initial block are set once | They are declared at the top and assigned in the loop |
 | Testbench: 3 frame errors at the start of a run | The monitor checked 0.5 ns after an edge at which the next run had already asserted RST_N | The monitor tests its enable after the delay |
 | Testbench: the balance of -4 failed a check that its code be 0 | The trim residual lifts one flip code above 0. Only CAL_ERR is required | The check asks for CAL_ERR and one flip code at 0 |
+| The sign-off run of the fine null gave bridge_error 0.288 LSB at ss_cold on one seed against 0.25 LSB, and every one of the 30 sides of the 15 bridge runs read a positive mean of its search A and search B weight errors (+0.006 to +0.229 LSB) | Both flips of a side fell on one code, so the stored code truncated the balance (see Rounding of the stored code); the reset openings of search B and the switch junctions add a further few tenths of a step the same way | Search B runs with the other side's fine code one above the null |
 | Calibration at ±2 LSB of bridge error raised CAL_ERR | The coarse null left up to one trim code, 12 to 17 C_C steps, so one flip reached an end of the C_C range (see Flip spread of the first calibration) | A fine null on a fine trim bank below the coarse null, and CAL_ERR from both flips at one end or flips far apart rather than from a single flip at an end |
