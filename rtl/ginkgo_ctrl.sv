@@ -92,6 +92,10 @@ module ginkgo_ctrl (
     short_mask = 5'(trial_mask(cal_cycle));
   endfunction
 
+  function automatic logic [3:0] window_mask(input logic [5:0] cal_cycle);
+    window_mask = 4'(trial_mask(cal_cycle));
+  endfunction
+
   // Search B runs over 16 codes around the flip of search A: after the fine trim the two
   // flips lie within two codes of each other, and noise adds a few
   function automatic logic [4:0] window_base(input logic [4:0] flip_a);
@@ -177,6 +181,7 @@ module ginkgo_ctrl (
   // Scratch values of the sequencer
   logic [5:0] mask;
   logic [4:0] mask_short;
+  logic [3:0] mask_window;
   logic [1:0] step;
   logic       keep;
   logic [9:0] sar_mask;
@@ -209,6 +214,7 @@ module ginkgo_ctrl (
     cal_err_next = cal_err;
     mask = 6'b0;
     mask_short = 5'b0;
+    mask_window = 4'b0;
     step = COARSE_NULL;
     keep = 1'b0;
     sar_mask = 10'b0;
@@ -226,6 +232,7 @@ module ginkgo_ctrl (
           step = step_of(cal_cycle);
           mask = trial_mask(cal_cycle);
           mask_short = short_mask(cal_cycle);
+          mask_window = window_mask(cal_cycle);
           keep = ~(comp ^ keep_level(step, side));
           case ({step, side})
             {COARSE_NULL, SIDE_P}: trim_p_next = (trim_p & ~mask) | ({6{keep}} & mask);
@@ -234,8 +241,8 @@ module ginkgo_ctrl (
             {FINE_NULL, SIDE_N}: fine_n_next = (fine_n & ~mask_short) | ({5{keep}} & mask_short);
             {SEARCH_A, SIDE_P}: flip_a_p_next = (flip_a_p & ~mask_short) | ({5{keep}} & mask_short);
             {SEARCH_A, SIDE_N}: flip_a_n_next = (flip_a_n & ~mask_short) | ({5{keep}} & mask_short);
-            {SEARCH_B, SIDE_P}: offset_b_p_next = (offset_b_p & ~4'(mask)) | ({4{keep}} & 4'(mask));
-            {SEARCH_B, SIDE_N}: offset_b_n_next = (offset_b_n & ~4'(mask)) | ({4{keep}} & 4'(mask));
+            {SEARCH_B, SIDE_P}: offset_b_p_next = (offset_b_p & ~mask_window) | ({4{keep}} & mask_window);
+            {SEARCH_B, SIDE_N}: offset_b_n_next = (offset_b_n & ~mask_window) | ({4{keep}} & mask_window);
             default: ;
           endcase
         end
@@ -292,6 +299,7 @@ module ginkgo_ctrl (
     if (mode_next == CALIBRATE && is_pre(cal_cycle_next)) begin
       mask = trial_mask(cal_cycle_next);
       mask_short = short_mask(cal_cycle_next);
+      mask_window = window_mask(cal_cycle_next);
       case ({step_of(cal_cycle_next), side_next})
         {COARSE_NULL, SIDE_P}: trim_p_next = trim_p_next | mask;
         {COARSE_NULL, SIDE_N}: trim_n_next = trim_n_next | mask;
@@ -299,8 +307,8 @@ module ginkgo_ctrl (
         {FINE_NULL, SIDE_N}: fine_n_next = fine_n_next | mask_short;
         {SEARCH_A, SIDE_P}: flip_a_p_next = flip_a_p_next | mask_short;
         {SEARCH_A, SIDE_N}: flip_a_n_next = flip_a_n_next | mask_short;
-        {SEARCH_B, SIDE_P}: offset_b_p_next = offset_b_p_next | 4'(mask);
-        {SEARCH_B, SIDE_N}: offset_b_n_next = offset_b_n_next | 4'(mask);
+        {SEARCH_B, SIDE_P}: offset_b_p_next = offset_b_p_next | mask_window;
+        {SEARCH_B, SIDE_N}: offset_b_n_next = offset_b_n_next | mask_window;
         default: ;
       endcase
     end

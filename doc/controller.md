@@ -1,6 +1,6 @@
 # Controller
 
-The controller (rtl/ginkgo_ctrl.sv) is a synchronous SystemVerilog block on the 14 MHz clock. It contains a two-flop reset synchronizer, a sequencer that runs the start-up calibration and then the conversion frames, the SAR register, the trim and C_C code registers, and the output register. All state changes on the rising edge except two flops on the falling edge (SAMPLE and the reset cut, described below). Yosys reads it with `read_verilog -sv` and `synth -top ginkgo_ctrl` gives 118 flip-flops and no latch.
+The controller (rtl/ginkgo_ctrl.sv) is a synchronous SystemVerilog block on the 14 MHz clock. It contains a two-flop reset synchronizer, a sequencer that runs the start-up calibration and then the conversion frames, the SAR register, the trim and C_C code registers, and the output register. All state changes on the rising edge except two flops on the falling edge (SAMPLE and the reset cut, described below). Yosys reads it with `read_verilog -sv` and `synth -top ginkgo_ctrl` gives 146 flip-flops and no latch.
 
 Every output is a flip-flop output, except the eleven reset lines. Each reset line is the AND of a rising-edge level flop and the inverted falling-edge cut flop. The two inputs of that gate never switch on the same edge, so the reset lines are free of glitches.
 
@@ -169,4 +169,5 @@ The fine null below the coarse null is the mend (see Calibration). The rows cali
 | Testbench: 3 frame errors at the start of a run | The monitor checked 0.5 ns after an edge at which the next run had already asserted RST_N | The monitor tests its enable after the delay |
 | Testbench: the balance of -4 failed a check that its code be 0 | The trim residual lifts one flip code above 0. Only CAL_ERR is required | The check asks for CAL_ERR and one flip code at 0 |
 | The sign-off run of the fine null gave bridge_error 0.288 LSB at ss_cold on one seed against 0.25 LSB, and every one of the 30 sides of the 15 bridge runs read a positive mean of its search A and search B weight errors (+0.006 to +0.229 LSB) | Both flips of a side fell on one code, so the stored code truncated the balance (see Rounding of the stored code); the reset openings of search B and the switch junctions add a further few tenths of a step the same way | Search B runs with the other side's fine code one above the null |
+| The flow stopped in Yosys with "Static cast with zero or negative size" at the update of search B's window offset, while Icarus compiled the same line | Yosys does not take the size cast 4'(mask) of a variable inside always_comb | The four-bit mask comes from a function, as the five-bit mask of the other searches does |
 | Calibration at ±2 LSB of bridge error raised CAL_ERR | The coarse null left up to one trim code, 12 to 17 C_C steps, so one flip reached an end of the C_C range (see Flip spread of the first calibration) | A fine null on a fine trim bank below the coarse null, and CAL_ERR from both flips at one end or flips far apart rather than from a single flip at an end |
