@@ -30,7 +30,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R4
      - The rounded mean of two one-sided flips could be a whole step off, and noise was as large as a step.
      - serious
-     - C_C step of 0.14 LSB from repeated units, stored code (c_A + c_B + 1) >> 1 with searches that return the last code before the flip, comparator noise under 0.2 mV rms (estimate). The plan's claim of half a step holds only for whole-step residual offsets; the stored code can sit up to one step (0.14 LSB) from the balance.
+     - C_C step of 0.14 LSB from repeated units, stored code (c_A + c_B + 1) >> 1 with searches that return the last code before the flip, comparator noise under 0.2 mV rms (estimate). The plan's claim of half a step holds only for whole-step residual offsets; the stored code can sit up to one step (0.14 LSB) from the balance. Since the fine null left both flips on one code, search B runs with the other side's fine code one above its null, which lifts its flip by about half a step, so the mean rounds the balance instead of truncating it (within about 0.8 step without noise).
      - The logic testbench (balance 10.01 stores 10; balance 15.55 with 2.5 steps of residual offset stores 16). The model testbench prints the stored-code error of each side against its noiseless balance beside the DNL for 20 seeds at every corner (rows model_dnl and model_sndr, doc/model.md). The bridge testbench at every corner.
    * - R5
      - The direction of each search step was implicit, so a wrong trim sign on side N could leave 47 mV of offset while the bridge testbench passed.
@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - W1
      - The calibration resolved below the comparator's noise: the model's stored codes lay -2.1 to +2.2 C_C steps from the noiseless balance, and its worst calibrated DNL was 0.41 LSB against 0.29 LSB with C_C held at 16.
      - serious
-     - The fine null and the windowed search B (W2) take the trim's residual out of the flips. The model prints the DNL with C_C at the noiseless balance and the calibration's loss beside the calibrated DNL. Three attempts at the noise part are recorded in doc/model.md (a finer null, an unbiased rounding, the comparator's noise halved in the model); the stored code stays more than one step from the balance on some seeds until the comparator's noise is about halved, so the row is listed in signoff/pending with its figures.
+     - The fine null and the windowed search B (W2) take the trim's residual out of the flips. The model prints the DNL with C_C at the noiseless balance and the calibration's loss beside the calibrated DNL. Four attempts are recorded in doc/model.md (the fine null, an unbiased rounding, the comparator's noise halved in the model, search B's extra fine code); the stored code stays more than one step from the balance on some seeds until the comparator's noise is about halved, so the row is listed in signoff/pending with its figures. The model's worst DNL lies at code 511, where the drawn array's H groups leave a systematic -0.2 LSB that no calibration of the bridge reaches (doc/dac.md); model_dnl is listed as missed on one seed.
      - The model testbench with noise on every decision, 20 seeds at every corner (row model_stored_code_error, the stretch row model_dnl_stretch printed). The logic testbench's noisy cases.
    * - W2
      - The offset null trimmed in steps of one LSB, so the two flips of a side straddled the balance by up to a trim code, and at ff_hot the nominal flips were 27 and 3.

@@ -121,7 +121,7 @@ The logic testbench, benches/logic/logic_bench.sv, runs the controller around th
 | Bridge error beyond the C_C range, offset beyond the trim range | CAL_ERR, trims pinned at an end |
 | DC inputs at 64-code boundaries, the six convert inputs, +1.37 V and near full scale | Codes equal to the model's transfer, floor(512 + 512 (VINP - VINN) / VREF) |
 
-The two rounding cases need searches without a residual. The nulls stop short of their flip by up to one fine code, so side P's case sets its comparator threshold 1 uV beyond a null of the codes it finds (trim 31 and the fine code nearest one trim step); side N's +1 uV leaves its nulls under 0.02 C_C step. With an offset beyond the trims' range (+/-60 mV) the offset is left in the searches and moves both flips the same way, so the flips are held to the noiseless searches and not to the balance.
+Without noise the mean of the two flips must lie in the one-step interval that ends half of search B's fine step, in C_C steps, above the balance (Rounding of the stored code), and the follower expects search B's trials with the other side's fine code one above the null. The two rounding cases need searches without a residual. The nulls stop short of their flip by up to one fine code, so side P's case sets its comparator threshold 1 uV beyond a null of the codes it finds (trim 31 and the fine code nearest one trim step); side N's +1 uV leaves its nulls under 0.02 C_C step. With an offset beyond the trims' range (+/-60 mV) the offset is left in the searches and moves both flips the same way, so the flips are held to the noiseless searches and not to the balance.
 
 The reset test, benches/logic/reset_test.sv (command testbench `reset`, rows reset_test and reset_failures), releases RST_N at fifteen phases of CLK, including exactly on either edge, and asserts it again in the middle of each side's calibration and of conversion frames, with CLK high and low. It counts every output bit that is unknown at every edge and in the middle of every half cycle, and checks the idle lines, the release of the synchronizer, the calibration schedule and the DRDY pulses after each release. CAL_DONE rises 81 edges after the synchronizer lets go.
 

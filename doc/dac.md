@@ -126,3 +126,11 @@ With the array extracted and C_BU resized to store 16 at tt, every seed still re
 
 The bit weights of the extracted array at tt gave L, the dummy and C_BL 8.48 LSB against 8.09 LSB for the M3 unit, which would have put a DNL of -0.36 LSB at every eighth code. The extraction adds 11.3 fF of wiring beside C_BL and about 5.7 fF between the plates of every unit, which the first formula did not know. The fix sizes C_BL from the read-back values with a trim of -7.7 fF, checked with the same testbench (8.32 against 8.33 LSB).
 
+
+### The H groups are not binary on the drawn array
+
+The sign-off run of the fine calibration missed model_dnl on mismatch seed 12 (0.53 LSB at ff_hot, also with C_C held at the noiseless balance), and the worst code of every seed was 511. Over the 20 seeds of that run the DNL at code 511 had a mean of -0.21 LSB at tt, -0.17 LSB at ss_cold and -0.23 LSB at ff_hot, and at 255 and 767 about -0.1 LSB, while the other 64-code boundaries averaged zero. So the error is systematic, and it lies in the H section, which the calibration does not touch. The model testbench's parameters of the nominal tt run, converted by hand with 64 conversions a code to get under the 1/17 LSB resolution of the testbench's ramp, give -0.20 LSB at code 511 with C_C at the balance, -0.26 LSB after calibration, and -0.14 LSB at 255 and 767. Holding side N's centring code at 0 left these figures unchanged.
+
+The extracted array gives each H unit a different share of wiring. Per unit, the fringe from TOP to the group's plates is 5.680 fF for bit 9, 5.710 fF for bit 8, 5.743 fF for bit 7 and 5.711 fF for bit 6, and the coupling from MID to the group's plates is 0.234, 0.173, 0.328 and 0.419 fF, which reaches TOP through C_BU at about an eighth. The units of bit 9 therefore weigh 0.06 to 0.08 fF less than those of bits 7 and 6, and eight of them less than the seven units and the lower part that code 511 holds: about -0.17 LSB of one side's weight at 511 and -0.08 LSB at 255, close to what the model shows. The random part (about 0.11 LSB sigma at code 511) takes the worst of 20 seeds past 0.5 LSB.
+
+Fix, not yet made: place the H units so that each has the same neighbours and the same length of MID wiring beside it (bit 6 sits at the centre beside the column of C_BU), and check the per-unit fringe and MID coupling of each group from the extraction. Until then the row model_dnl is listed in signoff/pending.

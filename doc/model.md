@@ -63,6 +63,12 @@ Three attempts at the row model_stored_code_error (at most one step, 20 seeds at
 | 2. As 1, with the stored code (c_A + c_B + 2) >> 1, which takes away the bias of two searches that return the last code before the flip | 2.17 steps, mean 0.75; 0.17 without noise | The mean falls, the worst seed does not, and the rounding cases of the logic testbench (design review R4 and C1) then store one code high. Not kept |
 | 3. As 1, with the comparator's noise halved and then taken away in the model, kT/C kept, to learn how far the noise must fall | 1.17 with half the noise, 1.17 with none (0.83 with the rounding of 2, 0.17 without kT/C either) | A comparator with at most half its present noise, and an unbiased mean, would be needed; the calibration cannot average the noise away within 40 cycles a side. Not done here |
 
+A fourth attempt was made on the controller after the sign-off run showed the stored code truncating the balance on the transistors (doc/controller.md, Rounding of the stored code). Its figure is the model testbench at ff_hot with 20 mismatch seeds (`signoff sim signoff/ginkgo.toml model --corner ff_hot --samples 20`), against 2.652 steps at ff_hot in the run before it.
+
+| Attempt | Largest stored-code error | Result |
+|---|---|---|
+| 4. Search B with the other side's fine code one above its null, so that the two flips straddle the balance by half a fine step more and the mean rounds instead of truncating | 2.513 steps at ff_hot, 11 of 20 seeds over one step | Kept: it centres the stored code on the transistors (bridge_error 0.288 to 0.168 LSB at ss_cold), but the noise still dominates |
+
 The row stays listed in signoff/pending with these attempts and the figures of the sign-off run. The ways left are a quieter comparator, which belongs with the drawn comparator, and repeated decisions of the last trials, which need more cycles than the 40 a side that the specification allows for the present schedule.
 
 ## Agreement testbench
