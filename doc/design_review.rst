@@ -111,7 +111,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The offset null trimmed in steps of one LSB, so the two flips of a side straddled the balance by up to a trim code, and at ff_hot the nominal flips were 27 and 3.
      - serious
      - The cause was found with an instrumented bridge testbench and recorded in doc/controller.md: the null's first trial was a step of zero, decided by the comparator's own offset, and one trim code is 12 to 17 C_C steps, not 6.7; leakage and settling play no part. A 5-bit fine trim on each TOP (cells/finetrim.sp) and a fine null below the coarse null leave under one C_C step of offset, search B runs in a window of 16 codes around search A's flip, and C_BU was centred again (-0.7 and -0.5 fF).
-     - The bridge testbench with the extracted array at every corner with 5 seeds (rows calibration_range_margin, calibration_flip_spread and calibration_plate_floor). The logic testbench with its +/-2 LSB and +/-20 mV cases unchanged (row logic_bench).
+     - The bridge testbench with the extracted array at every corner with 5 seeds (rows calibration_range_margin, calibration_flip_spread and calibration_plate_floor). The logic testbench with its +/-2 LSB and +/-20 mV cases unchanged (row logic_bench). calibration_flip_spread reads 4 codes on one ff_hot seed since search B's extra fine code (R4) and is listed, with two attempts in doc/controller.md.
    * - W3
      - The model's comparator had no term for an offset that moves between the null and the searches, and the agreement testbench compared only conversion codes.
      - serious

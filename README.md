@@ -36,11 +36,11 @@ doc/datasheet.md is the datasheet. The blocks are described in doc/comparator.md
 
 You need the sign-off tool `signoff`, ngspice with its d_cosim code model for Icarus, Icarus Verilog, Magic, Netgen, KLayout with its Python module klayout.db (in $PYTHON_EXE), Yosys, OpenROAD with the OpenROAD-flow-scripts under `FLOW_HOME`, GNU make, Python 3 with numpy, and the sky130A PDK under `PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items that are listed in signoff/pending.
 
-Run a conversion at the typical corner (about 7 minutes):
+Run a conversion at the typical corner (about 11 minutes in the sign-off run, where it shares the machine):
 
     make convert
 
-Run the tests and the whole sign-off (about 32 minutes on 8 cores):
+Run the tests and the whole sign-off (about 52 minutes on 8 cores):
 
     make test
 
@@ -67,51 +67,56 @@ Other targets run one testbench while you work: `make model` (the model on two s
 
 ## Results
 
-Every figure below was made by `signoff run` through `.ci/run` in a clean clone of main at commit 6e9ff89 on 2026-12-24, next to a read-only copy of the shared folder, with an empty HOME. `signoff run signoff/cdac.toml` ended SIGNOFF PASS and `signoff run signoff/ginkgo.toml` SIGNOFF OPEN, with only the two rows listed in signoff/pending failing. The convert, bridge and agreement testbenches simulate the DAC as the extracted array and every other block as its schematic. The comparator and bootstrap rows are on the schematic. The model rows run the real-number model with the values that its testbench takes from the extracted array and the block schematics at the same corner and seed (doc/model.md). The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high) and ff_hot (1.89 V, 85 C, passives low). doc/datasheet.md lists every row with its worst figure.
+Every figure below was made by `signoff run` through `.ci/run` in a clean clone of main at commit 2174b10 on 2026-12-24, next to a read-only copy of the shared folder, with an empty HOME. `signoff run signoff/cdac.toml` ended SIGNOFF PASS and `signoff run signoff/ginkgo.toml` SIGNOFF OPEN, with only the three rows listed in signoff/pending failing. The convert, bridge and agreement testbenches simulate the DAC as the extracted array and every other block as its schematic. The comparator and bootstrap rows are on the schematic. The model rows run the real-number model with the values that its testbench takes from the extracted array and the block schematics at the same corner and seed (doc/model.md). The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high) and ff_hot (1.89 V, 85 C, passives low). doc/datasheet.md lists every row with its worst figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| dc_fit_typical, fit error of six DC inputs | 1 LSB at tt | 0.21 LSB | | | extracted array | met |
-| dc_fit | 1.5 LSB | 0.21 LSB | 0.42 LSB | 0.21 LSB | extracted array | met |
-| bridge_error, worst of 6 conditions and 5 seeds | 0.25 LSB | 0.173 LSB | 0.196 LSB | 0.165 LSB | extracted array | met |
+| dc_fit_typical, fit error of six DC inputs | 1 LSB at tt | 0.61 LSB | | | extracted array | met |
+| dc_fit | 1.5 LSB | 0.61 LSB | 0.44 LSB | 0.61 LSB | extracted array | met |
+| bridge_error, worst of 6 conditions and 5 seeds | 0.25 LSB | 0.176 LSB | 0.168 LSB | 0.159 LSB | extracted array | met |
 | offset_sigma, 30 seeds | 6 mV | 2.56 mV | 2.55 mV | 2.57 mV | schematic | met |
-| power, VDDA and VREF at 1 MS/s | 100 uW at tt | 30.4 uW | | | extracted array | met |
-| cc_step, drawn array alone | 0.25 LSB | 0.163 LSB | 0.206 LSB | 0.128 LSB | extracted array | met |
-| model_dnl, worst of 20 seeds | 0.5 LSB | 0.41 LSB | 0.41 LSB | 0.35 LSB | model | met |
-| model_dnl_uncal (printed) | | 0.29 LSB | 0.29 LSB | 0.24 LSB | model | printed |
-| model_sndr, 499 kHz at -0.5 dBFS, worst of 20 seeds | 56 dB | 61.08 dB | 60.83 dB | 60.75 dB | model | met |
-| model_dnl_stretch | 0.3 LSB | 0.41 LSB | 0.41 LSB | 0.35 LSB | model | missed on 4, 4 and 3 of 20 seeds (stretch) |
-| model_sndr_stretch | 59 dB | 61.08 dB | 60.83 dB | 60.75 dB | model | met |
+| power, VDDA and VREF at 1 MS/s | 100 uW at tt | 29.7 uW | | | extracted array | met |
+| cc_step, drawn array alone | 0.25 LSB | 0.163 LSB | 0.207 LSB | 0.128 LSB | extracted array | met |
+| model_dnl, worst of 20 seeds | 0.5 LSB | 0.53 LSB | 0.41 LSB | 0.53 LSB | model | missed on seed 12 at tt and ff_hot, listed in signoff/pending |
+| model_dnl_uncal (printed) | | 0.59 LSB | 0.53 LSB | 0.53 LSB | model | printed |
+| model_sndr, 499 kHz at -0.5 dBFS, worst of 20 seeds | 56 dB | 60.63 dB | 60.95 dB | 60.73 dB | model | met |
+| model_dnl_stretch | 0.3 LSB | 0.53 LSB | 0.41 LSB | 0.53 LSB | model | missed on 3, 4 and 5 of 20 seeds (stretch) |
+| model_sndr_stretch | 59 dB | 60.63 dB | 60.95 dB | 60.73 dB | model | met |
 | model_agreement, five DC inputs | 1 LSB | 0 | 0 | 0 | model and extracted array | met |
-| logic_bench, failed checks | 0 | 15 | | | RTL and model | missed, listed in signoff/pending |
+| logic_bench, failed checks | 0 | 0 | | | RTL and model | met |
 | reset_test, unknown outputs | 0 | 0 | | | RTL | met |
 | flow_violations | 0 | 0 | | | routed controller | met |
-| slack_slow, 5 % derate | 0 ns | 0.50 ns | | | routed controller | met |
-| slack_fast, 5 % derate | 0 ns | 0.11 ns | | | routed controller | met |
+| slack_slow, 5 % derate | 0 ns | 0.385 ns | | | routed controller | met |
+| slack_fast, 5 % derate | 0 ns | 0.095 ns | | | routed controller | met |
 
-The six inputs convert to 53, 232, 418, 584, 770 and 949 at tt and ff_hot, and to 52, 232, 417, 584, 770 and 949 at ss_cold. The gain error is +0.013 % at tt and ff_hot and +0.11 % at ss_cold, and the offset error -0.90 LSB at tt and ff_hot and -1.22 LSB at ss_cold (doc/datasheet.md). With mismatch the model stores C_C codes of 12 to 17 and no run raises CAL_ERR. The controller takes 9325 um2 of cells in the flow, and the drawn array is 118.44 x 107.66 um (12751 um2 in signoff's figure), with zero DRC errors in the KLayout deck and Magic's full rules and an LVS match of 130 devices and 43 ports.
+The six inputs convert to 54, 233, 418, 585, 771 and 950 at tt and ff_hot, and to 53, 233, 419, 585, 771 and 950 at ss_cold. The fit gives 320.09 LSB/V at tt and ff_hot and 320.30 LSB/V at ss_cold against 320, and an offset error of -0.06 LSB at every corner. The bridge testbench stores C_C codes of 16 and 17, with flips 14 to 18, and no run raises CAL_ERR. The controller takes 12277 um2 of cells in the flow, and the drawn array is 118.44 x 107.68 um, with zero DRC errors in the KLayout deck and Magic's full rules and an LVS match.
 
-logic_bench fails on 15 checks of five cases that plant a bridge error of +/-2 LSB together with a comparator offset of +/-20 mV. The C_C range of about +/-2 LSB does not cover the bridge error and the offset that the trim leaves, so CAL_ERR rises (doc/controller.md, Unmet case). The checks are listed one by one in signoff/pending, and the project row logic_unlisted_failures holds every other check of the testbench at zero.
+Three rows are missed and listed in signoff/pending with their attempts. model_dnl reads 0.53 LSB on mismatch seed 12 at code 511, where the drawn array's H groups carry a systematic -0.2 LSB that the bridge calibration does not reach (doc/dac.md). model_stored_code_error reads up to 2.51 C_C steps at ff_hot, because the comparator's noise is about one step (doc/model.md). calibration_flip_spread reads 4 codes on one ff_hot seed since search B runs with one extra fine code (doc/controller.md).
 
 The project's own rows cover findings of the design review (doc/design_review.rst) and the parts that the locked rows do not reach.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| convert_node_floor, lowest MID or LOW in conversion | -0.1 V | -0.022 V | -0.020 V | -0.013 V | extracted array | met |
-| convert_node_headroom, VDDA less the highest | 0 V | 0.147 V | 0.055 V | 0.237 V | extracted array | met |
-| calibration_node_floor, lowest MID or LOW in calibration | -0.1 V | -0.077 V | -0.080 V | -0.075 V | extracted array | met |
-| calibration_node_headroom | 0 V | 0.129 V | 0.043 V | 0.219 V | extracted array | met |
-| calibration_plate_floor, lowest C_C plate in calibration | -0.1 V | -0.090 V | -0.083 V | -0.107 V | extracted array | missed at ff_hot on 2 of 5 seeds, listed in signoff/pending |
+| convert_node_floor, lowest MID or LOW in conversion | -0.1 V | -0.057 V | -0.056 V | -0.058 V | extracted array | met |
+| convert_node_headroom, VDDA less the highest | 0 V | 0.142 V | 0.054 V | 0.232 V | extracted array | met |
+| convert_offset_error, offset of the fit against 511.5 at 0 V | 0.5 LSB | 0.064 LSB | 0.058 LSB | 0.064 LSB | extracted array | met |
+| calibration_node_floor, lowest MID or LOW in calibration | -0.1 V | -0.090 V | -0.094 V | -0.091 V | extracted array | met |
+| calibration_node_headroom | 0 V | 0.118 V | 0.030 V | 0.205 V | extracted array | met |
+| calibration_plate_floor, lowest C_C plate in calibration | -0.1 V | -0.094 V | -0.094 V | -0.093 V | extracted array | met |
+| calibration_range_margin, least distance of a trim, fine or flip code from its range's ends | 8 codes | 9 | 8 | 9 | extracted array | met |
+| calibration_flip_spread, largest difference of the two flips of a side | 3 codes | 2 | 2 | 4 | extracted array | missed on 1 of 5 seeds at ff_hot, listed in signoff/pending |
 | sampling_lag, tracking lag at 0.1 to 1.6 V | 2 ns | 0.71 ns | 1.05 ns | 0.54 ns | schematic | met |
 | bootstrap_device_voltage | 1.95 V | 1.83 V | 1.76 V | 1.91 V | schematic | met |
 | layout_unit_count, MIM units in the extracted array | 130 | 130 | 130 | 130 | extracted array | met |
-| model_dnl_nominal, model DNL without mismatch | 0.5 LSB | 0.12 LSB | 0.12 LSB | 0.18 LSB | model | met |
+| model_stored_code_error, worst of 20 seeds | 1 C_C step | 1.87 | 1.19 | 2.51 | model | missed, listed in signoff/pending |
+| model_flip_spread_agreement, model against transistors | 2 codes | 0 | 2 | 1 | model and extracted array | met |
+| model_dnl_nominal, model DNL without mismatch | 0.5 LSB | 0.24 LSB | 0.18 LSB | 0.24 LSB | model | met |
 | logic_unlisted_failures | 0 | 0 | | | RTL and model | met |
 | reset_failures | 0 | 0 | | | RTL | met |
 
-All four planted faults are caught: the comparator's input pair drawn 1.5 um wide by offset_sigma, one unit's bottom plate on its neighbour's track by LVS of the drawn array, the lower bridge sized for seven units by model_dnl_nominal, and one flipped entry of the controller's six-case direction table by logic_unlisted_failures.
+All four planted faults are caught: the comparator's input pair drawn 1.5 um wide by offset_sigma, one unit's bottom plate on its neighbour's track by LVS of the drawn array, the lower bridge sized for seven units by model_dnl_nominal, and one flipped entry of the controller's direction table by logic_unlisted_failures.
 
-signoff/pending lists every row that is missed and every logic check that fails, each with its reason. `make test` prints it at the end.
+signoff/pending lists every row that is missed, the parts not built yet (the drawn comparator and sampling switch) and every logic check that fails, each with its reason. `make test` prints it at the end.
 
 ## Testbenches
 
@@ -137,18 +142,17 @@ Each ngspice and Icarus run uses one thread. The times below were measured on 8 
 
 | Run | Time |
 |---|---|
-| convert testbench, one corner | 6.5 to 7 minutes |
-| bridge testbench, one seed at one corner | 3.5 to 5 minutes |
-| model testbench, one seed at one corner | about 2 minutes, of which the block decks take 15 s |
-| agreement testbench, one corner | about 7 minutes, 390 s of them on the transistors |
-| logic testbench | 10 s |
-| flow | about 5 minutes on two threads |
-| converter rows, signoff/ginkgo.toml spec | 1541 s |
-| the four faults of signoff/ginkgo.toml | 185 s |
-| `make test` as a whole (`.ci/run`) | 29 minutes 6 s (1746 s) |
+| convert testbench, one corner | about 11 minutes |
+| bridge testbench, one seed at one corner | about 7 minutes |
+| model testbench, one seed at one corner | about 2 minutes, of which the model takes 98 s at tt |
+| agreement testbench, one corner | about 15 minutes, 800 to 830 s of them on the transistors |
+| logic testbench | 16 s |
+| converter rows, signoff/ginkgo.toml spec | 2867 s |
+| the four faults of signoff/ginkgo.toml | 227 s |
+| `make test` as a whole (`.ci/run`) | 51 minutes 53 s (3113 s) |
 
-The run before it, at commit 494287e, failed model_dnl at ff_hot with 0.53 LSB on one seed. The model then counted the wiring between two C_C plates as capacitance to ground, which made its C_C step too small and the comparator noise too large against it (doc/model.md, Design failures). With that mended the worst seed reads 0.35 LSB at ff_hot.
+The whole run took 29 minutes before the fine calibration. Since then each side calibrates in 40 cycles instead of 34, the model converts a fourth ramp, and the converter carries the two fine trim banks and the slow-off gate of every C_C switch; the agreement testbench's ngspice run went from 390 s to about 810 s and the convert testbench from 7 to 11 minutes with them. These times are over the 30 minutes that the project aims at, and cutting them, with the old and new runs timed side by side, is open.
 
-The convert testbench was timed old against new at tt, both started together on one machine while an earlier sign-off run and two input sweeps shared it: the circuit and testbench as they were before the drawn array took 1472 s, and the present ones on the extracted array 711 s, 48 %. The bridges were trimmed by 0.8 fF after that pair, which does not change the run time. Two changes made the difference. One C_C switch a bit, with its unit devices repeated by m on the kit devices, took 643 s against 851 s for the 62 repeated switch instances in an earlier pair, and the convert testbench now converts each input once and releases RST_N 7 cycles earlier. The ccswitch block testbench shows the charge of one `units=16` switch equal to that of 16 unit switches within 1e-7 % (doc/switches.md), and the bridge testbench of the earlier circuit gave the same trims, flips and stored codes (16 on both sides) for its 5 seeds at tt with both forms, and weight errors within 0.006 LSB.
+Before the fine calibration, the convert testbench was timed old against new at tt, both started together on one machine while an earlier sign-off run and two input sweeps shared it: the circuit and testbench as they were before the drawn array took 1472 s, and the present ones on the extracted array 711 s, 48 %. The bridges were trimmed by 0.8 fF after that pair, which does not change the run time. Two changes made the difference. One C_C switch a bit, with its unit devices repeated by m on the kit devices, took 643 s against 851 s for the 62 repeated switch instances in an earlier pair, and the convert testbench now converts each input once and releases RST_N 7 cycles earlier. The ccswitch block testbench shows the charge of one `units=16` switch equal to that of 16 unit switches within 1e-7 % (doc/switches.md), and the bridge testbench of the earlier circuit gave the same trims, flips and stored codes (16 on both sides) for its 5 seeds at tt with both forms, and weight errors within 0.006 LSB.
 
-The input sweep (`make sweep`) takes about 20 minutes a corner.
+The input sweep (`make sweep`) took about 20 minutes a corner before these changes and has not been run since.

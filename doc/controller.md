@@ -156,6 +156,20 @@ The fine null below the coarse null is the mend (see Calibration). The rows cali
 | The other side's C_C as the fine step, switched while its MID floats at VCM (bridge testbench at ff_hot, no mismatch, one trial for each code step) | Turning units on moved TOP by 0.37 mV for the first unit and about 0.25 mV a unit beyond it; turning units off moved it by 0.21, 0.39, 0.57, 0.84 and 1.56 mV for bits 0 to 4, about 0.09 mV a unit plus about 0.12 mV for every bit that toggles | Rejected: as a binary code it is not monotonic (bits 0 to 3 add to 2.0 mV against 1.56 mV for bit 4), and the step of a unit is two C_C steps when turned on |
 | A 5-bit fine trim bank on each TOP through one unit (cells/finetrim.sp), stepped from 0 in the test cycles | About 0.09 mV a code on the transistors at ff_hot (0.107 mV by hand), 31 codes over 2.5 mV; side N's fine null landed at 15 with 0.01 mV left, and the flips at 12 and 13 | Kept |
 
+### The stored code against the transistors' balance, and the flip spread
+
+The bridge testbench measures the weight error of S's own TOP at the stored code, in search A's, search B's and the conversion's condition. In the sign-off run of the fine null alone (`.ci/run` of commit 4980a17), every one of the 30 sides of its 15 runs read a positive mean of its search A and search B errors, +0.006 to +0.229 LSB, so the stored code lay below the balance that these trials show, and bridge_error read 0.288 LSB at ss_cold on seed 1 against 0.25 LSB. Two causes were found in the TOP waveforms of those runs, printed 2 ns before each test edge and 0.3 ns before each decision:
+
+- Both flips often fell on one code, so the stored code truncated the balance (Rounding of the stored code). On ss_cold seed 1, side N, search A crossed at about 16.7 and search B at about 17.0, and both returned 16.
+- The other side's TOP moves when the side under test swings its lower part. With O's trim and fine codes fixed, O's TOP step at the test edge differs between search A and search B by the opposite of what O's own codes give: 0.19 mV at ff_hot, 0.16 mV at tt and 0.14 mV at ss_cold on side N's TOP while side P is calibrated, and 0.35 mV at ff_hot on side P's TOP while side N is. About half of that, with opposite signs in the two searches, moves both flips down. The comparator sees the same coupling in a conversion, where the two sides swing in opposite directions, so the calibration includes it, while the bridge testbench's single-ended trials leave it out. Part of the positive weight errors is therefore this coupling and not an error of the conversion; the bridge testbench does not yet read the differential step.
+
+| Attempt | Flip spread (row calibration_flip_spread, at most 3) | bridge_error (at most 0.25 LSB) | Result |
+|---|---|---|---|
+| 1. Fine null and windowed search B (`.ci/run` of commit 4980a17) | 1 to 3 codes over 15 runs | 0.288 LSB at ss_cold, seed 1 | The stored code truncated the balance |
+| 2. As 1, with search B's fine code one above the null (`.ci/run` of commit deb4ee3) | 1 to 4 codes, 4 on ff_hot seed 1 (side N flips 14 and 18) | 0.176 LSB at tt, 0.168 LSB at ss_cold, 0.159 LSB at ff_hot | Kept; the spread row is listed |
+
+At ff_hot a C_C step moves the TOP difference by only 0.11 mV near code 16 (0.23 mV at ss_cold), so one fine code is about 0.8 of a step there. The fine null's residual and the lift then add up to about two steps before the floors of the two searches, which gives the 4 of seed 1: search A crossed near 14.5 and search B near 18.2. A lift of half that weight, from a bank unit of half size, is the attempt left open.
+
 ## Design failures
 
 | Failure | Cause | Fix |
@@ -168,6 +182,6 @@ The fine null below the coarse null is the mend (see Calibration). The rows cali
 | Testbench: the direction loop reused its first offset and balance | Variables declared with an initializer in a static initial block are set once | They are declared at the top and assigned in the loop |
 | Testbench: 3 frame errors at the start of a run | The monitor checked 0.5 ns after an edge at which the next run had already asserted RST_N | The monitor tests its enable after the delay |
 | Testbench: the balance of -4 failed a check that its code be 0 | The trim residual lifts one flip code above 0. Only CAL_ERR is required | The check asks for CAL_ERR and one flip code at 0 |
-| The sign-off run of the fine null gave bridge_error 0.288 LSB at ss_cold on one seed against 0.25 LSB, and every one of the 30 sides of the 15 bridge runs read a positive mean of its search A and search B weight errors (+0.006 to +0.229 LSB) | Both flips of a side fell on one code, so the stored code truncated the balance (see Rounding of the stored code); the reset openings of search B and the switch junctions add a further few tenths of a step the same way | Search B runs with the other side's fine code one above the null |
+| The sign-off run of the fine null gave bridge_error 0.288 LSB at ss_cold on one seed against 0.25 LSB, and every one of the 30 sides of the 15 bridge runs read a positive mean of its search A and search B weight errors (+0.006 to +0.229 LSB) | Both flips of a side fell on one code, so the stored code truncated the balance (see Rounding of the stored code); the coupling of the side under test into the other side's TOP moves both flips down by a further 0.3 to 1.5 steps against the single-ended trials (see The stored code against the transistors' balance) | Search B runs with the other side's fine code one above the null |
 | The flow stopped in Yosys with "Static cast with zero or negative size" at the update of search B's window offset, while Icarus compiled the same line | Yosys does not take the size cast 4'(mask) of a variable inside always_comb | The four-bit mask comes from a function, as the five-bit mask of the other searches does |
 | Calibration at ±2 LSB of bridge error raised CAL_ERR | The coarse null left up to one trim code, 12 to 17 C_C steps, so one flip reached an end of the C_C range (see Flip spread of the first calibration) | A fine null on a fine trim bank below the coarse null, and CAL_ERR from both flips at one end or flips far apart rather than from a single flip at an end |

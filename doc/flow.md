@@ -60,6 +60,8 @@ The flow's own repair right after the clock tree is turned off (SKIP_CTS_REPAIR_
 
 ## Results
 
+The controller grew with the fine calibration (fine codes, search B's window offset, the fine trim lines). In the `.ci/run` of commit 2174b10 the flow testbench printed route_violations 0, slack_slow_ns 0.385 ns, slack_fast_ns 0.095 ns, area_um2 12276.8 um2 and die_area_um2 26902.6 um2, and Yosys gives 146 flip-flops. The tables below are from the earlier, smaller controller and were not measured again in detail.
+
 The figures below come from `flow/run.sh` run alone into build/flow, with Yosys 0.69 and OpenROAD 26Q2, and the flow bench under `signoff sim` printed the same figures. The three flow limits of the specification are met.
 
 | Figure | Slow | Fast | Limit |
