@@ -85,7 +85,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - V3
      - The plates of on C_C units dip below VSS during calibration because MID falls in 0.15 ns.
      - moderate
-     - The VSS resets of MID and LOW turn on over 2 ns, the C_C lines switch ahead of the drivers, and the ground device of each C_C unit turns off about 0.5 ns after its link turns on, so that a unit turning off while MID falls keeps its plate at VSS (eight attempts in doc/dac.md). On the drawn array the lowest plate is -0.093 V at ff_hot with 5 seeds.
+     - The VSS resets of MID and LOW turn on over 2 ns, the C_C lines switch ahead of the drivers, and the ground device of each C_C unit turns off about 0.5 ns after its link turns on, so that a unit turning off while MID falls keeps its plate at VSS (eight attempts in doc/dac.md). On the drawn array the lowest plate is -0.094 V (ss_cold and tt) and -0.093 V (ff_hot) with 5 seeds in the sign-off run of README.md.
      - Row calibration_plate_floor, every corner, 5 seeds.
    * - V4
      - The convert testbench took 16 to 39 minutes a corner, which leaves no room for the agreement testbench.

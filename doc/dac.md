@@ -30,7 +30,7 @@ scripts/parasitics.py reads the extracted netlist of the drawn array (build/extr
 
 About 42 fF of C_P1 and 47 fF of C_P,LOW is the capacitance that the extraction adds between the top plate and the bottom plate of every unit (about 5.7 fF a unit). It moves with the plates, so it acts as part of the units, and the formulas count it as load. That is why the C_BL trim is large. The units of every group carry the same share, so the binary ratios hold.
 
-The resize was made in two steps on the extracted array at tt. First the bit weights of benches/blocks/cdac.sp (`signoff sim benches/long.toml weights --corner tt`) showed L, the dummy and C_BL weighing 8.48 LSB against 8.09 LSB for the M3 unit (4.8 % heavy) with the sizes of the schematic, and 8.32 against 8.33 LSB after the trim. Then the bridge testbench (`signoff sim signoff/ginkgo.toml bridge --corner tt --samples 2`) stored codes 22 to 23 with the upper trims at +5.3 and +5.6 fF, and 15 to 16 with -0.7 and -0.5 fF. Once the TOP reset was delayed (design failures below), those trims stored 16 to 17 at tt and 16 to 18 at ff_hot, where the nominal run raised CAL_ERR. The trims of -1.5 and -1.3 fF stored 14 or 15 at tt and 13 to 15 at ff_hot, which kept the flips of the first calibration, a trim code apart, off the ends of the range. Once the fine null took that spread away (doc/controller.md), the trims went back to -0.7 and -0.5 fF: with 5 seeds at ff_hot they store 16 or 17 on side P and 16 on side N, with every flip and trim code at least 9 codes from an end (`signoff sim signoff/ginkgo.toml bridge --corner ff_hot --samples 5`, with the ground gate of attempt 8 below).
+The resize was made in two steps on the extracted array at tt. First the bit weights of benches/blocks/cdac.sp (`signoff sim benches/long.toml weights --corner tt`) showed L, the dummy and C_BL weighing 8.48 LSB against 8.09 LSB for the M3 unit (4.8 % heavy) with the sizes of the schematic, and 8.32 against 8.33 LSB after the trim. Then the bridge testbench (`signoff sim signoff/ginkgo.toml bridge --corner tt --samples 2`) stored codes 22 to 23 with the upper trims at +5.3 and +5.6 fF, and 15 to 16 with -0.7 and -0.5 fF. Once the TOP reset was delayed (design failures below), those trims stored 16 to 17 at tt and 16 to 18 at ff_hot, where the nominal run raised CAL_ERR. The trims of -1.5 and -1.3 fF stored 14 or 15 at tt and 13 to 15 at ff_hot, which kept the flips of the first calibration, a trim code apart, off the ends of the range. Once the fine null took that spread away (doc/controller.md), the trims went back to -0.7 and -0.5 fF: in the sign-off run of README.md they store 16 or 17 on both sides at every corner, with every flip, fine and trim code at least 8 codes from an end (9 at tt and ff_hot).
 
 ## Block testbench
 
@@ -110,7 +110,7 @@ Attempt 4 alone moved the worst dip to a unit that turns on or off at a trial's 
 | Attempt | Lowest C_C plate at ff_hot | Other effect |
 |---|---|---|
 | 7. The upper trims back to -0.7 and -0.5 fF, so the stored code sits at 16 to 17 again | -0.113 V on 3 of 5 seeds | The worst dip moved to a unit of bit 4 on side N that turns off at a pre edge of search A while MID falls by 1.1 V in 0.3 ns: its ground device turned off with the edge, before the link had taken the plate, and the plate followed MID down. Kept, for the range margin |
-| 8. As 7, with the ground device of each C_C unit on its own gate, which turns on with ON at once and off about 0.5 ns after it (a 0.42/4 um NMOS and a minimum PMOS, cells/ccswitch.sp) | -0.093 V (5 values from -0.093 to -0.089 V) | The plate stays at VSS through the falling edge of MID while the link takes it over. For that half nanosecond the link and the ground device both conduct, so the MID reset supplies about 350 fC for a bit of 16 units (tt); MID is reset for 35 ns after the edge. The lowest MID fell from -0.074 to -0.091 V and bridge_error read 0.224 LSB on one seed. Kept |
+| 8. As 7, with the ground device of each C_C unit on its own gate, which turns on with ON at once and off about 0.5 ns after it (a 0.42/4 um NMOS and a minimum PMOS, cells/ccswitch.sp) | -0.093 V (5 values from -0.093 to -0.089 V); -0.094 V at tt and ss_cold and -0.093 V at ff_hot in the sign-off run of README.md | The plate stays at VSS through the falling edge of MID while the link takes it over. For that half nanosecond the link and the ground device both conduct, so the MID reset supplies about 350 fC for a bit of 16 units (tt); MID is reset for 35 ns after the edge. The lowest MID fell from -0.074 to -0.091 V and bridge_error read 0.224 LSB on one seed. Kept |
 
 In an ngspice deck with an ideal MID falling 1.14 V in 0.3 ns at ff_hot and one 16-unit bit, the plate dipped to -0.146 V with the old switch and to -0.057 V with the slow-off gate, for gate lengths of the slow NMOS from 1 to 8 um alike; 4 um gives the ground gate its 0.5 ns.
 
