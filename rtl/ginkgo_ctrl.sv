@@ -25,8 +25,8 @@ module ginkgo_ctrl (
   localparam logic [4:0] CC_MID = 5'b10000;
 
   // Fine trim code of the coarse null's test cycles. The coarse null leaves up to one
-  // LSB step (about 13 fine codes) that the fine trim takes away in one direction, so
-  // the fine null lands from 8 to about 21, inside its range with 8 codes spare.
+  // LSB step (13 to 16 fine codes on the transistors) that the fine trim takes away in one
+  // direction, so the fine null lands from 8 to about 23, inside its range with 8 codes spare.
   localparam logic [4:0] FINE_START = 5'd8;
 
   // Lower six bits held while sampling, 32 LSB on each side with side P's dummy at 1

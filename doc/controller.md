@@ -181,6 +181,9 @@ At ff_hot a C_C step moves the TOP difference by only 0.11 mV near code 16 (0.23
 | Icarus printed "constant selects in always_* processes are not fully supported" | Part-selects inside always_comb | The selects are moved into functions and arithmetic |
 | Testbench: the direction loop reused its first offset and balance | Variables declared with an initializer in a static initial block are set once | They are declared at the top and assigned in the loop |
 | Testbench: 3 frame errors at the start of a run | The monitor checked 0.5 ns after an edge at which the next run had already asserted RST_N | The monitor tests its enable after the delay |
+| Testbench: the cases with +/-60 mV of offset failed the checks of the flips and the stored code around the balance | With an offset beyond the trims' range the nulls end at their range ends and the offset stays in the searches, where it moves both flips the same way, so the premise of those checks did not hold | The balance checks apply only when the noiseless nulls lie inside both trims' ranges; otherwise the flips are held to the noiseless searches and CAL_ERR to the end codes |
+| Testbench: the rounding cases (balance 10.01, and 15.55 with 2.5 steps of residual) gave flips a code away from those of design review R4 | The fine null leaves up to one fine code of offset, which these cases assume to be zero | Side P's case sets its comparator threshold 1 uV beyond a null of the codes it finds, so the searches carry no residual |
+| Testbench: noisy cases failed the check of the fine code against the noiseless null | Three sigma of comparator noise is several fine codes | The bound is that many fine codes, rounded up |
 | Testbench: the balance of -4 failed a check that its code be 0 | The trim residual lifts one flip code above 0. Only CAL_ERR is required | The check asks for CAL_ERR and one flip code at 0 |
 | The sign-off run of the fine null gave bridge_error 0.288 LSB at ss_cold on one seed against 0.25 LSB, and every one of the 30 sides of the 15 bridge runs read a positive mean of its search A and search B weight errors (+0.006 to +0.229 LSB) | Both flips of a side fell on one code, so the stored code truncated the balance (see Rounding of the stored code); the coupling of the side under test into the other side's TOP moves both flips down by a further 0.3 to 1.5 steps against the single-ended trials (see The stored code against the transistors' balance) | Search B runs with the other side's fine code one above the null |
 | The flow stopped in Yosys with "Static cast with zero or negative size" at the update of search B's window offset, while Icarus compiled the same line | Yosys does not take the size cast 4'(mask) of a variable inside always_comb | The four-bit mask comes from a function, as the five-bit mask of the other searches does |
