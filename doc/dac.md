@@ -129,7 +129,7 @@ The bit weights of the extracted array at tt gave L, the dummy and C_BL 8.48 LSB
 
 ### The H groups are not binary on the drawn array
 
-The sign-off run of the fine calibration missed model_dnl on mismatch seed 12 (0.53 LSB at ff_hot, also with C_C held at the noiseless balance), and the worst code of every seed was 511. Over the 20 seeds of that run the DNL at code 511 had a mean of -0.21 LSB at tt, -0.17 LSB at ss_cold and -0.23 LSB at ff_hot, and at 255 and 767 about -0.1 LSB, while the other 64-code boundaries averaged zero. So the error is systematic, and it lies in the H section, which the calibration does not touch. The model testbench's parameters of the nominal tt run, converted by hand with 64 conversions a code to get under the 1/17 LSB resolution of the testbench's ramp, give -0.20 LSB at code 511 with C_C at the balance, -0.26 LSB after calibration, and -0.14 LSB at 255 and 767. Holding side N's centring code at 0 left these figures unchanged.
+The `.ci/run` of commit deb4ee3 (and again that of 2174b10, in README.md) missed model_dnl on mismatch seed 12 (0.53 LSB at ff_hot, also with C_C held at the noiseless balance), and the worst code of every seed was 511. Over the 20 seeds of that run the DNL at code 511 had a mean of -0.21 LSB at tt, -0.17 LSB at ss_cold and -0.23 LSB at ff_hot, and at 255 and 767 about -0.1 LSB, while the other 64-code boundaries averaged zero. So the error is systematic, and it lies in the H section, which the calibration does not touch. The model testbench's parameters of the nominal tt run, converted by hand with 64 conversions a code to get under the 1/17 LSB resolution of the testbench's ramp, give -0.20 LSB at code 511 with C_C at the balance, -0.26 LSB after calibration, and -0.14 LSB at 255 and 767. Holding side N's centring code at 0 left these figures unchanged.
 
 The extracted array gives each H unit a different share of wiring. Per unit, the fringe from TOP to the group's plates is 5.680 fF for bit 9, 5.710 fF for bit 8, 5.743 fF for bit 7 and 5.711 fF for bit 6, and the coupling from MID to the group's plates is 0.234, 0.173, 0.328 and 0.419 fF, which reaches TOP through C_BU at about an eighth. The units of bit 9 therefore weigh 0.06 to 0.08 fF less than those of bits 7 and 6, and eight of them less than the seven units and the lower part that code 511 holds: about -0.17 LSB of one side's weight at 511 and -0.08 LSB at 255, close to what the model shows. The random part (about 0.11 LSB sigma at code 511) takes the worst of 20 seeds past 0.5 LSB.
 
