@@ -2,8 +2,9 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+VERILATOR ?= verilator
 
-.PHONY: setup rtl test-python convert bridge comparator bootstrap array sweep model agreement logic reset flow plots signoff test cdac layout layout-plot
+.PHONY: setup rtl model-build test-python convert bridge comparator bootstrap array sweep model agreement logic reset flow plots signoff test cdac layout layout-plot
 
 # Install the Python test runner
 setup:
@@ -26,6 +27,23 @@ rtl:
 	@mkdir -p build
 	iverilog -g2012 -Wall -o build/ginkgo_cosim.vvp rtl/ginkgo_ctrl.sv benches/cosim/ginkgo_cosim.sv
 	iverilog -g2012 -Wall -o build/bridge_cosim.vvp rtl/ginkgo_ctrl.sv benches/cosim/ginkgo_cosim.sv benches/cosim/bridge_cosim.sv
+
+# Compile the model testbench with Verilator into build/model
+model-build: build/model/model_bench
+
+# The stamp lists the sources of a build, and the scripts refuse a binary built from other
+# ones. -O1 builds faster than Verilator's default -Os and runs faster too. The object folder
+# holds 160 MB of precompiled headers, and is removed so that the fault runs' copies of build/
+# stay small.
+build/model/model_bench: build/model/%: rtl/ginkgo_ctrl.sv model/ginkgo_model.sv benches/model/%.sv
+	@mkdir -p build/model
+	@rm -f $@.sha256
+	$(VERILATOR) --binary --timing -Wno-fatal --build-jobs 3 --top-module $* \
+	  -MAKEFLAGS "OPT_FAST=-O1 OPT_SLOW=-O1 OPT_GLOBAL=-O1" --Mdir $@.obj -o ../$* \
+	  $^ > $@.log 2>&1 || { tail -n 40 $@.log; exit 1; }
+	@grep -E '^%Warning' $@.log || true
+	@rm -rf $@.obj
+	sha256sum $^ > $@.sha256
 
 # Run the measurement tests
 test-python: setup
@@ -51,7 +69,7 @@ comparator:
 	$(SIGNOFF) sim signoff/ginkgo.toml comparator --corner tt
 
 # Run the real-number model on two mismatch seeds at the typical corner
-model: layout
+model: layout model-build
 	$(SIGNOFF) sim signoff/ginkgo.toml model --corner tt --samples 2
 
 # Convert five inputs on the transistors and on the model at the typical corner
@@ -78,7 +96,7 @@ bootstrap:
 	$(SIGNOFF) sim signoff/ginkgo.toml bootstrap --corner tt
 
 # Run every check of both configurations and print what is still open
-signoff: rtl layout
+signoff: rtl layout model-build
 	$(SIGNOFF) run signoff/cdac.toml
 	$(SIGNOFF) run signoff/ginkgo.toml
 	@echo "Open items (signoff/pending):"

@@ -60,9 +60,12 @@ module ginkgo_model (
   // Comparator
   real offset_v = 0.0, noise_v = 0.0;
 
-  // Noise switches and seeds
+  // Noise switches and seeds. Verilator 5.046 takes the seed of $dist_normal for an output
+  // alone, and turns a seed that no other block reads into a local that starts at zero on
+  // every call, so every comparator draw came out equal. Public seeds stay module variables.
   bit  comparator_noise_on = 1, ktc_noise_on = 1;
-  int  comparator_seed = 1, ktc_seed = 2;
+  int  comparator_seed /* verilator public_flat_rw */ = 1;
+  int  ktc_seed /* verilator public_flat_rw */ = 2;
 
   // Calibration bypass: C_C held at mid-scale, or at a given code of each side
   bit  hold_cc_mid = 0, hold_cc_given = 0;
@@ -140,11 +143,107 @@ module ginkgo_model (
     end
   endtask
 
-  // Extracted values at one corner and seed, written by the model testbench
+  // True when each index lies below its extent; an extent of 1 takes index 0 alone
+  function automatic bit in_range(input int first, second, third, input int first_extent, second_extent, third_extent);
+    in_range = first >= 0 && first < first_extent && second >= 0 && second < second_extent
+             && third >= 0 && third < third_extent;
+  endfunction
+
+  // Set one named value, with up to three indices. Icarus cannot take a case on a
+  // string, so the names are compared one by one.
+  function automatic bit set_parameter(input string name, input int i, j, k, input real value);
+    set_parameter = 1;
+    if (name == "vref" && in_range(i, j, k, 1, 1, 1))
+      vref = value;
+    else if (name == "vcm" && in_range(i, j, k, 1, 1, 1))
+      vcm = value;
+    else if (name == "temp_c" && in_range(i, j, k, 1, 1, 1))
+      temp_c = value;
+    else if (name == "offset_v" && in_range(i, j, k, 1, 1, 1))
+      offset_v = value;
+    else if (name == "noise_v" && in_range(i, j, k, 1, 1, 1))
+      noise_v = value;
+    else if (name == "comparator_seed" && in_range(i, j, k, 1, 1, 1))
+      comparator_seed = $rtoi(value);
+    else if (name == "ktc_seed" && in_range(i, j, k, 1, 1, 1))
+      ktc_seed = $rtoi(value);
+    else if (name == "unit_c" && in_range(i, j, k, 2, GROUPS, 8))
+      unit_c[i][j][k] = value;
+    else if (name == "fringe_c" && in_range(i, j, k, 2, GROUPS, 1))
+      fringe_c[i][j] = value;
+    else if (name == "cc_unit_c" && in_range(i, j, k, 2, BITS_CC, 16))
+      cc_unit_c[i][j][k] = value;
+    else if (name == "cc_fringe_c" && in_range(i, j, k, 2, BITS_CC, 1))
+      cc_fringe_c[i][j] = value;
+    else if (name == "cc_plate_c" && in_range(i, j, k, 2, BITS_CC, 1))
+      cc_plate_c[i][j] = value;
+    else if (name == "cc_pair_c" && in_range(i, j, k, 2, BITS_CC, BITS_CC))
+      cc_pair_c[i][j][k] = value;
+    else if (name == "c_bu" && in_range(i, j, k, 2, 1, 1))
+      c_bu[i] = value;
+    else if (name == "c_bl" && in_range(i, j, k, 2, 1, 1))
+      c_bl[i] = value;
+    else if (name == "c_p2" && in_range(i, j, k, 2, 1, 1))
+      c_p2[i] = value;
+    else if (name == "c_pbl" && in_range(i, j, k, 2, 1, 1))
+      c_pbl[i] = value;
+    else if (name == "c_tl" && in_range(i, j, k, 2, 1, 1))
+      c_tl[i] = value;
+    else if (name == "cross_c" && in_range(i, j, k, 2, 3, GROUPS))
+      cross_c[i][j][k] = value;
+    else if (name == "c_top" && in_range(i, j, k, 2, 1, 1))
+      c_top[i] = value;
+    else if (name == "c_p1" && in_range(i, j, k, 2, 1, 1))
+      c_p1[i] = value;
+    else if (name == "c_plow" && in_range(i, j, k, 2, 1, 1))
+      c_plow[i] = value;
+    else if (name == "fine_unit_c" && in_range(i, j, k, 2, BITS_CC, 16))
+      fine_unit_c[i][j][k] = value;
+    else if (name == "fine_bridge_c" && in_range(i, j, k, 2, 1, 1))
+      fine_bridge_c[i] = value;
+    else if (name == "fine_x_c" && in_range(i, j, k, 2, 1, 1))
+      fine_x_c[i] = value;
+    else if (name == "mid_reset_c" && in_range(i, j, k, LEVELS, 1, 1))
+      mid_reset_c[i] = value;
+    else if (name == "low_reset_c" && in_range(i, j, k, LEVELS, 1, 1))
+      low_reset_c[i] = value;
+    else if (name == "cc_on_c" && in_range(i, j, k, LEVELS, 1, 1))
+      cc_on_c[i] = value;
+    else if (name == "cc_off_c" && in_range(i, j, k, LEVELS, 1, 1))
+      cc_off_c[i] = value;
+    else if (name == "lag_h_ns" && in_range(i, j, k, LEVELS, 1, 1))
+      lag_h_ns[i] = value;
+    else if (name == "lag_s_ns" && in_range(i, j, k, LEVELS, 1, 1))
+      lag_s_ns[i] = value;
+    else
+      set_parameter = 0;
+  endfunction
+
+  // Read the extracted values of one corner and seed from +parameters=FILE, one value a line
+  // as NAME I J K VALUE with unused indices 0. The model keeps its design values without it.
   task automatic load_parameters;
-`ifdef GINKGO_PARAMETERS
-    `include "ginkgo_parameters.svh"
-`endif
+    string path, name;
+    int file, i, j, k, fields, count;
+    real value;
+    if (!$value$plusargs("parameters=%s", path))
+      return;
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "ginkgo_model: error: cannot read the parameter file %s", path);
+    count = 0;
+    fields = $fscanf(file, "%s %d %d %d %f\n", name, i, j, k, value);
+    while (fields == 5) begin
+      if (!set_parameter(name, i, j, k, value))
+        $fatal(1, "ginkgo_model: error: %s line %0d: no parameter %s [%0d][%0d][%0d]", path, count + 1, name, i, j, k);
+      count++;
+      fields = $fscanf(file, "%s %d %d %d %f\n", name, i, j, k, value);
+    end
+
+    // Stop on a line that does not parse, rather than run with part of the file
+    if (!$feof(file))
+      $fatal(1, "ginkgo_model: error: %s line %0d does not read as NAME I J K VALUE", path, count + 1);
+    $fclose(file);
+    $display("ginkgo_model: read %0d parameters from %s", count, path);
   endtask
 
   // Node of a plate group: 0 TOP, 1 MID, 2 LOW

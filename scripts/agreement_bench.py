@@ -88,19 +88,24 @@ def model_codes(env, levels):
                                  "offset_mv", "offset")
     curves.update(model_bench.lag_curves(model_bench.figures_of(model_bench.run_deck(env, "lag"), "lag")))
     folder = Path(env["dir"])
-    (folder / "ginkgo_parameters.svh").write_text(model_bench.parameter_file(env, caps, fine, curves, offset_mv * 1e-3, 0.0))
+    parameters = model_bench.parameter_file(env, caps, fine, curves, offset_mv * 1e-3, 0.0)
+    path = model_bench.write_parameters(folder, parameters)
     (folder / "levels.txt").write_text("".join(f"{level:.6f}\n" for level in levels))
+
+    # Compile and run in Icarus, under a second for one calibration and five conversions
     binary = folder / "agreement.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-DGINKGO_PARAMETERS", "-I", str(folder),
-                               "-o", str(binary)] + [str(source) for source in SOURCES],
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary)] + [str(source) for source in SOURCES],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise model_bench.BenchError(f"iverilog failed: {compiled.stdout}{compiled.stderr}".strip())
-    done = subprocess.run(["vvp", "-n", str(binary), f"+inputs={folder / 'levels.txt'}"], capture_output=True, text=True)
+    started = time.monotonic()
+    done = subprocess.run(["vvp", "-n", str(binary), f"+parameters={path}", f"+inputs={folder / 'levels.txt'}"],
+                          capture_output=True, text=True)
     text = done.stdout + done.stderr
-    (folder / "model.log").write_text(text)
-    if done.returncode != 0 or "agreement: done" not in text or re.search(r"(?im)^\S*: error", text):
-        raise model_bench.BenchError(f"the model run failed (exit {done.returncode}), see {folder / 'model.log'}")
+    log = folder / "model.log"
+    log.write_text(text)
+    model_bench.check_model_log(text, parameters, log, done.returncode, "agreement: done")
+    say(f"agreement: the model took {time.monotonic() - started:.1f} s")
     found = {int(index): int(code) for index, code in MODEL_CODE.findall(text)}
     if sorted(found) != list(range(len(levels))):
         raise model_bench.BenchError(f"the model gave codes for inputs {sorted(found)}, not 0 to {len(levels) - 1}")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model testbench: block parameters at one corner and seed, then the real-number model"""
 
+import hashlib
 import os
 import re
 import subprocess
@@ -23,6 +24,8 @@ BLOCK_DECKS = {
     "lag": ROOT / "benches" / "bootstrap.sp",
 }
 SOURCES = [ROOT / "rtl" / "ginkgo_ctrl.sv", ROOT / "model" / "ginkgo_model.sv", MODEL_DECKS / "model_bench.sv"]
+BINARY = ROOT / "build" / "model" / "model_bench"
+PARAMETERS = "model_parameters.txt"
 
 SIDES = ("p", "n")
 GROUPS = ("h9", "h8", "h7", "h6", "sa", "sb", "m5", "m4", "m3", "l2", "l1", "l0", "d")
@@ -322,73 +325,117 @@ def lag_curves(found):
 
 # model run
 
-def sv_real(value):
-    return f"{value:.9e}"
-
-
 def parameter_file(env, caps, fine, curves, offset_v, noise_v):
-    lines = ["// Model parameters of one corner and seed, written by scripts/model_bench.py",
-             f"vref = {sv_real(env['vref'])};", f"vcm = {sv_real(env['vcm'])};", f"temp_c = {sv_real(env['temp'])};",
-             f"offset_v = {sv_real(offset_v)};", f"noise_v = {sv_real(noise_v)};",
-             f"comparator_seed = {1000 + env['seed']};", f"ktc_seed = {2000 + env['seed']};"]
+    """The model's values of one corner and seed, one a line as NAME I J K VALUE, unused indices 0."""
+    lines = []
+
+    def put(name, value, *indices):
+        first, second, third = (list(indices) + [0, 0, 0])[:3]
+        lines.append(f"{name} {first} {second} {third} {value:.9e}")
+
+    put("vref", env["vref"])
+    put("vcm", env["vcm"])
+    put("temp_c", env["temp"])
+    put("offset_v", offset_v)
+    put("noise_v", noise_v)
+    put("comparator_seed", 1000 + env["seed"])
+    put("ktc_seed", 2000 + env["seed"])
     for index, side in enumerate(SIDES):
         here = caps[side]
         for number, group in enumerate(GROUPS):
             for unit, farads in enumerate(here["units"][group]):
-                lines.append(f"unit_c[{index}][{number}][{unit}] = {sv_real(farads)};")
-            lines.append(f"fringe_c[{index}][{number}] = {sv_real(here['fringe'][group])};")
+                put("unit_c", farads, index, number, unit)
+            put("fringe_c", here["fringe"][group], index, number)
         for number, bit in enumerate(CC_BITS):
             for unit, farads in enumerate(here["cc"][bit]):
-                lines.append(f"cc_unit_c[{index}][{number}][{unit}] = {sv_real(farads)};")
-            lines.append(f"cc_fringe_c[{index}][{number}] = {sv_real(here['cc_fringe'][bit])};")
-            lines.append(f"cc_plate_c[{index}][{number}] = {sv_real(here['cc_plate'][bit])};")
+                put("cc_unit_c", farads, index, number, unit)
+            put("cc_fringe_c", here["cc_fringe"][bit], index, number)
+            put("cc_plate_c", here["cc_plate"][bit], index, number)
         for (first, second), farads in sorted(here["cc_pair"].items()):
-            lines.append(f"cc_pair_c[{index}][{first}][{second}] = {sv_real(farads)};")
+            put("cc_pair_c", farads, index, first, second)
         for name in ("c_bu", "c_bl", "c_p2", "c_pbl", "c_tl"):
-            lines.append(f"{name}[{index}] = {sv_real(here[name])};")
+            put(name, here[name], index)
         for number, group in enumerate(GROUPS):
             for node_index, node in enumerate(("top", "mid", "low")):
                 if here["cross"][node][group]:
-                    lines.append(f"cross_c[{index}][{node_index}][{number}] = {sv_real(here['cross'][node][group])};")
-        lines.append(f"c_top[{index}] = {sv_real(here['ground']['top'])};")
-        lines.append(f"c_p1[{index}] = {sv_real(here['ground']['mid'])};")
-        lines.append(f"c_plow[{index}] = {sv_real(here['ground']['low'])};")
+                    put("cross_c", here["cross"][node][group], index, node_index, number)
+        put("c_top", here["ground"]["top"], index)
+        put("c_p1", here["ground"]["mid"], index)
+        put("c_plow", here["ground"]["low"], index)
         for number, bit in enumerate(CC_BITS):
             for unit, farads in enumerate(fine[side]["units"][bit]):
-                lines.append(f"fine_unit_c[{index}][{number}][{unit}] = {sv_real(farads)};")
-        lines.append(f"fine_bridge_c[{index}] = {sv_real(fine[side]['bridge'])};")
-        lines.append(f"fine_x_c[{index}] = {sv_real(fine[side]['x'])};")
+                put("fine_unit_c", farads, index, number, unit)
+        put("fine_bridge_c", fine[side]["bridge"], index)
+        put("fine_x_c", fine[side]["x"], index)
     for name, values in curves.items():
         for k, value in enumerate(values):
-            lines.append(f"{name}[{k}] = {sv_real(value)};")
+            put(name, value, k)
     return "\n".join(lines) + "\n"
 
 
+def write_parameters(folder, parameters):
+    """Write the parameter file into the run's folder and return its path."""
+    path = Path(folder) / PARAMETERS
+    path.write_text(parameters)
+    return path
+
+
+def check_model_log(text, parameters, log, status, done_line):
+    """Fail on a model run that stopped, reported an error or read another number of parameters."""
+    if status != 0 or done_line not in text or re.search(r"(?im)^(\S*: error|%(error|fatal)|vvp error|fatal:)", text):
+        raise BenchError(f"the model run failed (exit {status}), see {log}")
+    counted = re.search(r"(?m)^ginkgo_model: read (\d+) parameters from ", text)
+    expected = parameters.count("\n")
+    if not counted or int(counted[1]) != expected:
+        raise BenchError(f"the model read {counted[1] if counted else 'no'} parameters of the {expected} written, see {log}")
+
+
+def file_digest(path):
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def check_binary(binary=BINARY, sources=SOURCES):
+    """A Verilator binary of the model, built by make from the present sources."""
+    name = binary.relative_to(ROOT)
+    stamp = binary.with_name(binary.name + ".sha256")
+    if not binary.is_file() or not os.access(binary, os.X_OK):
+        raise BenchError(f"{name} is missing; run make {'model-build' if binary == BINARY else name} first")
+    if not stamp.is_file():
+        raise BenchError(f"{stamp.relative_to(ROOT)} is missing, so the build of {name} did not finish; run make again")
+    built = {}
+    for line in stamp.read_text().splitlines():
+        words = line.split()
+        if len(words) != 2:
+            raise BenchError(f"{stamp.relative_to(ROOT)}: garbled line '{line}'")
+        built[words[1].lstrip("*")] = words[0]
+    for source in sources:
+        source_name = str(source.relative_to(ROOT))
+        if built.get(source_name) != file_digest(source):
+            raise BenchError(f"{name} was built from another {source_name}; run make again")
+    return binary
+
+
 def run_model(env, parameters, cycles):
+    binary = check_binary()
     folder = Path(env["dir"])
-    (folder / "ginkgo_parameters.svh").write_text(parameters)
-    binary = folder / "model_bench.vvp"
-    compile_run = subprocess.run(["iverilog", "-g2012", "-Wall", "-DGINKGO_PARAMETERS", "-I", str(folder),
-                                  "-o", str(binary)] + [str(source) for source in SOURCES],
-                                 capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        raise BenchError(f"iverilog failed: {compile_run.stdout}{compile_run.stderr}".strip())
+    path = write_parameters(folder, parameters)
     started = time.monotonic()
     say(f"running the model: {RAMP_HITS} conversions a code in each ramp, {SINE_SAMPLES} samples of {cycles} cycles")
     log = folder / "model.log"
     with open(log, "w") as stream:
-        done = subprocess.run(["vvp", "-n", str(binary), f"+ramp_hits={RAMP_HITS}", f"+sine_samples={SINE_SAMPLES}",
-                               f"+sine_cycles={cycles}", f"+sine_dbfs={SINE_DBFS}", f"+folder={folder}"],
+        done = subprocess.run([str(binary), f"+parameters={path}", f"+ramp_hits={RAMP_HITS}",
+                               f"+sine_samples={SINE_SAMPLES}", f"+sine_cycles={cycles}", f"+sine_dbfs={SINE_DBFS}",
+                               f"+folder={folder}", "+verilator+quiet"],
                               stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     sys.stdout.write(text)
-    if done.returncode != 0 or "model_bench: done" not in text or re.search(r"(?im)^\S*: error", text):
-        raise BenchError(f"the model run failed (exit {done.returncode}), see {log}")
+    check_model_log(text, parameters, log, done.returncode, "model_bench: done")
     say(f"the model took {time.monotonic() - started:.1f} s")
     return figures_of(text, "model")
 
 
 def main():
+    started = time.monotonic()
     try:
         env = environment()
         say(f"corner {env['corner']}, seed {env['seed']}, VDD {env['vdd']:g} V, {env['temp']:g} C")
@@ -439,6 +486,7 @@ def main():
         print(f"signal_dbfs = {spectrum.signal_dbfs:.3f}")
         print(f"spur_dbc = {spectrum.spur_dbc:.2f}")
         print(f"sine_hz = {cycles / (SINE_SAMPLES * FRAME_S):.1f}")
+        say(f"the run took {time.monotonic() - started:.1f} s")
         return 0
     except (BenchError, linearity.LinearityError, parasitics.NetlistError, OSError) as error:
         say(f"error: {error}")

@@ -180,7 +180,8 @@ module model_bench;
     $display("flip_a_n = %0d", ctrl.flip_a_n);
     $display("flip_b_n = %0d", ctrl.flip_b_n);
     $display("stored_n = %0d", cc_n);
-    $display("flip_spread_codes = %0d", max_of(abs_of(ctrl.flip_a_p - ctrl.flip_b_p), abs_of(ctrl.flip_a_n - ctrl.flip_b_n)));
+    $display("flip_spread_codes = %0d", max_of(abs_of(int'(ctrl.flip_a_p) - int'(ctrl.flip_b_p)),
+                                               abs_of(int'(ctrl.flip_a_n) - int'(ctrl.flip_b_n))));
     $display("cal_err = %0d", cal_err);
 
     // Compare the stored codes with the noiseless balance
