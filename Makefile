@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 VERILATOR ?= verilator
 
-.PHONY: setup rtl model-build test-python convert bridge comparator bootstrap array sweep model agreement logic reset flow plots signoff test cdac layout layout-plot
+.PHONY: setup rtl model-build test-python convert bridge comparator bootstrap array sweep model model-balance agreement logic reset flow plots signoff test cdac layout layout-plot
 
 # Install the Python test runner
 setup:
@@ -71,6 +71,13 @@ comparator:
 # Run the real-number model on two mismatch seeds at the typical corner
 model: layout model-build
 	$(SIGNOFF) sim signoff/ginkgo.toml model --corner tt --samples 2
+
+# Run the model testbench with the ramp at the noiseless balance, outside CI, on two mismatch
+# seeds at one corner
+BALANCE_CORNER ?= tt
+
+model-balance: layout model-build
+	$(SIGNOFF) sim benches/long.toml model --corner $(BALANCE_CORNER) --samples 2
 
 # Convert five inputs on the transistors and on the model at the typical corner
 agreement: rtl layout

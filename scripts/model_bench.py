@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model testbench: block parameters at one corner and seed, then the real-number model"""
 
+import argparse
 import hashlib
 import os
 import re
@@ -415,17 +416,18 @@ def check_binary(binary=BINARY, sources=SOURCES):
     return binary
 
 
-def run_model(env, parameters, cycles):
+def run_model(env, parameters, cycles, balance_ramp):
     binary = check_binary()
     folder = Path(env["dir"])
     path = write_parameters(folder, parameters)
     started = time.monotonic()
-    say(f"running the model: {RAMP_HITS} conversions a code in each ramp, {SINE_SAMPLES} samples of {cycles} cycles")
+    say(f"running the model: {RAMP_HITS} conversions a code in each ramp, {SINE_SAMPLES} samples of {cycles} cycles"
+        + (", and the balance ramp" if balance_ramp else ""))
     log = folder / "model.log"
     with open(log, "w") as stream:
         done = subprocess.run([str(binary), f"+parameters={path}", f"+ramp_hits={RAMP_HITS}",
                                f"+sine_samples={SINE_SAMPLES}", f"+sine_cycles={cycles}", f"+sine_dbfs={SINE_DBFS}",
-                               f"+folder={folder}", "+verilator+quiet"],
+                               f"+balance_ramp={int(balance_ramp)}", f"+folder={folder}", "+verilator+quiet"],
                               stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     sys.stdout.write(text)
@@ -435,6 +437,10 @@ def run_model(env, parameters, cycles):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--balance-ramp", action="store_true",
+                        help="also convert a ramp with C_C held at the codes nearest the noiseless balance")
+    arguments = parser.parse_args()
     started = time.monotonic()
     try:
         env = environment()
@@ -460,7 +466,7 @@ def main():
         # Run the model through the controller
         cycles = linearity.coherent_cycles(SINE_SAMPLES, 1 / FRAME_S, 0.4999 / FRAME_S)
         parameters = parameter_file(env, caps, fine, curves, offset_mv * 1e-3, noise_uv * 1e-6)
-        found = run_model(env, parameters, cycles)
+        found = run_model(env, parameters, cycles, arguments.balance_ramp)
         for name in ("cal_err", "shorted_resets", "floating_cc_changes"):
             if need(found, name, "model") != 0:
                 say(f"warning: {name} = {found[name]:g}")
@@ -470,14 +476,15 @@ def main():
         calibrated = linearity.dnl_from_ramp(linearity.read_codes(folder / "ramp.txt"), least_mean_hits=RAMP_HITS)
         uncalibrated = linearity.dnl_from_ramp(linearity.read_codes(folder / "ramp_uncalibrated.txt"),
                                                least_mean_hits=RAMP_HITS)
-        at_balance = linearity.dnl_from_ramp(linearity.read_codes(folder / "ramp_balance.txt"),
-                                             least_mean_hits=RAMP_HITS)
         spectrum = linearity.sndr_from_codes(linearity.read_codes(folder / "sine.txt"), cycles)
         bits = linearity.enob(spectrum.sndr_db)
         print(f"dnl_lsb = {calibrated.dnl_lsb:.4f}")
         print(f"inl_lsb = {calibrated.inl_lsb:.4f}")
-        print(f"dnl_balance_lsb = {at_balance.dnl_lsb:.4f}")
-        print(f"calibration_loss_lsb = {calibrated.dnl_lsb - at_balance.dnl_lsb:.4f}")
+        if arguments.balance_ramp:
+            at_balance = linearity.dnl_from_ramp(linearity.read_codes(folder / "ramp_balance.txt"),
+                                                 least_mean_hits=RAMP_HITS)
+            print(f"dnl_balance_lsb = {at_balance.dnl_lsb:.4f}")
+            print(f"calibration_loss_lsb = {calibrated.dnl_lsb - at_balance.dnl_lsb:.4f}")
         print(f"dnl_uncal_lsb = {uncalibrated.dnl_lsb:.4f}")
         print(f"inl_uncal_lsb = {uncalibrated.inl_lsb:.4f}")
         print(f"missing_codes = {len(calibrated.missing_codes)}")

@@ -13,6 +13,7 @@ module model_bench;
   int sine_samples = 1024;
   int sine_cycles = 509;
   real sine_dbfs = -0.5;
+  int balance_ramp = 0;
   string folder = ".";
 
   logic clk = 1'b0, rst_n = 1'b0;
@@ -159,6 +160,7 @@ module model_bench;
     void'($value$plusargs("sine_cycles=%d", sine_cycles));
     void'($value$plusargs("sine_dbfs=%f", sine_dbfs));
     void'($value$plusargs("folder=%s", folder));
+    void'($value$plusargs("balance_ramp=%d", balance_ramp));
 
     // Reset, then calibrate with noise on every decision
     set_noise(1);
@@ -207,18 +209,21 @@ module model_bench;
     run_sine("sine.txt");
     set_noise(0);
 
-    // Ramp with C_C held at the code nearest the noiseless balance, the calibration's ideal
-    frame_start();
-    @(negedge clk);
-    model.given_cc[0] = 5'($rtoi(balance_p + 0.5));
-    model.given_cc[1] = 5'($rtoi(balance_n + 0.5));
-    model.hold_cc_given = 1;
-    $display("model_bench: ramp with C_C held at %0d and %0d, the codes nearest the balance, without noise",
-             model.given_cc[0], model.given_cc[1]);
-    run_ramp("ramp_balance.txt");
-    frame_start();
-    @(negedge clk);
-    model.hold_cc_given = 0;
+    // Ramp with C_C held at the code nearest the noiseless balance, the calibration's ideal.
+    // It feeds no row, so it runs only when asked for, outside CI.
+    if (balance_ramp != 0) begin
+      frame_start();
+      @(negedge clk);
+      model.given_cc[0] = 5'($rtoi(balance_p + 0.5));
+      model.given_cc[1] = 5'($rtoi(balance_n + 0.5));
+      model.hold_cc_given = 1;
+      $display("model_bench: ramp with C_C held at %0d and %0d, the codes nearest the balance, without noise",
+               model.given_cc[0], model.given_cc[1]);
+      run_ramp("ramp_balance.txt");
+      frame_start();
+      @(negedge clk);
+      model.hold_cc_given = 0;
+    end
 
     // Ramp with C_C held at mid-scale, the DAC as drawn
     frame_start();
