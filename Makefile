@@ -35,7 +35,7 @@ model-build: build/model/model_bench
 # ones. -O1 builds faster than Verilator's default -Os and runs faster too. The object folder
 # holds 160 MB of precompiled headers, and is removed so that the fault runs' copies of build/
 # stay small.
-build/model/model_bench: build/model/%: rtl/ginkgo_ctrl.sv model/ginkgo_model.sv benches/model/%.sv
+build/model/model_bench build/model/agreement: build/model/%: rtl/ginkgo_ctrl.sv model/ginkgo_model.sv benches/model/%.sv
 	@mkdir -p build/model
 	@rm -f $@.sha256
 	$(VERILATOR) --binary --timing -Wno-fatal --build-jobs 3 --top-module $* \
@@ -78,6 +78,13 @@ BALANCE_CORNER ?= tt
 
 model-balance: layout model-build
 	$(SIGNOFF) sim benches/long.toml model --corner $(BALANCE_CORNER) --samples 2
+
+# Run the model in Icarus and in Verilator on the parameters of the last make model, and
+# compare every record
+COMPARE_PARAMETERS ?= build/signoff/ginkgo.sim.model/spec/model/tt/model_parameters.txt
+
+model-compare: build/model/model_bench build/model/agreement
+	$(PYTHON) scripts/model_compare.py $(COMPARE_PARAMETERS)
 
 # Convert five inputs on the transistors and on the model at the typical corner
 agreement: rtl layout
