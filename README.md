@@ -34,7 +34,7 @@ doc/datasheet.md is the datasheet. The blocks are described in doc/comparator.md
 
 ## Getting started
 
-You need the sign-off tool `signoff`, ngspice with its d_cosim code model for Icarus, Icarus Verilog, Magic, Netgen, KLayout with its Python module klayout.db (in $PYTHON_EXE), Yosys, OpenROAD with the OpenROAD-flow-scripts under `FLOW_HOME`, GNU make, Python 3 with numpy, and the sky130A PDK under `PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items that are listed in signoff/pending.
+You need the sign-off tool `signoff`, ngspice with its d_cosim code model for Icarus, Icarus Verilog, Verilator 5 (5.046 here) with a C++ compiler, Magic, Netgen, KLayout with its Python module klayout.db (in $PYTHON_EXE), Yosys, OpenROAD with the OpenROAD-flow-scripts under `FLOW_HOME`, GNU make, Python 3 with numpy, and the sky130A PDK under `PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items that are listed in signoff/pending.
 
 Run a conversion at the typical corner (about 11 minutes in the sign-off run, where it shares the machine):
 
@@ -44,9 +44,9 @@ Run the tests and the whole sign-off (about 52 minutes on 8 cores):
 
     make test
 
-`make convert` builds the controller for co-simulation, draws the DAC array and runs the convert testbench at tt on the extracted array. It prints the six codes, the fit error, the power and the node ranges. `make test` installs pytest when it is missing, builds the controller and the array, runs the measurement tests, then runs `signoff run signoff/cdac.toml` (the drawn array: DRC, LVS, extraction and its C_C step) and `signoff run signoff/ginkgo.toml` (the converter, the model, the controller's testbenches and its flow), and prints the open items. It fails when either sign-off ends with FAIL or ERROR.
+`make convert` builds the controller for co-simulation, draws the DAC array and runs the convert testbench at tt on the extracted array. It prints the six codes, the fit error, the power and the node ranges. `make test` installs pytest when it is missing, builds the controller, the model testbench and the array, runs the measurement tests, then runs `signoff run signoff/cdac.toml` (the drawn array: DRC, LVS, extraction and its C_C step) and `signoff run signoff/ginkgo.toml` (the converter, the model, the controller's testbenches and its flow), and prints the open items. It fails when either sign-off ends with FAIL or ERROR.
 
-Other targets run one testbench while you work: `make model` (the model on two seeds at tt), `make agreement`, `make logic`, `make reset`, `make flow`, `make bridge`, `make comparator`, `make bootstrap` and `make array`. `make sweep` runs the input sweep, which is too long for CI, at tt and ff_hot. `make plots` draws the datasheet's plots from the last sign-off run, outside CI.
+Other targets run one testbench while you work: `make model` (the model on two seeds at tt), `make model-balance` (the same with the ramp at the noiseless balance, outside CI), `make model-compare` (the model in Icarus against Verilator), `make agreement`, `make logic`, `make reset`, `make flow`, `make bridge`, `make comparator`, `make bootstrap` and `make array`. `make sweep` runs the input sweep, which is too long for CI, at tt and ff_hot. `make plots` draws the datasheet's plots from the last sign-off run, outside CI.
 
 ## Ports
 
@@ -127,7 +127,7 @@ signoff/pending lists every row that is missed, the parts not built yet (the dra
 | benches/comparator.sp | Comparator alone through 1 kohm and 2.2 pF a side, kit gate clock and kit buffer load, staircase ramps both ways | offset_mv |
 | benches/bootstrap.sp | Sampling switch with its real loads, slow input ramps at four levels, inputs to 1.7 V | track_tau_ns, lag_spread_ns, max_device_v |
 | scripts/cdac_steps.py (signoff/cdac.toml) | The extracted array through the real C_C switches at all 32 codes of each side | cc_step_lsb, balance codes, C_P1, C_P2 and mim_units read back from the extraction |
-| scripts/model_bench.py with benches/model/ | Block decks for the capacitors of the extracted array, the switch capacitance of MID and LOW, the comparator's offset and noise and the sampling lag, then the model through the controller: calibration, a ramp over every code, a 499 kHz sine | dnl_lsb, dnl_balance_lsb, calibration_loss_lsb, dnl_uncal_lsb, sndr_db, enob_bits, trim, fine, flip and stored codes, and the stored codes' error against the noiseless balance |
+| scripts/model_bench.py with benches/model/ | Block decks for the capacitors of the extracted array, the switch capacitance of MID and LOW, the comparator's offset and noise and the sampling lag, then the model through the controller in Verilator: calibration, a ramp over every code, a 499 kHz sine | dnl_lsb, dnl_uncal_lsb, sndr_db, enob_bits, trim, fine, flip and stored codes, and the stored codes' error against the noiseless balance (dnl_balance_lsb and calibration_loss_lsb only from `make model-balance`) |
 | scripts/agreement_bench.py with benches/agreement.sp | Calibration and five DC inputs on the transistors with the extracted array and on the model | code_error_lsb and the codes of both, spread_error_codes and the trim, fine, flip and stored codes of both |
 | benches/logic/logic.sh | The controller around the model, planted bridge errors, offsets and noise | failures, checks, unlisted_failures |
 | benches/logic/reset.sh | RTL reset test at fifteen release phases | unknown_outputs, reset_failures |
@@ -138,7 +138,7 @@ The block testbenches in benches/blocks/ are run by hand while designing, at the
 
 ## Run times
 
-Each ngspice and Icarus run uses one thread. The times below were measured on 8 cores in the `.ci/run` of the results above, with nothing else running.
+Each ngspice, Icarus and Verilator run uses one thread. The times below were measured on 8 cores in the `.ci/run` of the results above, with nothing else running.
 
 | Run | Time |
 |---|---|
@@ -151,7 +151,7 @@ Each ngspice and Icarus run uses one thread. The times below were measured on 8 
 | the four faults of signoff/ginkgo.toml | 227 s |
 | `make test` as a whole (`.ci/run`) | 51 minutes 53 s (3113 s) |
 
-The whole run took 29 minutes before the fine calibration. Since then each side calibrates in 40 cycles instead of 34, the model converts a fourth ramp, and the converter carries the two fine trim banks and the slow-off gate of every C_C switch; the agreement testbench's ngspice run went from 390 s to about 810 s and the convert testbench from 7 to 11 minutes with them. These times are over the 30 minutes that the project aims at, and cutting them, with the old and new runs timed side by side, is open.
+The whole run took 29 minutes before the fine calibration. Since then each side calibrates in 40 cycles instead of 34, the model converts a fourth ramp, and the converter carries the two fine trim banks and the slow-off gate of every C_C switch; the agreement testbench's ngspice run went from 390 s to about 810 s and the convert testbench from 7 to 11 minutes with them. These times are over the 30 minutes that the project aims at. Since the sign-off run above, the model testbench runs the model in Verilator and no longer converts the ramp at the noiseless balance, and signoff/ginkgo.toml lists its longest testbenches first. Run side by side at tt, a model testbench run went from 147 s to 15 s on mismatch seed 1, the model alone from 132 s to 1.1 s (Real-number model, Run time), and the Verilator build adds about 20 s to `make test`. The whole CI run has not been timed again.
 
 Before the fine calibration, the convert testbench was timed old against new at tt, both started together on one machine while an earlier sign-off run and two input sweeps shared it: the circuit and testbench as they were before the drawn array took 1472 s, and the present ones on the extracted array 711 s, 48 %. The bridges were trimmed by 0.8 fF after that pair, which does not change the run time. Two changes made the difference. One C_C switch a bit, with its unit devices repeated by m on the kit devices, took 643 s against 851 s for the 62 repeated switch instances in an earlier pair, and the convert testbench now converts each input once and releases RST_N 7 cycles earlier. The ccswitch block testbench shows the charge of one `units=16` switch equal to that of 16 unit switches within 1e-7 % (doc/switches.md), and the bridge testbench of the earlier circuit gave the same trims, flips and stored codes (16 on both sides) for its 5 seeds at tt with both forms, and weight errors within 0.006 LSB.
 

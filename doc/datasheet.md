@@ -103,6 +103,8 @@ Three rows are missed and listed in signoff/pending. The model's worst DNL lies 
 | Stored C_C codes on the transistors, 5 seeds | 16 and 17 | 16 and 17 | 16 and 17 | bridge testbench, extracted array |
 | Walden figure of merit | 33.8 fJ/step | | | convert power at tt, model ENOB at tt |
 
+CI no longer computes the DNL with C_C at the noiseless balance or the calibration loss. Those two rows are the figures of the sign-off run above, and `make model-balance` gives them for two seeds at one corner (Real-number model, DNL at the noiseless balance).
+
 Gain and offset errors come from the best-fit line through the six DC inputs of the convert testbench (one conversion each), against the ideal 320 LSB/V and a code of 511.5 at 0 V. Each code carries up to half an LSB of quantization, so these figures are good to about +/-0.3 LSB. Every code is floor(512 + 512 (VINP - VINN) / VREF): side P holds its code with the dummy unit at 1 and side N the complement with the dummy at 0, which would put the transfer one LSB low, and side N's fine trim holds a centring code through the conversion cycles, which lifts it by one LSB (doc/controller.md). The Walden figure of merit uses the power of the convert testbench at tt and the worst ENOB of the model at tt.
 
 ![Model DNL, worst seed](model_dnl.png)

@@ -1,6 +1,6 @@
 # Real-number model
 
-model/ginkgo_model.sv is the analog part of the macro as a real-number SystemVerilog model. It takes the controller lines of rtl/ginkgo_ctrl.sv and the two inputs, and returns COMP, so the model calibrates and converts exactly as the controller drives it. It runs in Icarus Verilog. Records too long for the transistors, such as a ramp over every code and a sine of 1024 samples, run on the model.
+model/ginkgo_model.sv is the analog part of the macro as a real-number SystemVerilog model. It takes the controller lines of rtl/ginkgo_ctrl.sv and the two inputs, and returns COMP, so the model calibrates and converts exactly as the controller drives it. The model testbench runs it in Verilator, and the agreement, logic and reset testbenches in Icarus Verilog. Records too long for the transistors, such as a ramp over every code and a sine of 1024 samples, run on the model.
 
 ## Equations
 
@@ -34,22 +34,68 @@ scripts/model_bench.py is the command testbench `model` of signoff/ginkgo.toml. 
 3. benches/comparator.sp gives the comparator's offset at that seed.
 4. benches/blocks/comparator_noise.sp gives the noise estimate, with the input at that offset.
 5. benches/bootstrap.sp gives the tracking lag at nine input levels.
-6. The script writes these values into ginkgo_parameters.svh, compiles the model with the controller and benches/model/model_bench.sv, and runs it.
+6. The script writes these values into model_parameters.txt in the run's folder and runs build/model/model_bench, the Verilator build of the model with the controller and benches/model/model_bench.sv, with `+parameters=` naming that file.
 
-The model testbench releases RST_N and calibrates with noise on every decision. It then converts a ramp over the whole range without noise, with at least 16 conversions a code, so the calibrated DNL is the static transfer that the noisy calibration leaves. Next it converts a coherent sine of 1024 samples with 511 cycles (499 kHz) at -0.5 dBFS with kT/C and comparator noise. Then it converts a ramp with C_C held on each side at the code nearest its noiseless balance, the calibration's ideal, and last a ramp with C_C held at code 16 for the uncalibrated DNL. scripts/linearity.py computes the DNL by code density and the SNDR from the spectrum, and tests/test_linearity.py holds its known-answer tests.
+The model testbench releases RST_N and calibrates with noise on every decision. It then converts a ramp over the whole range without noise, with at least 16 conversions a code, so the calibrated DNL is the static transfer that the noisy calibration leaves. Next it converts a coherent sine of 1024 samples with 511 cycles (499 kHz) at -0.5 dBFS with kT/C and comparator noise, and last a ramp with C_C held at code 16 for the uncalibrated DNL. A ramp with C_C held on each side at the code nearest its noiseless balance, the calibration's ideal, runs before the last ramp only outside CI (DNL at the noiseless balance, below). scripts/linearity.py computes the DNL by code density and the SNDR from the spectrum, and tests/test_linearity.py holds its known-answer tests.
 
 | Figure | Meaning |
 |---|---|
 | trim_p, fine_p, flip_a_p, flip_b_p, stored_p (and N), cal_err | The codes that the calibration found, as the controller holds them |
 | flip_spread_codes | The largest difference between the two flips of a side |
 | dnl_lsb, inl_lsb | Largest DNL and end-point INL after calibration, every code |
-| dnl_balance_lsb | The same with C_C held at the codes nearest the noiseless balance |
-| calibration_loss_lsb | dnl_lsb less dnl_balance_lsb: what the calibration's own error costs |
+| dnl_balance_lsb | The same with C_C held at the codes nearest the noiseless balance, printed only by `make model-balance` |
+| calibration_loss_lsb | dnl_lsb less dnl_balance_lsb, what the calibration's own error costs, printed only by `make model-balance` |
 | dnl_uncal_lsb, inl_uncal_lsb | The same with C_C held at 16 |
 | sndr_db, enob_bits, spur_dbc | Near-Nyquist sine with noise |
 | balance_p, balance_n | The fractional code where the weight error of bits 5 to 0 against bit 6 in the conversion's condition crosses zero, without noise |
 | stored_error_p_steps, stored_error_p_lsb (and N), stored_code_error_steps | The stored code less the balance, in C_C steps, the weight error left at the stored code, and the larger distance of the two sides (row model_stored_code_error) |
 | offset_mv, noise_uv | The comparator figures that the run used |
+
+### Building the model
+
+`make model-build` compiles rtl/ginkgo_ctrl.sv, model/ginkgo_model.sv and benches/model/model_bench.sv with Verilator 5.046 into build/model/model_bench, in about 20 s on three jobs. `make test`, `make model` and `make model-balance` build it first, and make builds it again whenever one of the three sources changes. The build takes the controller as it is at that moment. build/model/model_bench.sha256 lists the sources of the build, and the model testbench stops with an error when the binary is missing or was built from other sources, so after you change the controller, run make before `signoff`.
+
+The parameters of a corner and seed are read at run time. The parameter file has one value a line, as NAME I J K VALUE with the unused indices 0 (for example `unit_c 0 1 2 1.299270000e-13` is unit 2 of group H8 on side P, in farads). The model stops with an error on a name or index that it does not know, on a line that does not read, or on a file that it cannot open, and the scripts check that it read as many values as they wrote. Without `+parameters=` the model keeps its design values, as in the logic testbench.
+
+### Icarus against Verilator
+
+`make model-compare` runs the model testbench, balance ramp included, in Icarus and in Verilator on one parameter file, and the agreement testbench's model on its five inputs without comparator noise, and compares every record and every printed figure. It takes the parameter file of the tt run without mismatch from the last `make model`, and `make model-compare COMPARE_PARAMETERS=FILE` takes another. It fails when any record or figure differs.
+
+At commit 97ef939 on 2026-12-25, on the parameters of `make model` at the same commit, the two simulators gave the same codes and figures throughout.
+
+| Record | Noise | Codes or figures | Icarus against Verilator |
+|---|---|---|---|
+| Ramp after calibration | on every decision of the calibration, none in the ramp | 17754 codes | the same |
+| Sine at 499 kHz | kT/C and comparator | 1024 codes | the same |
+| Ramp at the noiseless balance | none | 17754 codes | the same |
+| Ramp with C_C at 16 | none | 17754 codes | the same |
+| Figures printed by the model testbench | | 24 | the same |
+| Agreement's calibration and five codes | none | 16 | the same |
+
+The noise draws did not move with the simulator. Both calibrated with noise to flips 14 and 18 on side P and 18 and 18 on side N, storing 16 and 18, and the sine gave an SNDR of 61.298 dB in both. Without noise both found flips 16 and 17 (P) and 17 and 18 (N), stored 17 and 18, and converted the agreement's inputs to 150, 380, 575, 726 and 924. The Verilator testbench also repeats the Icarus testbench as it was before (commit 429426e). `signoff sim signoff/ginkgo.toml model --corner tt --samples 2 -j 1` at 429426e and at 97ef939 printed the same figures on seeds 1 and 2 and without mismatch, and wrote the same ramp, sine and ramp with C_C at 16. Only the counts of decisions, solves and iterations fell, by the ramp that no longer runs.
+
+### Run time
+
+One run of the model testbench at tt was timed before and after the change to Verilator. The two `signoff sim signoff/ginkgo.toml model --corner tt --samples 2 -j 1` of the comparison above were started together on 2026-12-24 at 23:54 UTC, one in a copy of commit 429426e and one at commit 97ef939, while five bridge runs of another sign-off shared the 8 cores. The model's time is the testbench's line `the model took`, and the whole run's is from its first deck to its last line (`the run took` at 97ef939).
+
+| Run at tt | Icarus with the balance ramp (429426e), model alone | Whole run | Verilator without it (97ef939), model alone | Whole run |
+|---|---|---|---|---|
+| Seed 1 | 131.9 s | 146.6 s | 1.1 s | 14.8 s |
+| Seed 2 | 129.5 s | 140.9 s | 0.8 s | 17.1 s |
+| No mismatch | 133.1 s | 145.1 s | 1.0 s | 16.6 s |
+
+With the same records, balance ramp included, `make model-compare` timed the model testbench at 126.6 s in Icarus and 2.0 s in Verilator. A run now takes 15 to 17 s, nearly all of it in the block decks, the comparator's offset and the sampling lag above all. The 63 runs that CI makes of this testbench should therefore take about 1,000 CPU-seconds, where the sign-off run of commit 2174b10 spent about 8,500, and the Verilator build adds about 20 s to `make test`. CI as a whole has not been timed since.
+
+### DNL at the noiseless balance
+
+CI no longer computes dnl_balance_lsb and calibration_loss_lsb. They need a fourth ramp, which feeds no row and took 42 to 46 s of each 141 to 147 s run in the Icarus runs of Run time above. `make model-balance` runs the model testbench with that ramp (`python3 scripts/model_bench.py --balance-ramp`, the bench `model` of benches/long.toml) at tt on mismatch seeds 1 and 2, and `make model-balance BALANCE_CORNER=ff_hot` at another corner. It prints both figures with every other figure of the testbench.
+
+`make model-balance` at commit 97ef939 on 2026-12-25 gave these figures, the same that the Icarus testbench of commit 429426e printed for the same seeds.
+
+| Seed at tt | Stored C_C codes, P and N | C_C held at, P and N | dnl_lsb | dnl_balance_lsb | calibration_loss_lsb |
+|---|---|---|---|---|---|
+| 1 | 18 and 18 | 17 and 18 | 0.1178 | 0.1763 | -0.0585 |
+| 2 | 17 and 18 | 17 and 18 | 0.1763 | 0.1763 | 0.0000 |
 
 ### Stored code against the balance
 
@@ -96,9 +142,10 @@ Every conversion code of the controller is floor(512 + 512 (VINP - VINN) / VREF)
 | The model's C_C step at code 16 was 2.04 fF against 2.85 fF in an AC deck of the extracted array with the real switches, and the steps of bits 0 to 2 were half those of bits 3 and 4 | The wiring between the plates of two C_C bits had been counted as capacitance of one plate to ground. It is shorted when both bits are off and grounded when both are on | Each pair of plates is a capacitance of its own, which joins MID only while one bit is on and the other off. The model then gives 2.84 fF, and the MID capacitance at code 16 agrees with the AC deck to 0.1 fF |
 | The noise estimate read 645 uV rms at tt with mismatch, against 153 uV without | With the comparator's offset at the input, the latch left its balance inside the window and the last frozen point had almost no gain | The noise deck sets its input to the comparator's offset |
 | The first sine clipped at +1.6 dBFS | The amplitude was taken from the peak-to-peak full scale | The amplitude is VREF times 10^(-0.5/20), differential peak |
+| In the first Verilator build every comparator decision drew the same noise, and the calibration's codes differed from Icarus on the same parameters | Verilator 5.046 takes the seed of $dist_normal as an output alone, so it turned comparator_seed, which no other block reads, into a local variable that starts at zero on every call | The two seeds are declared public to Verilator, which keeps them module variables. Both simulators then give the same draws |
 
 ## Results
 
-In the sign-off run of README.md (20 seeds at each corner) the calibrated DNL was at most 0.53 LSB at tt, 0.41 LSB at ss_cold and 0.53 LSB at ff_hot, both 0.53 on mismatch seed 12, which is listed (doc/dac.md, The H groups are not binary on the drawn array). With C_C held at the codes nearest the noiseless balance the DNL was at most 0.47, 0.47 and 0.53 LSB, and the calibration's own loss (calibration_loss_lsb) at most 0.12, 0.18 and 0.12 LSB; on some seeds the calibrated DNL is lower than at the balance, by up to 0.12 LSB, because the nearest code is not always the best one for the worst code. The uncalibrated DNL (C_C at 16) was at most 0.59, 0.53 and 0.53 LSB, and the SNDR at least 60.63 dB (tt). The stored codes were 15 to 20, within -2.51 to +2.15 C_C steps of the noiseless balance; 5, 2 and 11 of the 20 seeds lay more than one step away at tt, ss_cold and ff_hot (row model_stored_code_error, listed). One ff_hot run raised CAL_ERR, when noise put the two flips of a side 7 codes apart. The stretch row of 0.3 LSB is missed on 3, 4 and 5 of the 20 seeds.
+In the sign-off run of README.md (20 seeds at each corner) the calibrated DNL was at most 0.53 LSB at tt, 0.41 LSB at ss_cold and 0.53 LSB at ff_hot, both 0.53 on mismatch seed 12, which is listed (doc/dac.md, The H groups are not binary on the drawn array). With C_C held at the codes nearest the noiseless balance the DNL was at most 0.47, 0.47 and 0.53 LSB, and the calibration's own loss (calibration_loss_lsb) at most 0.12, 0.18 and 0.12 LSB, figures that CI no longer computes (DNL at the noiseless balance); on some seeds the calibrated DNL is lower than at the balance, by up to 0.12 LSB, because the nearest code is not always the best one for the worst code. The uncalibrated DNL (C_C at 16) was at most 0.59, 0.53 and 0.53 LSB, and the SNDR at least 60.63 dB (tt). The stored codes were 15 to 20, within -2.51 to +2.15 C_C steps of the noiseless balance; 5, 2 and 11 of the 20 seeds lay more than one step away at tt, ss_cold and ff_hot (row model_stored_code_error, listed). One ff_hot run raised CAL_ERR, when noise put the two flips of a side 7 codes apart. The stretch row of 0.3 LSB is missed on 3, 4 and 5 of the 20 seeds.
 
 Without mismatch the model's flips were 14 and 18 (P) and 18 and 18 (N) at tt, 16 and 16, 17 and 18 at ss_cold, and 14 and 19, 16 and 20 at ff_hot, all with noise on every decision. The agreement testbench, which runs the model without noise, gave identical codes on all five inputs at every corner, and its flip spreads differed from the transistors' by at most 2 codes (row model_flip_spread_agreement, at ss_cold).
