@@ -60,9 +60,9 @@ module ginkgo_model (
   // Comparator
   real offset_v = 0.0, noise_v = 0.0;
 
-  // Noise switches and seeds. Verilator 5.046 takes the seed of $dist_normal for an output
-  // alone, and turns a seed that no other block reads into a local that starts at zero on
-  // every call, so every comparator draw came out equal. Public seeds stay module variables.
+  // Noise switches and seeds. The seeds are public to Verilator, because Verilator 5.046 takes
+  // the seed of $dist_normal for an output alone and made a seed that no other block reads a
+  // local starting at zero on every call, so every comparator draw came out the same.
   bit  comparator_noise_on = 1, ktc_noise_on = 1;
   int  comparator_seed /* verilator public_flat_rw */ = 1;
   int  ktc_seed /* verilator public_flat_rw */ = 2;
@@ -143,7 +143,7 @@ module ginkgo_model (
     end
   endtask
 
-  // True when each index lies below its extent; an extent of 1 takes index 0 alone
+  // Indices within their extents
   function automatic bit in_range(input int first, second, third, input int first_extent, second_extent, third_extent);
     in_range = first >= 0 && first < first_extent && second >= 0 && second < second_extent
              && third >= 0 && third < third_extent;
@@ -219,8 +219,8 @@ module ginkgo_model (
       set_parameter = 0;
   endfunction
 
-  // Read the extracted values of one corner and seed from +parameters=FILE, one value a line
-  // as NAME I J K VALUE with unused indices 0. The model keeps its design values without it.
+  // Read the values of one corner and seed from +parameters=FILE, one a line as NAME I J K VALUE
+  // with unused indices 0. Without the file the model keeps its design values.
   task automatic load_parameters;
     string path, name;
     int file, i, j, k, fields, count;

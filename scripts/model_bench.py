@@ -398,11 +398,12 @@ def file_digest(path):
 def check_binary(binary=BINARY, sources=SOURCES):
     """A Verilator binary of the model, built by make from the present sources."""
     name = binary.relative_to(ROOT)
+    remedy = "run make model-build" if binary == BINARY else f"run make {name}"
     stamp = binary.with_name(binary.name + ".sha256")
     if not binary.is_file() or not os.access(binary, os.X_OK):
-        raise BenchError(f"{name} is missing; run make {'model-build' if binary == BINARY else name} first")
+        raise BenchError(f"{name} is missing; {remedy}")
     if not stamp.is_file():
-        raise BenchError(f"{stamp.relative_to(ROOT)} is missing, so the build of {name} did not finish; run make again")
+        raise BenchError(f"{stamp.relative_to(ROOT)} is missing, so the build of {name} did not finish; {remedy}")
     built = {}
     for line in stamp.read_text().splitlines():
         words = line.split()
@@ -412,7 +413,7 @@ def check_binary(binary=BINARY, sources=SOURCES):
     for source in sources:
         source_name = str(source.relative_to(ROOT))
         if built.get(source_name) != file_digest(source):
-            raise BenchError(f"{name} was built from another {source_name}; run make again")
+            raise BenchError(f"{name} was built from another {source_name}; {remedy}")
     return binary
 
 
