@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 VERILATOR ?= verilator
 
-.PHONY: setup rtl model-build test-python convert bridge comparator bootstrap array sweep model model-balance agreement logic reset flow plots signoff test cdac layout layout-plot
+.PHONY: setup rtl model-build test-python convert bridge comparator bootstrap array sweep model model-balance model-compare agreement logic reset flow plots signoff test cdac layout layout-plot
 
 # Install the Python test runner
 setup:
