@@ -29,6 +29,7 @@ LANE_WIDTH = 140         # thin between vias, where pads of 0.3 x 0.5 um hold th
 LANE_PITCH = 500         # lane i lies 0.25 + 0.5 i um into its column
 SPINE = (4420, 5820)     # met4 spine of every column over lanes 8 to 11
 SIDE_WIDTH = 2000        # side and top dummies only need the same edge as a unit, not its size
+SIDE_GAP = SIDE_WIDTH + GAP_X  # a VSS strip between the two sides' LOW columns
 TOP_HEIGHT = 2000
 RUNG_PITCH = 400
 STRAP_WIDTH = 500
@@ -133,7 +134,9 @@ class Array:
         self.row_extra = snap(max(growth + [0]) / 2, up=True)
 
     def left(self, column):
-        return column * (self.unit + GAP_X) // 2 - self.unit // 2
+        # the N columns move out by the strip that keeps LOWN from LOWP
+        x = column * (self.unit + GAP_X) // 2 - self.unit // 2
+        return x + (SIDE_GAP if column > 5 else -SIDE_GAP if column < -5 else 0)
 
     def span(self, column, start, end):
         # mirror the inside of left-half columns so that the array is symmetric about its centre
@@ -564,6 +567,19 @@ def draw(array, ports):
     shield_top = strap_base + 6 * STRAP_PITCH + SHIELD_WIDTH
     for x0 in (side_left, side_right):
         drawing.rect(MET4, x0 + PAD_INSET, ring_bottom, x0 + SIDE_WIDTH - PAD_INSET, shield_top)
+
+    # draw the VSS strips between LOWP and LOWN, up to the top dummies under the straps
+    # Side N's swing reached side P's floating LOW and MID through 5 fF between the facing
+    # LOW columns and their bridges, and moved the other TOP differently in the two searches.
+    for x0 in (array.left(-5) - GAP_X - SIDE_WIDTH, array.left(5) + unit + GAP_X):
+        strip = [[x0, bottom_top - bottom_height, x0 + SIDE_WIDTH, bottom_top],
+                 [x0, top_bottom, x0 + SIDE_WIDTH, top_bottom + TOP_HEIGHT]]
+        strip += [[x0, array.slot(0, row)[1], x0 + SIDE_WIDTH, array.slot(0, row)[3]] for row in range(-4, 5)]
+        for box in strip:
+            capacitor(drawing, box)
+            drawing.cuts(VIA3, box[0] + 415, box[1] + 415, box[2] - 415, box[3] - 415)
+            drawing.cuts(VIA3, box[0] + 300, tab_y(box) - 100, box[2] - 300, tab_y(box) + 100)
+        drawing.rect(MET4, x0 + PAD_INSET, ring_bottom, x0 + SIDE_WIDTH - PAD_INSET, top_bottom + TOP_HEIGHT - PAD_INSET)
     drawing.rect(MET4, side_left + PAD_INSET, ring_bottom, side_right + SIDE_WIDTH - PAD_INSET, bottom_top - PAD_INSET)
 
     # draw the top dummies, tied through a met2 line under their tabs

@@ -368,7 +368,7 @@ def main():
         return 1
     for name in ("cc_step_lsb", "balance_code_p", "balance_code_n", "weight_error_code16_p_lsb", "weight_error_code16_n_lsb"):
         print(f"{name} = {found[name]:.6g}")
-    for name in ("c_p1_p_ff", "c_p1_n_ff", "c_p2_p_ff", "c_p2_n_ff"):
+    for name in ("c_p1_p_ff", "c_p1_n_ff", "c_p2_p_ff", "c_p2_n_ff", "cross_side_node_ff", "cross_side_plate_ff"):
         print(f"{name} = {read[name]:.6g}")
     print(f"mim_units = {read['mim_units']}")
     return 0

@@ -127,6 +127,22 @@ class Array:
                 "c_plow_ff": low_to_others * 1e15, "c_pbl_ff": self.between(middle, low) * 1e15, "units": units}
 
 
+    def cross_side(self):
+        """Largest capacitance from a TOP, MID or LOW node of one side to the other side's nodes, and to its plates."""
+        nodes = {tag: {f"{kind}{tag}" for kind in ("top", "mid", "low")} for tag in SIDES}
+        plates = {tag: {port for port in self.ports if port.endswith(tag)} - nodes[tag] for tag in SIDES}
+        for tag in SIDES:
+            for node in nodes[tag]:
+                self.require(node)
+        to_nodes, to_plates = 0.0, 0.0
+        for tag, other in zip(SIDES, SIDES[::-1]):
+            for node in nodes[tag]:
+                touching = [(b if a == node else a, farads) for a, b, farads in self.capacitors if node in (a, b)]
+                to_nodes = max(to_nodes, sum(farads for far, farads in touching if far in nodes[other]))
+                to_plates = max(to_plates, sum(farads for far, farads in touching if far in plates[other]))
+        return {"cross_side_node_ff": to_nodes * 1e15, "cross_side_plate_ff": to_plates * 1e15}
+
+
 def read_array(path, cell=CELL):
     """The first subcircuit named cell in the netlist, as ngspice would take it."""
     lines = read_lines(path)
@@ -187,7 +203,7 @@ def read_array(path, cell=CELL):
 
 
 def figures(array):
-    """C_P1, C_P2 and the MIM unit count of each side, and the count of the whole array."""
+    """C_P1, C_P2 and the MIM unit count of each side, the coupling between the sides, and the count of the whole array."""
     found = {}
     for tag in SIDES:
         side = array.side(tag)
@@ -196,6 +212,7 @@ def figures(array):
         found[f"c_plow_{tag}_ff"] = side["c_plow_ff"]
         found[f"c_pbl_{tag}_ff"] = side["c_pbl_ff"]
         found[f"mim_units_{tag}"] = side["units"]
+    found.update(array.cross_side())
     found["mim_units"] = sum(array.units.values())
     found["mim_dummies"] = array.dummies
     found["parasitic_capacitors"] = len(array.capacitors)

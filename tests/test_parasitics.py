@@ -163,3 +163,17 @@ def test_low_node_gives_its_known_answers():
     assert found["c_pbl_p_ff"] == pytest.approx(1.25, rel=1e-9)
     assert found["c_plow_n_ff"] == pytest.approx(0.0, abs=1e-12)
     assert found["c_pbl_n_ff"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_coupling_between_the_sides_gives_its_known_answers():
+    print("parasitics: MIDP to TOPN 0.3 fF is the only coupling between the sides in the reduced array")
+    found = parasitics.figures(parasitics.read_array(CASE))
+    assert found["cross_side_node_ff"] == pytest.approx(0.3, rel=1e-9)
+    assert found["cross_side_plate_ff"] == pytest.approx(0.0)
+
+
+def test_coupling_between_the_sides_sums_each_node(tmp_path):
+    print("parasitics: LOWP carries 2 fF to LOWN and 0.5 fF to MIDN, and 0.25 fF to the plate M5N")
+    found = array(tmp_path, "C0 LOWP LOWN 2f\nC1 MIDN LOWP 0.5f\nC2 LOWP M5N 0.25f\nC3 LOWP M5P 9f\nC4 MIDP LOWP 7f")
+    assert found["cross_side_node_ff"] == pytest.approx(2.5)
+    assert found["cross_side_plate_ff"] == pytest.approx(0.25)

@@ -4,6 +4,7 @@
 * side N C_P1 43.0 fF, C_P2 3.0 fF, 4 MIM units
 * side P C_P,LOW 9.0 fF and 1.25 fF beside C_BL; side N 0 fF and 1.0 fF
 * two dummies with both plates on one net
+* MIDP to TOPN 0.3 fF, the only coupling between the sides
 
 .subckt ccswitch ON PLATE MID VDDA VSS
 C0 MID VSS 99f

@@ -82,10 +82,10 @@ The drawn array as it now stands gives these figures at every corner, since the 
 
 | Figure | Side P | Side N |
 |---|---|---|
-| C_P1 | 127.5 fF | 139.7 fF |
+| C_P1 | 127.5 fF | 141.1 fF |
 | C_P2 | 12.9 fF | 12.7 fF |
-| C_P,LOW | 80.8 fF | 84.9 fF |
+| C_P,LOW | 81.0 fF | 86.5 fF |
 | C_PBL | 11.3 fF | 11.6 fF |
 | MIM units | 65 | 65 |
 
-mim_units is 130. About 42 fF of C_P1 runs to the M bottom plates, the capacitance that the extraction adds between the plates of every unit (about 5.7 fF a unit). The shields of the C_C trunks add about 30 fF to C_P1 against the first drawing (95.4 and 109.2 fF). Side N carries about 12 fF more, mostly on its longer MID strap (doc/layout.md).
+mim_units is 130. About 42 fF of C_P1 runs to the M bottom plates, the capacitance that the extraction adds between the plates of every unit (about 5.7 fF a unit). The shields of the C_C trunks add about 30 fF to C_P1 against the first drawing (95.4 and 109.2 fF). Side N carries about 14 fF more, mostly on its longer MID strap (doc/layout.md).

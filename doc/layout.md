@@ -1,6 +1,6 @@
 # DAC array layout
 
-The DAC array of both sides is one hard layout of 130 cap_mim_m3_1 units, drawn by layout/cdac.py on klayout.db into build/layout/cdac.gds. The script reads the instances, their nets and their sizes from cells/cdac.sp each time it runs. When the bridges are resized you rerun it, and nothing else changes. With the bridges of cells/cdac.sp now (9.131 and 9.188 um upper, 8.267 and 8.275 um lower) it measures 118.44 x 107.66 um.
+The DAC array of both sides is one hard layout of 130 cap_mim_m3_1 units, drawn by layout/cdac.py on klayout.db into build/layout/cdac.gds. The script reads the instances, their nets and their sizes from cells/cdac.sp each time it runs. When the bridges are resized you rerun it, and nothing else changes. With the bridges of cells/cdac.sp now (9.131 and 9.188 um upper, 8.267 and 8.275 um lower) it measures 125.40 x 107.68 um.
 
 ![DAC array](cdac_layout.png)
 
@@ -15,11 +15,12 @@ The active units sit on a grid of 12 columns and 9 rows. The columns are 9.39 um
 | +-0.5 | TOPP | H9P, H8P, H7P, H6P, SAP, SBP |
 | +-1.5 | MIDP | M5P, M4P, M3P, C_BU of P, C_C block of P |
 | +-2.5 | LOWP | L2P, L1P, L0P, DP, C_BL of P |
+| between | VSS | A 2 um strip of dummies, 1.48 um from both LOW columns |
 | +-3.5 | LOWN | L2N, L1N, L0N, DN, C_BL of N |
 | +-4.5 | MIDN | M5N, M4N, M3N, C_BU of N, C_C block of N |
 | +-5.5 | TOPN | H9N, H8N, H7N, H6N, SAN, SBN |
 
-Every group of two or more units is placed in pairs that are point-symmetric about the array's centre, a unit at (x, y) and its partner at (-x, -y). Its centroid is therefore the centre, and a linear gradient in any direction moves no group of either side. The single units (H6, M3, L0 and the dummy unit D) sit in the centre row or next to it. SA and SB of a side form one such pair, so C_S is centred as well. The N side is the mirror image of the P side in x, with its columns one section further out, so the two LOW pairs are neighbours. The inside of every left-half column (its tracks and spine) is mirrored too, which makes the drawing symmetric about the centre line. The C_C columns are the exception described below.
+Every group of two or more units is placed in pairs that are point-symmetric about the array's centre, a unit at (x, y) and its partner at (-x, -y). Its centroid is therefore the centre, and a linear gradient in any direction moves no group of either side. The single units (H6, M3, L0 and the dummy unit D) sit in the centre row or next to it. SA and SB of a side form one such pair, so C_S is centred as well. The N side is the mirror image of the P side in x, with its columns one section further out, so the two LOW columns face each other across a VSS strip (below). The inside of every left-half column (its tracks and spine) is mirrored too, which makes the drawing symmetric about the centre line. The C_C columns are the exception described below.
 
 The bridges sit in the centre row, each in the column of its bottom-plate net. Its top plate is reached by a met4 finger from the neighbouring column of its top net. A bridge larger than a unit grows towards that neighbour, whose centre-row slot holds a dummy that shrinks by as much, and the centre row is made taller by the largest growth (1.37 um now). A bridge may be up to 3 um larger than a unit. Beyond that the script stops with an error.
 
@@ -42,6 +43,8 @@ A C_C column is laid out from its TOP side on both sides of the array, so the N 
 A ring of VSS dummies surrounds the active grid with the same 1.48 um and 1.79 um gaps as between units, so every active unit sees the same neighbours. The side and top dummies are 2 um wide, because only their facing edge matters. The bottom row is as tall as the channel described below (5.80 um for 14 rungs) and covers it. The ring's plates are tied by via3 to a met4 VSS strip along the sides and bottom. The top dummies are tied through a met2 line under their tabs, because the column spines rise between their pads.
 
 Free grid slots hold inner dummies. A slot with no bottom-plate track below it is shorted to its column's net (both plates), otherwise it is tied to VSS so that it shields the tracks under it. The C_C columns short all of theirs to MID, so that no VSS track has to cross the C_C block. LVS drops all dummies because both plates are on one net.
+
+A VSS strip separates the two sides where their LOW columns meet, on both halves of the array. It is drawn like a side of the ring: a 2 um dummy in every row, in the bottom row and in the top row, each tied by via3 to one met4 line that runs from the bottom strip up to the top dummies, under the straps. The N columns sit 3.48 um further out to make room for it. Without it LOWP and LOWN faced each other 1.48 um apart over the whole height, with 5.3 fF between them, and each LOW column also faced the other side's L plates and lower bridge. A calibration swings one side's LOW and MID while the other side floats, so at ff_hot without mismatch the other side's TOP moved by +0.172 mV in search A and -0.177 mV in search B against the offset null, which spread the two flips (doc/dac.md, Coupling between the two sides). The extraction now has no capacitance between a TOP, MID or LOW node of one side and those of the other (row cross_side_node_coupling).
 
 ## Tracks
 
@@ -80,9 +83,9 @@ Equal spacing still leaves each bit a little off its share of the units. Every t
 
 | Step | Command | Result | Time |
 |---|---|---|---|
-| Draw | `make layout` | 130 units, 36 inner dummies, 118.44 x 107.66 um | 0.4 s |
+| Draw | `make layout` | 130 units, 36 inner dummies, 125.40 x 107.68 um | 0.4 s |
 | Extract while working | `signoff extract signoff/cdac.toml cdac` | circuits match, build/extracted/cdac.spice | 1.4 s |
-| DRC, LVS and extraction | `signoff run signoff/cdac.toml --only drc,lvs,pex` | drc: no violation in the KLayout deck and Magic's full rules; lvs: 130 devices and 43 ports match; cdac.area_um2 = 12762; cdac.wiring_fF = 1355.2 | 4.6 s |
+| DRC, LVS and extraction | `signoff run signoff/cdac.toml --only drc,lvs,pex` | drc: no violation in the KLayout deck and Magic's full rules; lvs: 130 devices and 43 ports match; cdac.area_um2 = 13503 | 4.6 s |
 | C_C step bench | `signoff sim signoff/cdac.toml cdac --corner tt` | see below | 15 s |
 | Planted fault | `signoff run signoff/cdac.toml --only faults` | caught by lvs | 4.2 s |
 | Plot | `make layout-plot` | doc/cdac_layout.png, 50 kB | 0.6 s |
@@ -93,28 +96,30 @@ The C_C step bench gives these figures on the extracted array, once at each corn
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cc_step_lsb (limit 0.25 LSB) | 0.165 | 0.209 | not printed |
-| Largest step, side P | 0.162 LSB, codes 23 to 24 | 0.207 LSB, codes 0 to 1 | 0.130 LSB, codes 23 to 24 |
-| Largest step, side N | 0.165 LSB, codes 0 to 1 | 0.209 LSB, codes 0 to 1 | 0.123 LSB, codes 0 to 1 |
-| balance_code_p and _n | 27.1 and 27.0 | 23.7 and 24.0 | none |
+| cc_step_lsb (limit 0.25 LSB) | 0.163 | 0.207 | 0.128 |
+| Largest step, side P | 0.160 LSB, codes 23 to 24 | 0.204 LSB, codes 0 to 1 | 0.129 LSB, codes 23 to 24 |
+| Largest step, side N | 0.163 LSB, codes 0 to 1 | 0.207 LSB, codes 0 to 1 | 0.121 LSB, codes 0 to 1 |
+| balance_code_p and _n | 19.44 and 19.27 | 18.19 and 18.54 | 21.66 and 20.15 |
+| weight_error_code16_p and _n, LSB | 0.411 and 0.395 | 0.347 and 0.408 | 0.437 and 0.330 |
 
-The weight falls at every code on both sides and at every corner. At tt and ss_cold the largest step lies where the schematic has it (codes 0 to 1), or is within 0.002 LSB of that step. At ff_hot the bench stops before it prints cc_step_lsb, because the weight of both sides stays above 64 LSB up to code 31 (by 0.26 LSB on side P and 0.16 LSB on side N). That is set by the size of the upper bridges, not by the array, and the row stays unmet at ff_hot until the bridges are sized for it.
+The weight falls at every code on both sides and at every corner, and cc_step_lsb is met at all three. The largest step lies where the schematic has it (codes 0 to 1), or, on side P at tt and ff_hot, at codes 23 to 24 within 0.003 LSB of that step. The balance codes lie 18 to 22 codes from the bottom of the range at every corner, which leaves the calibration its margin on both sides of them. These figures come from `signoff sim signoff/cdac.toml cdac --corner tt` (and ss_cold, ff_hot) on the array as drawn now, with the VSS strip between LOWP and LOWN.
 
 The extraction gives these capacitances, in fF. Ground means VSS and the substrate together.
 
 | Net | Side P | Side N |
 |---|---|---|
-| TOP to ground | 13.4 | 41.0 |
-| TOP to MID, beside C_BU | 13.0 | 12.8 |
-| MID to ground | 33.2 | 45.5 |
+| TOP to ground | 13.4 | 42.6 |
+| TOP to MID, beside C_BU | 12.9 | 12.7 |
+| MID to ground | 33.5 | 47.1 |
 | MID to LOW, beside C_BL | 11.3 | 11.6 |
-| LOW to ground | 25.0 | 29.2 |
-| LOWP to LOWN | 5.3 | |
+| LOW to ground | 31.8 | 37.3 |
+| LOWP to LOWN | 0 (5.3 before the VSS strip) | |
+| MID to the other side's bottom plates | 0.91 | 0.00 |
 | MID to the M bottom plates | 42.1 | 43.0 |
-| C_P1, from the bench | 127.6 | 139.8 |
-| C_P2, from the bench | 13.0 | 12.8 |
+| C_P1, from the bench | 127.5 | 141.1 |
+| C_P2, from the bench | 12.9 | 12.7 |
 
-The top plate to bottom plate capacitance that Magic adds to each unit (about 5.7 fF for a 130 fF unit, from the pad over the plate) scales with the units and moves no weight. It is 40 fF of the 42 fF between MID and the M bottom plates, and the M lanes add the rest. The LOW and bridge figures match between sides within 4.2 fF, which is what the uncalibrated lower bridge needs. MID and TOP differ more between sides, because the N straps are longer. MID to VSS is 11 fF higher on side N, which is what the longer MIDN strap adds. The calibration absorbs MID, and TOP only scales the gain of its side.
+The top plate to bottom plate capacitance that Magic adds to each unit (about 5.7 fF for a 130 fF unit, from the pad over the plate) scales with the units and moves no weight. It is 40 fF of the 42 fF between MID and the M bottom plates, and the M lanes add the rest. The LOW and bridge figures match between sides within 5.5 fF, which is what the uncalibrated lower bridge needs. The 0.91 fF between MIDP and side N's bottom plates is where the MID lines of side P's C_C channels cross the met1 rungs of side N under the bottom dummy row. Side N's plates swing the opposite way in search A and in search B, so this moves side P's TOP up in one search and down in the other, by about 0.08 mV at ff_hot. It spreads side N's two flips by about that much and drops out of their mean, which is the stored code. Stopping the MID lines above the rungs took it to 0.02 fF but raised the C_C step at tt from 0.163 to 0.222 LSB, because the trunk trims are fitted to the channel as drawn, so it is left. The C_C step bench prints it as cdac.cross_side_plate_ff (0.909 fF at tt). MID and TOP differ more between sides, because the N straps are longer. MID to VSS is 14 fF higher on side N, which is what the longer MIDN strap adds. The calibration absorbs MID, and TOP only scales the gain of its side.
 
 The C_C channels put about 8 fF more on MID to ground than the earlier drawing and about 21 fF more between MID and the C_C plates. This is the price of shielding every trunk. At about 23 fF a LSB it lowers the weight at every code by about 1.3 LSB, which the upper bridge has to make up.
 
@@ -138,7 +143,7 @@ Each bit's plate net carries this much to MID and to ground, side P, in fF.
 
 A bit's step grows with its capacitance to MID and shrinks with its capacitance to ground. The table does not give the step itself, because the switch and the unit's own plate add to it as well. The bench shows that the steps are in proportion to the units.
 
-To check a resize, you can draw the array from a netlist with 10.2 um upper and 7.5 um lower bridges. It passes DRC at 118.44 x 108.67 um. With the largest bridge that the script accepts (10.91 um, 3 um over a unit) the array is 109.38 um tall.
+To check a resize, you can draw the array from a netlist with 10.2 um upper and 7.5 um lower bridges. It passes DRC and LVS at 125.40 x 108.67 um. With the largest bridge that the script accepts (10.91 um, 3 um over a unit) the array is 109.38 um tall.
 
 ## Substrate
 
