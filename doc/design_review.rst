@@ -105,13 +105,13 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - W1
      - The calibration resolved below the comparator's noise: the model's stored codes lay -2.1 to +2.2 C_C steps from the noiseless balance, and its worst calibrated DNL was 0.41 LSB against 0.29 LSB with C_C held at 16.
      - serious
-     - The fine null and the windowed search B (W2) take the trim's residual out of the flips. The model prints the DNL with C_C at the noiseless balance and the calibration's loss beside the calibrated DNL. Four attempts are recorded in doc/model.md (the fine null, an unbiased rounding, the comparator's noise halved in the model, search B's extra fine code); the stored code stays more than one step from the balance on some seeds until the comparator's noise is about halved, so the row is listed in signoff/pending with its figures. The model's worst DNL lies at code 511, where the drawn array's H groups leave a systematic -0.2 LSB that no calibration of the bridge reaches (doc/dac.md); model_dnl is listed as missed on one seed.
+     - The fine null and the windowed search B (W2) take the trim's residual out of the flips. The model prints the DNL with C_C at the noiseless balance and the calibration's loss beside the calibrated DNL. Four attempts are recorded in doc/model.md (the fine null, an unbiased rounding, the comparator's noise halved in the model, search B's extra fine code); the stored code stays more than one step from the balance on some seeds until the comparator's noise is about halved, so the row is listed in signoff/pending with its figures. The model's worst DNL lies at code 511, where the drawn array's H groups leave a systematic -0.2 LSB that no calibration of the bridge reaches (doc/dac.md). Once the VSS strip between the sides (W2) took the coupling out of the calibration, model_dnl is met again at every corner over 20 seeds (worst 0.471 LSB at tt), with 0.03 LSB to spare; equal H units are still to be drawn.
      - The model testbench with noise on every decision, 20 seeds at every corner (row model_stored_code_error, the stretch row model_dnl_stretch printed). The logic testbench's noisy cases.
    * - W2
      - The offset null trimmed in steps of one LSB, so the two flips of a side straddled the balance by up to a trim code, and at ff_hot the nominal flips were 27 and 3.
      - serious
      - The cause was found with an instrumented bridge testbench and recorded in doc/controller.md: the null's first trial was a step of zero, decided by the comparator's own offset, and one trim code is 12 to 17 C_C steps, not 6.7; leakage and settling play no part. A 5-bit fine trim on each TOP (cells/finetrim.sp) and a fine null below the coarse null leave under one C_C step of offset, search B runs in a window of 16 codes around search A's flip, and C_BU was centred again (-0.7 and -0.5 fF).
-     - The bridge testbench with the extracted array at every corner with 5 seeds (rows calibration_range_margin, calibration_flip_spread and calibration_plate_floor). The logic testbench with its +/-2 LSB and +/-20 mV cases unchanged (row logic_bench). calibration_flip_spread reads 4 codes on one ff_hot seed since search B's extra fine code (R4) and is listed, with two attempts in doc/controller.md.
+     - The bridge testbench with the extracted array at every corner with 5 seeds (rows calibration_range_margin, calibration_flip_spread and calibration_plate_floor). The logic testbench with its +/-2 LSB and +/-20 mV cases unchanged (row logic_bench). calibration_flip_spread read 4 codes on one ff_hot seed after search B's extra fine code (R4). An instrumented bridge testbench at ff_hot then showed the side under test moving the other side's TOP by +0.17 mV in search A and -0.18 mV in search B, mostly through 5.3 fF between the two LOW columns; a VSS strip between them (doc/dac.md, doc/layout.md) brought the spread to 1 to 3 codes at every corner, with four attempts in doc/controller.md, and the row cross_side_node_coupling of signoff/cdac.toml holds the drawing.
    * - W3
      - The model's comparator had no term for an offset that moves between the null and the searches, and the agreement testbench compared only conversion codes.
      - serious

@@ -167,8 +167,10 @@ The bridge testbench measures the weight error of S's own TOP at the stored code
 |---|---|---|---|
 | 1. Fine null and windowed search B (`.ci/run` of commit 4980a17) | 1 to 3 codes over 15 runs | 0.288 LSB at ss_cold, seed 1 | The stored code truncated the balance |
 | 2. As 1, with search B's fine code one above the null (`.ci/run` of commit deb4ee3) | 1 to 4 codes, 4 on ff_hot seed 1 (side N flips 14 and 18) | 0.176 LSB at tt, 0.168 LSB at ss_cold, 0.159 LSB at ff_hot | Kept; the spread row is listed |
+| 3. As 2, with the extra fine code moved from search B to search A (bridge testbench at ff_hot, 5 seeds) | 0 to 1 codes | 0.147 LSB at ff_hot | Not kept: the range margin fell to 9, and 5 checks of the logic testbench failed (its ±2.5-step rounding cases and a CAL_ERR case), because the flips no longer straddle the balance by the half step that the rounding expects |
+| 4. As 2, with a VSS strip drawn between the two sides' LOW columns (doc/dac.md, Coupling between the two sides spread the flips at ff_hot), `signoff sim signoff/ginkgo.toml bridge --corner tt --samples 5`, and ss_cold and ff_hot | 1 to 2 at tt, 1 at ss_cold, 2 to 3 at ff_hot | 0.076 to 0.153 LSB at tt, 0.118 to 0.130 LSB at ss_cold, 0.082 to 0.113 LSB at ff_hot | Kept; the row is met at every corner |
 
-At ff_hot a C_C step moves the TOP difference by only 0.11 mV near code 16 (0.23 mV at ss_cold), so one fine code is about 0.8 of a step there. The fine null's residual and the lift then add up to about two steps before the floors of the two searches, which gives the 4 of seed 1: search A crossed near 14.5 and search B near 18.2. A lift of half that weight, from a bank unit of half size, is the attempt left open.
+At ff_hot a C_C step moves the TOP difference by only 0.11 mV near code 16 (0.23 mV at ss_cold), so whatever moves the comparator's input between the two searches spreads the flips most there. The instrumented bridge testbench at ff_hot found what did: the side under test reached the other side's TOP through the drawn wiring, by +0.17 mV in search A and -0.18 mV in search B against the null, about 1.5 steps each way, mostly through 5.3 fF between the two LOW columns (doc/dac.md, Coupling between the two sides spread the flips at ff_hot). It grew towards ff_hot because the step in mV shrinks there while the coupling does not. The VSS strip of attempt 4 takes that coupling away. Its other runs in the same three commands: the range margin was 8 to 10 codes at tt, 8 to 12 at ss_cold and 10 to 12 at ff_hot (the least distance is a fine code of 8), and the lowest C_C plate -0.094 V at tt, -0.086 V at ss_cold and -0.092 V at ff_hot.
 
 ## Design failures
 

@@ -14,7 +14,7 @@ cells/cdac.sp is written by scripts/gen_cdac.py (`make cdac`). Change the genera
 | C_BU | (8 C + C_P1 + C_C at code 16) / 7 - C_P2 + trim = 172.3 fF (P), 174.4 fF (N) | Makes M and the lower section weigh one unit on TOP with C_C near mid-range. C_P1 and C_P2 are read back, with 57.3 fF of reset and C_C switches added to C_P1, and the trim (-0.7 and -0.5 fF) comes from the codes that the bridge testbench stores with the real switches (Design review of the architecture, R9), centred so that the flips keep at least 8 codes from the ends of the range at every corner |
 | C_C unit | 5.15 fF (1.46 um square), 1, 2, 4, 8 and 16 copies | A step of 3 fF net of its switch, 0.12 to 0.13 LSB of bridge weight at tt on the drawn array, range about +/-2 LSB |
 
-The sizes of the two sides differ because MID_N carries 12 fF more wiring than MID_P in the drawn array (doc/layout.md).
+The sizes of the two sides differ because MID_N carries 14 fF more wiring than MID_P in the drawn array (doc/layout.md).
 
 ## Parasitics read back from the extraction
 
@@ -22,9 +22,9 @@ scripts/parasitics.py reads the extracted netlist of the drawn array (build/extr
 
 | Read back | Side P | Side N | First estimate |
 |---|---|---|---|
-| C_P1 | 127.5 fF | 139.7 fF | 15 fF |
+| C_P1 | 127.5 fF | 141.1 fF | 15 fF |
 | C_P2 | 12.9 fF | 12.7 fF | 2 fF |
-| C_P,LOW | 80.8 fF | 84.9 fF | 10 fF |
+| C_P,LOW | 81.0 fF | 86.5 fF | 10 fF |
 | C_PBL | 11.3 fF | 11.6 fF | none |
 | MIM units | 65 | 65 | 65 |
 
@@ -133,4 +133,12 @@ The `.ci/run` of commit deb4ee3 (and again that of 2174b10, in README.md) missed
 
 The extracted array gives each H unit a different share of wiring. Per unit, the fringe from TOP to the group's plates is 5.680 fF for bit 9, 5.710 fF for bit 8, 5.743 fF for bit 7 and 5.711 fF for bit 6, and the coupling from MID to the group's plates is 0.234, 0.173, 0.328 and 0.419 fF, which reaches TOP through C_BU at about an eighth. The units of bit 9 therefore weigh 0.06 to 0.08 fF less than those of bits 7 and 6, and eight of them less than the seven units and the lower part that code 511 holds: about -0.17 LSB of one side's weight at 511 and -0.08 LSB at 255, close to what the model shows. The random part (about 0.11 LSB sigma at code 511) takes the worst of 20 seeds past 0.5 LSB.
 
-Fix, not yet made: place the H units so that each has the same neighbours and the same length of MID wiring beside it (bit 6 sits at the centre beside the column of C_BU), and check the per-unit fringe and MID coupling of each group from the extraction. Until then the row model_dnl is listed in signoff/pending.
+Fix, not yet made: place the H units so that each has the same neighbours and the same length of MID wiring beside it (bit 6 sits at the centre beside the column of C_BU), and check the per-unit fringe and MID coupling of each group from the extraction. Once the VSS strip between the two sides took the coupling out of the calibration (next section), the worst of 20 seeds read 0.471 LSB at tt, 0.412 LSB at ss_cold and 0.412 LSB at ff_hot (`signoff sim signoff/ginkgo.toml model --corner tt --samples 20`, and ss_cold and ff_hot, in Verilator), so model_dnl is met again, by 0.03 LSB at tt. The systematic part at code 511 is still there, and the equal H units remain the fix that takes it out.
+
+### Coupling between the two sides spread the flips at ff_hot
+
+The sign-off run of search B's extra fine code (`.ci/run` of commit deb4ee3) spread side N's flips by 4 codes at ff_hot on seed 1 against 3. An instrumented copy of the bridge testbench at ff_hot without mismatch printed TOP of both sides 2 ns before each test edge and 0.3 ns before each decision of the nulls and the searches, one run at a time. Against the fine null, the other side's TOP stepped by +0.172 mV more at the test edge in search A and by -0.177 mV in search B, while its own codes were the same in all three (side P's calibration; +0.089 and -0.106 mV for side N's). The residue that the reset openings left on TOP differed far less: side P -0.034 mV in the null, -0.024 mV in search A and -0.092 mV in search B, side N +0.013, +0.003 and +0.082 mV. TOP had settled 20 ns before every decision, and leakage moved it by under 0.01 mV.
+
+So the side under test reached the other side's TOP through the drawn wiring. In search A its lower part and MID swing up, in search B down, while the other side floats at its null, so the coupling moves the comparator's input by opposite amounts in the two searches and spreads the two flips instead of cancelling. At ff_hot one C_C step is only 0.11 mV of TOP difference, so ±0.17 mV is about 1.5 steps each way. The extraction held 149 capacitors between nets of the two sides: 5.29 fF between LOWP and LOWN, whose columns faced each other 1.48 um apart over the array's height, 0.15 to 0.45 fF from each L plate net of side N to LOWP, 0.25 fF each from MIDN to LOWP and from LOWN to MIDP, and about 0.9 fF from MIDP to side N's bottom plates. With all 149 moved to VSS in a copy of the extracted netlist, the other side's steps equalled the null's, and the flips spread 2 codes (side P 18 and 19, side N 16 and 18).
+
+The fix is a VSS strip between the two LOW columns, drawn as a side of the dummy ring (doc/layout.md). The extraction now has no capacitance between a TOP, MID or LOW node of one side and one of the other (0 fF against the row cross_side_node_coupling, at most 0.1 fF, of signoff/cdac.toml), and 0.91 fF from MIDP to side N's bottom plates, whose effect drops out of the stored code. The bridge testbench at ff_hot with 5 seeds then spread the flips by 2 to 3 codes with bridge_error 0.082 to 0.113 LSB (0.159 LSB before) (`signoff sim signoff/ginkgo.toml bridge --corner ff_hot --samples 5`). The row calibration_flip_spread of that testbench shows the coupling coming back, and cross_side_node_coupling holds the drawing.
