@@ -36,6 +36,7 @@ model-build: build/model/model_bench
 # holds 160 MB of precompiled headers, and is removed so that the fault runs' copies of build/
 # stay small.
 build/model/model_bench build/model/agreement: build/model/%: rtl/ginkgo_ctrl.sv model/ginkgo_model.sv benches/model/%.sv
+build/model/model_bench: benches/model/transitions.sv
 	@mkdir -p build/model
 	@rm -f $@.sha256
 	$(VERILATOR) --binary --timing -Wno-fatal --build-jobs 3 --top-module $* \
@@ -72,7 +73,7 @@ comparator:
 model: layout model-build
 	$(SIGNOFF) sim signoff/ginkgo.toml model --corner tt --samples 2
 
-# Run the model testbench with the ramp at the noiseless balance, outside CI, on two mismatch
+# Run the model testbench with the transfer at the noiseless balance, outside CI, on two mismatch
 # seeds at one corner
 BALANCE_CORNER ?= tt
 

@@ -16,6 +16,11 @@ LEAST_MEAN_HITS = 16
 LEAST_SAMPLES = 64
 
 CODE_WORD = re.compile(r"^[+-]?\d+$")
+TRANSITION_LINE = re.compile(r"^transition\s+(\d+)\s+(\S+)(?:\s+(\S+))?$")
+COUNT_LINE = re.compile(r"^(conversions|contradictions)\s+(\d+)$")
+
+# a transition found to 1/64 LSB or finer moves a code's DNL by at most 1/64 LSB
+COARSEST_BRACKET_LSB = 1 / 64
 
 # how the worst of several records is picked, by figure
 WORST_BY = {
@@ -145,6 +150,121 @@ def dnl_from_ramp(codes, bits=10, least_mean_hits=LEAST_MEAN_HITS):
     )
 
 
+@dataclass(frozen=True)
+class TransferFigures:
+    """As RampFigures, from transitions. contradictions counts conversions that a monotonic transfer would not give."""
+    dnl: np.ndarray
+    inl: np.ndarray
+    dnl_lsb: float
+    inl_lsb: float
+    missing_codes: tuple
+    contradictions: int
+
+
+@dataclass(frozen=True)
+class TransitionRecord:
+    """levels[k] and brackets[k] hold transition k, from code k - 1 up to k, in volts; NaN at k = 0."""
+    levels: np.ndarray
+    brackets: np.ndarray
+    conversions: int
+    contradictions: int
+
+
+def read_transitions(path, bits=10):
+    """Transitions of a record written by the model testbench's transition search."""
+    top = 2 ** check_bits(bits) - 1
+    path = Path(path)
+    if not path.is_file():
+        raise LinearityError(f"{path} is missing")
+    levels = np.full(top + 1, np.nan)
+    brackets = np.full(top + 1, np.nan)
+    counts = {}
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise LinearityError(f"{path} cannot be read: {error.strerror}") from None
+
+    # parse every line
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+        if not text:
+            continue
+        where = f"{path}:{number}"
+        count = COUNT_LINE.match(text)
+        if count:
+            if count[1] in counts:
+                raise LinearityError(f"{where}: a second line '{count[1]}'")
+            counts[count[1]] = int(count[2])
+            continue
+        match = TRANSITION_LINE.match(text)
+        if not match:
+            raise LinearityError(f"{where}: '{text[:60]}' is not a transition or a count")
+        k = int(match[1])
+        if not 1 <= k <= top:
+            raise LinearityError(f"{where}: transition {k} is outside 1 to {top}")
+        if not np.isnan(levels[k]):
+            raise LinearityError(f"{where}: transition {k} is given twice")
+        if match[2] == "unresolved":
+            raise LinearityError(f"{where}: transition {k} lies outside the searched span")
+        try:
+            level = float(match[2])
+            bracket = float(match[3]) if match[3] is not None else math.nan
+        except ValueError:
+            raise LinearityError(f"{where}: '{text[:60]}' holds a word that is not a number") from None
+        if not (math.isfinite(level) and math.isfinite(bracket) and bracket >= 0):
+            raise LinearityError(f"{where}: transition {k} needs a finite level and bracket width")
+        levels[k] = level
+        brackets[k] = bracket
+
+    # check that nothing is missing
+    absent = [str(k) for k in range(1, top + 1) if np.isnan(levels[k])]
+    if absent:
+        shown = ", ".join(absent[:5]) + (" and more" if len(absent) > 5 else "")
+        raise LinearityError(f"{path} holds no transition {shown}")
+    for name in ("conversions", "contradictions"):
+        if name not in counts:
+            raise LinearityError(f"{path} holds no line '{name}'")
+    return TransitionRecord(levels, brackets, counts["conversions"], counts["contradictions"])
+
+
+def dnl_from_transitions(record, bits=10):
+    """DNL and end-point INL from the transitions of a static transfer, as dnl_from_ramp gives them.
+
+    The mean code width is taken between the first and the last transition. DNL of code k is the
+    distance from transition k to k + 1 over that width, less one, so it is NaN at the two end
+    codes, and a code whose two transitions coincide is missing. Every transition must be known to
+    COARSEST_BRACKET_LSB of that width or better.
+    """
+    top = 2 ** check_bits(bits) - 1
+    levels = np.asarray(record.levels, dtype=float)
+    if levels.shape != (top + 1,):
+        raise LinearityError(f"the record holds {levels.size} entries, not {top + 1}")
+    inner = levels[1:]
+    if not np.all(np.isfinite(inner)):
+        raise LinearityError("a transition is missing or not finite")
+    width = (inner[-1] - inner[0]) / (top - 1)
+    if not width > 0:
+        raise LinearityError("the last transition does not lie above the first")
+    coarsest = float(np.nanmax(record.brackets[1:])) / width
+    if coarsest > COARSEST_BRACKET_LSB:
+        raise LinearityError(f"a transition is known only to {coarsest:.3g} LSB, coarser than {COARSEST_BRACKET_LSB:.4g} LSB")
+
+    # normalise the widths and sum
+    dnl = np.full(top + 1, np.nan)
+    dnl[1:top] = np.diff(inner) / width - 1.0
+    inl = np.full(top + 1, np.nan)
+    inl[1:] = (inner - inner[0]) / width - np.arange(top)
+
+    return TransferFigures(
+        dnl=dnl,
+        inl=inl,
+        dnl_lsb=float(np.max(np.abs(dnl[1:top]))),
+        inl_lsb=float(np.max(np.abs(inl[1:]))),
+        missing_codes=tuple(int(code) for code in np.flatnonzero(np.diff(inner) <= 0) + 1),
+        contradictions=record.contradictions,
+    )
+
+
 def folded_bin(frequency_bin, samples):
     """Bin in 0 to samples/2 where a tone of frequency_bin lands after sampling."""
     remainder = frequency_bin % samples
@@ -256,8 +376,8 @@ def show(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["dnl", "sndr"])
-    parser.add_argument("file", help="code record, one integer code a line")
+    parser.add_argument("figure", choices=["dnl", "transfer", "sndr"])
+    parser.add_argument("file", help="code record, one integer code a line, or a transition record (transfer)")
     parser.add_argument("--bits", type=int, default=10)
     parser.add_argument("--cycles", type=int, help="input periods in the record (sndr)")
     parser.add_argument("--least-hits", type=float, default=LEAST_MEAN_HITS, help="fewest mean hits a code (dnl)")
@@ -265,6 +385,16 @@ def main(argv=None):
     try:
         if options.figure == "sndr" and options.cycles is None:
             raise LinearityError("sndr needs --cycles")
+        if options.figure == "transfer":
+            print(f"linearity: reading transitions from {options.file}")
+            transfer = dnl_from_transitions(read_transitions(options.file, options.bits), options.bits)
+            show({
+                "dnl_lsb": transfer.dnl_lsb,
+                "inl_lsb": transfer.inl_lsb,
+                "missing_codes": len(transfer.missing_codes),
+                "contradictions": transfer.contradictions,
+            })
+            return 0
         print(f"linearity: reading codes from {options.file}")
         codes = read_codes(options.file, options.bits)
         print(f"linearity: {codes.size} codes")

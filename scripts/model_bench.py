@@ -10,6 +10,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import linearity  # noqa: E402
@@ -24,7 +26,8 @@ BLOCK_DECKS = {
     "noise": ROOT / "benches" / "blocks" / "comparator_noise.sp",
     "lag": ROOT / "benches" / "bootstrap.sp",
 }
-SOURCES = [ROOT / "rtl" / "ginkgo_ctrl.sv", ROOT / "model" / "ginkgo_model.sv", MODEL_DECKS / "model_bench.sv"]
+SOURCES = [ROOT / "rtl" / "ginkgo_ctrl.sv", ROOT / "model" / "ginkgo_model.sv", MODEL_DECKS / "model_bench.sv",
+           MODEL_DECKS / "transitions.sv"]
 BINARY = ROOT / "build" / "model" / "model_bench"
 PARAMETERS = "model_parameters.txt"
 
@@ -39,8 +42,8 @@ LEVELS = tuple(round(0.2 * k, 1) for k in range(9))
 # lag read on the ramp at these levels; the 0 V point takes the 0.1 V reading
 LAG_LEVELS = ("0v1", "0v2", "0v4", "0v6", "0v8", "1v0", "1v2", "1v4", "1v6")
 
-# records of the model run
-RAMP_HITS = 16
+# records of the model run; each transition is found to 1/RESOLUTION LSB
+RESOLUTION = 128
 SINE_SAMPLES = 1024
 SINE_DBFS = -0.5
 FRAME_S = 14 / 14e6
@@ -417,18 +420,18 @@ def check_binary(binary=BINARY, sources=SOURCES):
     return binary
 
 
-def run_model(env, parameters, cycles, balance_ramp):
+def run_model(env, parameters, cycles, balance):
     binary = check_binary()
     folder = Path(env["dir"])
     path = write_parameters(folder, parameters)
     started = time.monotonic()
-    say(f"running the model: {RAMP_HITS} conversions a code in each ramp, {SINE_SAMPLES} samples of {cycles} cycles"
-        + (", and the balance ramp" if balance_ramp else ""))
+    say(f"running the model: transitions to 1/{RESOLUTION} LSB, {SINE_SAMPLES} samples of {cycles} cycles"
+        + (", and the transfer at the balance" if balance else ""))
     log = folder / "model.log"
     with open(log, "w") as stream:
-        done = subprocess.run([str(binary), f"+parameters={path}", f"+ramp_hits={RAMP_HITS}",
+        done = subprocess.run([str(binary), f"+parameters={path}", f"+resolution={RESOLUTION}",
                                f"+sine_samples={SINE_SAMPLES}", f"+sine_cycles={cycles}", f"+sine_dbfs={SINE_DBFS}",
-                               f"+balance_ramp={int(balance_ramp)}", f"+folder={folder}", "+verilator+quiet"],
+                               f"+balance_transfer={int(balance)}", f"+folder={folder}", "+verilator+quiet"],
                               stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     sys.stdout.write(text)
@@ -437,10 +440,15 @@ def run_model(env, parameters, cycles, balance_ramp):
     return figures_of(text, "model")
 
 
+def worst_code(transfer):
+    """Code of the largest DNL magnitude."""
+    return int(np.nanargmax(np.abs(transfer.dnl)))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--balance-ramp", action="store_true",
-                        help="also convert a ramp with C_C held at the codes nearest the noiseless balance")
+    parser.add_argument("--balance", action="store_true",
+                        help="also find the transfer with C_C held at the codes nearest the noiseless balance")
     arguments = parser.parse_args()
     started = time.monotonic()
     try:
@@ -467,28 +475,31 @@ def main():
         # Run the model through the controller
         cycles = linearity.coherent_cycles(SINE_SAMPLES, 1 / FRAME_S, 0.4999 / FRAME_S)
         parameters = parameter_file(env, caps, fine, curves, offset_mv * 1e-3, noise_uv * 1e-6)
-        found = run_model(env, parameters, cycles, arguments.balance_ramp)
+        found = run_model(env, parameters, cycles, arguments.balance)
         for name in ("cal_err", "shorted_resets", "floating_cc_changes"):
             if need(found, name, "model") != 0:
                 say(f"warning: {name} = {found[name]:g}")
 
         # Measure the records
         folder = Path(env["dir"])
-        calibrated = linearity.dnl_from_ramp(linearity.read_codes(folder / "ramp.txt"), least_mean_hits=RAMP_HITS)
-        uncalibrated = linearity.dnl_from_ramp(linearity.read_codes(folder / "ramp_uncalibrated.txt"),
-                                               least_mean_hits=RAMP_HITS)
+        calibrated = linearity.dnl_from_transitions(linearity.read_transitions(folder / "transitions.txt"))
+        uncalibrated = linearity.dnl_from_transitions(linearity.read_transitions(folder / "transitions_uncalibrated.txt"))
         spectrum = linearity.sndr_from_codes(linearity.read_codes(folder / "sine.txt"), cycles)
         bits = linearity.enob(spectrum.sndr_db)
+        for name, transfer in (("calibrated", calibrated), ("uncalibrated", uncalibrated)):
+            if transfer.contradictions:
+                say(f"warning: the {name} transfer is not monotonic ({transfer.contradictions} conversions)")
         print(f"dnl_lsb = {calibrated.dnl_lsb:.4f}")
         print(f"inl_lsb = {calibrated.inl_lsb:.4f}")
-        if arguments.balance_ramp:
-            at_balance = linearity.dnl_from_ramp(linearity.read_codes(folder / "ramp_balance.txt"),
-                                                 least_mean_hits=RAMP_HITS)
+        print(f"worst_code = {worst_code(calibrated)}")
+        if arguments.balance:
+            at_balance = linearity.dnl_from_transitions(linearity.read_transitions(folder / "transitions_balance.txt"))
             print(f"dnl_balance_lsb = {at_balance.dnl_lsb:.4f}")
             print(f"calibration_loss_lsb = {calibrated.dnl_lsb - at_balance.dnl_lsb:.4f}")
         print(f"dnl_uncal_lsb = {uncalibrated.dnl_lsb:.4f}")
         print(f"inl_uncal_lsb = {uncalibrated.inl_lsb:.4f}")
         print(f"missing_codes = {len(calibrated.missing_codes)}")
+        print(f"nonmonotonic_conversions = {calibrated.contradictions + uncalibrated.contradictions}")
         print(f"sndr_db = {spectrum.sndr_db:.3f}")
         print(f"enob_bits = {bits:.3f}")
         print(f"signal_dbfs = {spectrum.signal_dbfs:.3f}")

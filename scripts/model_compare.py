@@ -17,7 +17,8 @@ MODEL = ROOT / "model" / "ginkgo_model.sv"
 CONTROLLER = ROOT / "rtl" / "ginkgo_ctrl.sv"
 AGREEMENT = ROOT / "benches" / "model" / "agreement.sv"
 AGREEMENT_BINARY = ROOT / "build" / "model" / "agreement"
-RECORDS = ("ramp.txt", "sine.txt", "ramp_balance.txt", "ramp_uncalibrated.txt")
+RECORDS = ("transitions.txt", "sine.txt", "transitions_balance.txt", "transitions_uncalibrated.txt")
+TRANSITIONS = ROOT / "benches" / "model" / "transitions.sv"
 
 # the agreement testbench's five inputs, as set in its deck
 LEVELS = (-1.13, -0.41, 0.2, 0.67, 1.29)
@@ -29,9 +30,10 @@ def say(text):
     print(f"model_compare: {text}", flush=True)
 
 
-def icarus_build(top, folder):
+def icarus_build(top, folder, extra=()):
     binary = folder / f"{top.stem}.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), str(CONTROLLER), str(MODEL), str(top)],
+    sources = [str(CONTROLLER), str(MODEL), str(top)] + [str(path) for path in extra]
+    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary)] + sources,
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise model_bench.BenchError(f"iverilog failed: {done.stdout}{done.stderr}".strip())
@@ -86,15 +88,15 @@ def main():
         # Check the Verilator builds and compile the Icarus ones
         verilator_model = model_bench.check_binary()
         verilator_agreement = model_bench.check_binary(AGREEMENT_BINARY, [CONTROLLER, MODEL, AGREEMENT])
-        icarus_model = icarus_build(model_bench.MODEL_DECKS / "model_bench.sv", out)
+        icarus_model = icarus_build(model_bench.MODEL_DECKS / "model_bench.sv", out, [TRANSITIONS])
         icarus_agreement = icarus_build(AGREEMENT, out)
 
-        # Run the model testbench with every record, the balance ramp included
+        # Run the model testbench with every record, the transfer at the balance included
         cycles = model_bench.linearity.coherent_cycles(model_bench.SINE_SAMPLES, 1 / model_bench.FRAME_S,
                                                        0.4999 / model_bench.FRAME_S)
-        plusargs = [f"+parameters={arguments.parameters.resolve()}", f"+ramp_hits={model_bench.RAMP_HITS}",
+        plusargs = [f"+parameters={arguments.parameters.resolve()}", f"+resolution={model_bench.RESOLUTION}",
                     f"+sine_samples={model_bench.SINE_SAMPLES}", f"+sine_cycles={cycles}",
-                    f"+sine_dbfs={model_bench.SINE_DBFS}", "+balance_ramp=1"]
+                    f"+sine_dbfs={model_bench.SINE_DBFS}", "+balance_transfer=1"]
         say("comparing: the model testbench in Icarus and in Verilator, two runs at once")
         slow = start(icarus_model + plusargs + [f"+folder={out / 'icarus'}"], out / "icarus", "model")
         fast = start([str(verilator_model)] + plusargs + [f"+folder={out / 'verilator'}", "+verilator+quiet"],
@@ -117,8 +119,8 @@ def main():
             second = (out / "verilator" / name).read_text()
             same = first == second
             failed += not same
-            codes = len(first.split())
-            say(f"{name}: {codes} codes, {'the same' if same else 'DIFFERENT'}")
+            lines = len(first.splitlines())
+            say(f"{name}: {lines} lines, {'the same' if same else 'DIFFERENT'}")
         for what, first, second in (("model testbench", icarus_text, verilator_text),
                                     ("agreement without noise", icarus_calibration, verilator_calibration)):
             moved = differences(figures(first), figures(second))

@@ -15,7 +15,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import linearity  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RAMP_LINE = re.compile(r"^model_bench: ramp\.txt rises (\S+) mV a conversion from (\S+) V$", re.M)
 SINE_LINE = re.compile(r"^model_bench: sine of (\d+) cycles in (\d+) samples", re.M)
 
 
@@ -51,8 +50,9 @@ def main():
     log = (folder / "command.log").read_text(errors="replace")
 
     # Plot the DNL of the worst seed, calibrated and with C_C held at 16
-    calibrated = linearity.dnl_from_ramp(linearity.read_codes(folder / "ramp.txt"))
-    uncalibrated = linearity.dnl_from_ramp(linearity.read_codes(folder / "ramp_uncalibrated.txt"))
+    found = linearity.read_transitions(folder / "transitions.txt")
+    calibrated = linearity.dnl_from_transitions(found)
+    uncalibrated = linearity.dnl_from_transitions(linearity.read_transitions(folder / "transitions_uncalibrated.txt"))
     codes = numpy.arange(1024)
     figure, axis = pyplot.subplots(figsize=(6.4, 3.2), dpi=100)
     axis.plot(codes, uncalibrated.dnl, color="0.7", linewidth=0.6, label=f"C_C at 16, {uncalibrated.dnl_lsb:.2f} LSB")
@@ -90,15 +90,9 @@ def main():
     figure.savefig(out / "model_spectrum.png")
     print(f"plots: wrote {out / 'model_spectrum.png'}")
 
-    # Plot the transfer from the calibrated ramp
-    match = RAMP_LINE.search(log)
-    if not match:
-        sys.exit("plots: the run log gives no rate of the ramp")
-    step, first = float(match[1]) * 1e-3, float(match[2])
-    ramp = linearity.read_codes(folder / "ramp.txt")
-    inputs = first + step * (numpy.arange(len(ramp)) + 2)
+    # Plot the calibrated transfer from its transitions
     figure, axis = pyplot.subplots(figsize=(6.4, 3.2), dpi=100)
-    axis.plot(inputs, ramp, linewidth=0.8)
+    axis.step(found.levels[1:], codes[1:], where="post", linewidth=0.8)
     axis.set_xlabel("VINP - VINN (V)")
     axis.set_ylabel("DOUT")
     axis.set_title(f"Model transfer, {label}", fontsize=10)

@@ -1,4 +1,4 @@
-// Model testbench: calibration, ramps and a sine through the controller
+// Model testbench: calibration, transfers and a sine through the controller
 
 `timescale 1ns/1ps
 
@@ -9,11 +9,11 @@ module model_bench;
   localparam real PI = 3.14159265358979;
 
   // Records, from plusargs
-  int ramp_hits = 32;
+  int resolution = 128;
   int sine_samples = 1024;
   int sine_cycles = 509;
   real sine_dbfs = -0.5;
-  int balance_ramp = 0;
+  int balance_transfer = 0;
   string folder = ".";
 
   logic clk = 1'b0, rst_n = 1'b0;
@@ -32,23 +32,20 @@ module model_bench;
 
   ginkgo_ctrl ctrl (.*);
   ginkgo_model model (.*);
+  transitions search ();
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // Differential input: a ramp or a sine from a start time
-  typedef enum {HOLD, RAMP, SINE} shape_t;
+  // Differential input: a level or a sine from a start time
+  typedef enum {HOLD, SINE} shape_t;
   shape_t shape = HOLD;
-  real start_time = 0.0, level = 0.0, rate = 0.0, amplitude = 0.0, frequency = 0.0;
+  real start_time = 0.0, level = 0.0, amplitude = 0.0, frequency = 0.0;
 
   // Move the input only while it is sampled, the model reads it then
   always @(posedge clk) if (sample) begin
     real t, difference, slope;
     t = ($realtime - start_time) * 1e-9;
     case (shape)
-      RAMP: begin
-        difference = level + rate * t;
-        slope = rate;
-      end
       SINE: begin
         difference = amplitude * $sin(2 * PI * frequency * t);
         slope = amplitude * 2 * PI * frequency * $cos(2 * PI * frequency * t);
@@ -88,22 +85,29 @@ module model_bench;
     do @(posedge clk); while (!drdy);
   endtask
 
-  // Ramp over the whole range with a set number of conversions a code
-  task automatic run_ramp(input string name);
-    int count;
-    real span;
+  // Find every transition of the static transfer to 1/resolution LSB. DRDY brings the code of the
+  // level set at the DRDY before it, so each conversion's level is set as the last code comes out.
+  task automatic run_transitions(input string name);
+    real span, lsb, level_set, next_level;
+    bit finished, first;
+    lsb = 2 * model.vref / 1024;
     span = 2 * model.vref * 1.02;
-    count = $rtoi(1024 * 1.02 * (ramp_hits + 1));
-    frame_start();
-    shape = RAMP;
-    level = -span / 2;
-    rate = span / (count * FRAME * 1e-9);
-    start_time = $realtime;
-    $display("model_bench: %s rises %.4f mV a conversion from %.4f V", name, 1e3 * span / count, -span / 2);
-    @(posedge clk);
-    frame_start();
-    record(name, count - 2);
+    search.start(-span / 2, span / 2, lsb, lsb / resolution);
     shape = HOLD;
+    first = 1'b1;
+    finished = 1'b0;
+    level_set = 0.0;
+    while (!finished) begin
+      frame_start();
+      if (!first) search.report(level_set, int'(dout));
+      first = 1'b0;
+      search.next(next_level, finished);
+      level = next_level;
+      level_set = next_level;
+    end
+    search.write({folder, "/", name});
+    $display("model_bench: %s holds the transitions to 1/%0d LSB from %0d conversions, %0d contradicting a monotonic transfer",
+             name, resolution, search.conversions, search.contradictions);
     level = 0.0;
   endtask
 
@@ -155,12 +159,12 @@ module model_bench;
 
   initial begin
     real balance_p, balance_n, error_p, error_n;
-    void'($value$plusargs("ramp_hits=%d", ramp_hits));
+    void'($value$plusargs("resolution=%d", resolution));
     void'($value$plusargs("sine_samples=%d", sine_samples));
     void'($value$plusargs("sine_cycles=%d", sine_cycles));
     void'($value$plusargs("sine_dbfs=%f", sine_dbfs));
     void'($value$plusargs("folder=%s", folder));
-    void'($value$plusargs("balance_ramp=%d", balance_ramp));
+    void'($value$plusargs("balance_transfer=%d", balance_transfer));
 
     // Reset, then calibrate with noise on every decision
     set_noise(1);
@@ -198,10 +202,10 @@ module model_bench;
     $display("stored_error_p_lsb = %.4f", error_p);
     $display("stored_error_n_lsb = %.4f", error_n);
 
-    // Ramp the static transfer without noise; the calibration before it had noise on every decision
-    $display("model_bench: ramp of %0d conversions a code, without noise", ramp_hits);
+    // Find the static transfer without noise; the calibration before it had noise on every decision
+    $display("model_bench: transitions to 1/%0d LSB, without noise", resolution);
     set_noise(0);
-    run_ramp("ramp.txt");
+    run_transitions("transitions.txt");
 
     // Convert a sine with kT/C and comparator noise
     $display("model_bench: sine of %0d cycles in %0d samples at %.1f dBFS, with noise", sine_cycles, sine_samples, sine_dbfs);
@@ -209,28 +213,28 @@ module model_bench;
     run_sine("sine.txt");
     set_noise(0);
 
-    // Ramp with C_C held at the code nearest the noiseless balance, the calibration's ideal.
+    // Transfer with C_C held at the code nearest the noiseless balance, the calibration's ideal.
     // It feeds no row, so it runs only when asked for, outside CI.
-    if (balance_ramp != 0) begin
+    if (balance_transfer != 0) begin
       frame_start();
       @(negedge clk);
       model.given_cc[0] = 5'($rtoi(balance_p + 0.5));
       model.given_cc[1] = 5'($rtoi(balance_n + 0.5));
       model.hold_cc_given = 1;
-      $display("model_bench: ramp with C_C held at %0d and %0d, the codes nearest the balance, without noise",
+      $display("model_bench: transitions with C_C held at %0d and %0d, the codes nearest the balance, without noise",
                model.given_cc[0], model.given_cc[1]);
-      run_ramp("ramp_balance.txt");
+      run_transitions("transitions_balance.txt");
       frame_start();
       @(negedge clk);
       model.hold_cc_given = 0;
     end
 
-    // Ramp with C_C held at mid-scale, the DAC as drawn
+    // Transfer with C_C held at mid-scale, the DAC as drawn
     frame_start();
     @(negedge clk);
     model.hold_cc_mid = 1;
-    $display("model_bench: ramp with C_C held at 16, without noise");
-    run_ramp("ramp_uncalibrated.txt");
+    $display("model_bench: transitions with C_C held at 16, without noise");
+    run_transitions("transitions_uncalibrated.txt");
 
     $display("decisions = %0d", model.decisions);
     $display("solves = %0d", model.solves);

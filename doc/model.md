@@ -36,16 +36,19 @@ scripts/model_bench.py is the command testbench `model` of signoff/ginkgo.toml. 
 5. benches/bootstrap.sp gives the tracking lag at nine input levels.
 6. The script writes these values into model_parameters.txt in the run's folder and runs build/model/model_bench, the Verilator build of the model with the controller and benches/model/model_bench.sv, with `+parameters=` naming that file.
 
-The model testbench releases RST_N and calibrates with noise on every decision. It then converts a ramp over the whole range without noise, with at least 16 conversions a code, so the calibrated DNL is the static transfer that the noisy calibration leaves. Next it converts a coherent sine of 1024 samples with 511 cycles (499 kHz) at -0.5 dBFS with kT/C and comparator noise, and last a ramp with C_C held at code 16 for the uncalibrated DNL. A ramp with C_C held on each side at the code nearest its noiseless balance, the calibration's ideal, runs before the last ramp only outside CI (DNL at the noiseless balance, below). scripts/linearity.py computes the DNL by code density and the SNDR from the spectrum, and tests/test_linearity.py holds its known-answer tests.
+The model testbench releases RST_N and calibrates with noise on every decision. It then finds every transition of the static transfer without noise, so the calibrated DNL is that of the transfer that the noisy calibration leaves. Next it converts a coherent sine of 1024 samples with 511 cycles (499 kHz) at -0.5 dBFS with kT/C and comparator noise, and last it finds the transfer again with C_C held at code 16 for the uncalibrated DNL. The transfer with C_C held on each side at the code nearest its noiseless balance, the calibration's ideal, is found before the last one only outside CI (DNL at the noiseless balance, below).
+
+The transitions are found by benches/model/transitions.sv. It converts DC levels 1 LSB apart over 1.02 times the range, which brackets every transition between two levels, and then halves each bracket until it is 1/128 LSB wide. Every conversion narrows all the brackets that it cuts, so a transfer takes about 8,700 conversions, half of what the ramp of 17 conversions a code took before, and no DNL figure falls on a grid coarser than 1/128 LSB. A level is set as DRDY brings the code of the level before it, so the search loses no frame. A conversion that contradicts a monotonic transfer is counted (nonmonotonic_conversions), and a transition that lies outside the searched span is marked and fails the run. scripts/linearity.py takes the DNL and the end-point INL from the transitions, with the mean code width between the first and the last, as it takes them by code density from a ramp. It refuses a record with a transition missing, given twice, unresolved, garbled or known to worse than 1/64 LSB. tests/test_bisect.py runs the search in Icarus on set transfers (random transitions read back to 1/128 LSB, one code twice as wide, two codes swapped, a transfer wider than the span) and feeds the reader garbled records, and tests/test_linearity.py holds the known-answer tests of the SNDR.
 
 | Figure | Meaning |
 |---|---|
 | trim_p, fine_p, flip_a_p, flip_b_p, stored_p (and N), cal_err | The codes that the calibration found, as the controller holds them |
 | flip_spread_codes | The largest difference between the two flips of a side |
-| dnl_lsb, inl_lsb | Largest DNL and end-point INL after calibration, every code |
+| dnl_lsb, inl_lsb, worst_code | Largest DNL and end-point INL after calibration, every code, and the code of the largest DNL |
 | dnl_balance_lsb | The same with C_C held at the codes nearest the noiseless balance, printed only by `make model-balance` |
 | calibration_loss_lsb | dnl_lsb less dnl_balance_lsb, what the calibration's own error costs, printed only by `make model-balance` |
 | dnl_uncal_lsb, inl_uncal_lsb | The same with C_C held at 16 |
+| missing_codes, nonmonotonic_conversions | Codes of zero width after calibration, and the conversions of both transfers that a monotonic transfer would not give |
 | sndr_db, enob_bits, spur_dbc | Near-Nyquist sine with noise |
 | balance_p, balance_n | The fractional code where the weight error of bits 5 to 0 against bit 6 in the conversion's condition crosses zero, without noise |
 | stored_error_p_steps, stored_error_p_lsb (and N), stored_code_error_steps | The stored code less the balance, in C_C steps, the weight error left at the stored code, and the larger distance of the two sides (row model_stored_code_error) |
@@ -53,13 +56,13 @@ The model testbench releases RST_N and calibrates with noise on every decision. 
 
 ### Building the model
 
-`make model-build` compiles rtl/ginkgo_ctrl.sv, model/ginkgo_model.sv and benches/model/model_bench.sv with Verilator 5.046 into build/model/model_bench, in about 20 s on three jobs. `make test`, `make model` and `make model-balance` build it first, and make builds it again whenever one of the three sources changes. The build takes the controller as it is at that moment. build/model/model_bench.sha256 lists the sources of the build, and the model testbench stops with an error when the binary is missing or was built from other sources, so after you change the controller, run make before `signoff`.
+`make model-build` compiles rtl/ginkgo_ctrl.sv, model/ginkgo_model.sv, benches/model/model_bench.sv and benches/model/transitions.sv with Verilator 5.046 into build/model/model_bench, in about 20 s on three jobs. `make test`, `make model` and `make model-balance` build it first, and make builds it again whenever one of the four sources changes. The build takes the controller as it is at that moment. build/model/model_bench.sha256 lists the sources of the build, and the model testbench stops with an error when the binary is missing or was built from other sources, so after you change the controller, run make before `signoff`.
 
 The parameters of a corner and seed are read at run time. The parameter file has one value a line, as NAME I J K VALUE with the unused indices 0 (for example `unit_c 0 1 2 1.299270000e-13` is unit 2 of group H8 on side P, in farads). The model stops with an error on a name or index that it does not know, on a line that does not read, or on a file that it cannot open, and the scripts check that it read as many values as they wrote. Without `+parameters=` the model keeps its design values, as in the logic testbench.
 
 ### Icarus against Verilator
 
-`make model-compare` runs the model testbench, balance ramp included, in Icarus and in Verilator on one parameter file, and the agreement testbench's model on its five inputs without comparator noise, and compares every record and every printed figure. It takes the parameter file of the tt run without mismatch from the last `make model`, and `make model-compare COMPARE_PARAMETERS=FILE` takes another. It fails when any record or figure differs.
+`make model-compare` runs the model testbench, the transfer at the balance included, in Icarus and in Verilator on one parameter file, and the agreement testbench's model on its five inputs without comparator noise, and compares every record and every printed figure. It takes the parameter file of the tt run without mismatch from the last `make model`, and `make model-compare COMPARE_PARAMETERS=FILE` takes another. It fails when any record or figure differs.
 
 At commit 97ef939 on 2026-12-25, on the parameters of `make model` at the same commit, the two simulators gave the same codes and figures throughout.
 
