@@ -39,10 +39,16 @@ STRAP_PITCH = STRAP_WIDTH + SHIELD_WIDTH + 2 * 300
 FINGER = 600             # half height of the top-plate finger to a bridge
 MAX_GROWTH = 3000        # a bridge may exceed a unit by this much, taken from its VSS neighbour
 
-# lane order: TOP columns near the centre keep lanes on their own pair's side, the outer ones by the ring
-LANES_INNER = [0, 1, 2, 3, 4, 5, 6, 7, 12, 13, 14]
+# lane order of MID and LOW columns, and the lanes of a TOP column that the spine leaves free
 LANES_MIDDLE = [4, 5, 6, 7, 3, 2, 1, 0, 12, 13, 14]
-LANES_OUTER = [12, 13, 14, 7, 6, 5, 4, 3, 2, 1, 0]
+LANES_TOP = [0, 1, 2, 3, 4, 5, 6, 7, 12, 13, 14]
+
+# H lanes of a TOP column, side by side up to lane 7 beside the spine, with a lane of the
+# whole height at either end. Each group's lanes cross five row gaps a unit: H9 and H8 run
+# the whole height, the two H7 lanes start at rows r and -r, and the H6 lane rises to the centre row.
+PACK = ["H9", "H9", "H8", "H7", "H6"]
+PACK_END = 7
+WHOLE_HEIGHT = ("H9", "H8")
 
 # C_C block, measured from the TOP side of its column
 CC_PITCH_X = 3225        # sub-columns over the whole column, for the widest channels between them
@@ -65,13 +71,16 @@ CHANNEL_OUT = ["C4.2", "MID"]                        # beside the LOW column
 TRUNK_TRIM = {"C4.0": 20, "C4.2": 20, "C3": -100, "C2": 120, "C1": 20, "C0": 75}
 
 # side P plan: column as twice its offset from the centre in pitches, row from the centre
+# C_S takes the two TOP slots beside the MID dummies of the C_C column. Of the four H pairs
+# beside the C_C block, two are H9, one H8 and one H7, so that MID reaches the groups in
+# proportion at the transitions of bits 9 and 8.
 PLAN_P = {
-    "H9": [(1, 1), (-1, -1), (1, -1), (-1, 1), (1, 4), (-1, -4), (1, -4), (-1, 4)],
-    "H8": [(1, 2), (-1, -2), (1, -3), (-1, 3)],
+    "H9": [(1, 1), (-1, -1), (1, 4), (-1, -4), (1, -2), (-1, 2), (1, -3), (-1, 3)],
+    "H8": [(1, 2), (-1, -2), (1, -4), (-1, 4)],
     "H7": [(1, 3), (-1, -3)],
-    "H6": [(-1, 0)],
-    "SA": [(1, -2)],
-    "SB": [(-1, 2)],
+    "H6": [(1, -1)],
+    "SA": [(-1, 0)],
+    "SB": [(-1, 1)],
     "BU": [(3, 0)],
     "M5": [(-3, 2), (3, -2), (-3, 3), (3, -3)],
     "M4": [(-3, 4), (3, -4)],
@@ -224,7 +233,8 @@ def place(array):
             sys.exit(f"error: side {side} has units that the plan leaves out")
 
         # fill free slots with dummies, shorted to the column while no lane runs below, else to VSS;
-        # the C_C column shorts them all, so that no VSS lane crosses the C_C block
+        # the C_C column shorts them all, so that no VSS lane crosses the C_C block, and the other
+        # MID columns take VSS, so that no MID plate faces an H unit
         slack = [(flip(c), r) for c, r in SLACK_P]
         taken = {(item["column"], item["row"]) for item in array.items} | {(column, row) for row in CC_ROWS}
         for column in sorted(flip(c) for c in (-5, -3, -1, 1, 3, 5)):
@@ -247,7 +257,7 @@ def place(array):
                     lane_below |= any(i["kind"] == "unit" and (i["column"], i["row"]) == (column, row) for i in array.items)
                 elif column == flip(CC_COLUMN_P):
                     array.add("shorted", array.slot(column, row), column, row, net, net)
-                elif lane_below:
+                elif lane_below or SECTION[abs(column)] == "MID":
                     array.add("vss", array.slot(column, row), column, row, "VSS", "VSS")
                 else:
                     array.add("shorted", array.slot(column, row), column, row, net, net)
@@ -359,6 +369,48 @@ def cc_jogs(array, column, nets, units, free, used):
     return jogs, lanes
 
 
+def top_line_y(array):
+    """Middle of the met2 VSS line under the tabs of the top dummies."""
+    return array.slot(0, 4)[3] + GAP_Y - MARGIN - VIA // 2
+
+
+def pack_lanes(array, column, needs):
+    """H lanes of a TOP column side by side, between its C_S or VSS lanes, which run its whole height."""
+    line_y = top_line_y(array)
+    reach = line_y - 150 - 140          # 0.14 um below the VSS line
+    groups = {key[2]: key for key in needs if key[2].startswith("H")}
+    ends = [key for key in needs if key[2] not in groups]
+    if len(ends) > 2 or set(groups) - set(PACK):
+        sys.exit(f"error: column {column / 2:+} holds nets that the lane pack leaves out")
+    while len(ends) < 2:
+        ends.insert(0, (column, "VSS", f"VSS.{len(ends)}"))
+    order = [ends[0]] + [groups[bit] for bit in PACK if bit in groups] + [ends[1]]
+
+    packed = {}
+    for index, key in enumerate(order):
+        position = PACK_END - len(order) + 1 + index
+        x = array.span(column, 250 + position * LANE_PITCH, 250 + position * LANE_PITCH)[0]
+        entry = needs.get(key, dict(items=[], low=-10**9, high=10**9))
+        if not entry["low"] <= x <= entry["high"]:
+            sys.exit(f"error: lane {position} of column {column / 2:+} misses the units of {key[1]}")
+        lane = dict(x=x, items=entry["items"], port=False, position=position)
+        bit = key[2]
+        if key[1] == "VSS":
+            lane["top"] = line_y
+        elif bit not in groups or bit in WHOLE_HEIGHT:
+            lane["top"] = reach
+        else:
+            # fill the position above a shorter lane with VSS up to the top line, so that its neighbours keep theirs
+            natural = max(tab_y(item["box"]) + 250 for item in entry["items"])
+            lane["top"] = max(natural, tab_y(array.slot(column, 0)) + 250) if bit == "H6" else natural
+            lane["filler"] = lane["top"] + 140
+        tag = bit if (column, key[1], bit) not in packed else f"{bit}.{position}"
+        packed[(column, key[1], tag)] = lane
+    for key in order:
+        needs.pop(key, None)
+    return packed
+
+
 def assign_lanes(array):
     lanes, routes, free_lanes = {}, {}, {}
     for column in range(-11, 12, 2):
@@ -373,9 +425,13 @@ def assign_lanes(array):
                 entry["low"] = max(entry["low"], item["box"][0] + 45)
                 entry["high"] = min(entry["high"], item["box"][2] - 45)
 
-        # give the most constrained net its lane first
-        order = LANES_INNER if abs(column) == 1 else LANES_OUTER if abs(column) == 11 else LANES_MIDDLE
-        free = list(order)
+        # pack the H lanes of a TOP column, then give the most constrained net its lane first
+        free = list(LANES_MIDDLE)
+        if SECTION[abs(column)] == "TOP":
+            packed = pack_lanes(array, column, needs)
+            lanes.update(packed)
+            used = {lane["position"] for lane in packed.values()}
+            free = [i for i in LANES_TOP if i not in used]
         for key, entry in sorted(needs.items(), key=lambda pair: pair[1]["high"] - pair[1]["low"]):
             positions = [(i, array.span(column, 250 + i * LANE_PITCH, 250 + i * LANE_PITCH)[0]) for i in free]
             choice = next(((i, x) for i, x in positions if entry["low"] <= x <= entry["high"]), None)
@@ -583,7 +639,7 @@ def draw(array, ports):
     drawing.rect(MET4, side_left + PAD_INSET, ring_bottom, side_right + SIDE_WIDTH - PAD_INSET, bottom_top - PAD_INSET)
 
     # draw the top dummies, tied through a met2 line under their tabs
-    line_y = top_bottom - MARGIN - VIA // 2
+    line_y = top_line_y(array)
     drawing.rect(MET2, side_left, line_y - 150, side_right + SIDE_WIDTH, line_y + 150)
     for x0 in (side_left, side_right):
         drawing.cut(VIA2, x0 + SIDE_WIDTH // 2, line_y)
@@ -653,6 +709,9 @@ def draw(array, ports):
         x0, x1 = array.spine(column)
         pads = [i["box"][1] - TAB + 45 for i in array.items if i["column"] == column and i["kind"] in ("unit", "shorted")]
         bridge = next((i for i in array.items if i["column"] == column and i["kind"] == "bridge"), None)
+        if SECTION[abs(column)] == "TOP":
+            # carry the spine over the gap below the lowest unit as over every other gap, 0.4 um clear of the ring
+            pads.append(bottom_top + 50)
         if bridge is None:
             drawing.rect(MET4, x0, min(pads), x1, strap_top)
         else:
@@ -684,6 +743,8 @@ def draw(array, ports):
         else:
             bottom = rung_y[net]
         drawing.rect(MET2, x - LANE_WIDTH // 2, bottom, x + LANE_WIDTH // 2, top)
+        if "filler" in lane:
+            drawing.rect(MET2, x - LANE_WIDTH // 2, lane["filler"], x + LANE_WIDTH // 2, line_y)
         if net in rung_y:
             landing(drawing, VIA1, x, rung_y[net])
     for net, y in rung_y.items():

@@ -21,8 +21,8 @@ CC_UNIT_FF = CC_STEP_FF + CC_SWITCH_OFF_FF - CC_SWITCH_ON_FF
 # C_P1 is all that MID sees but TOP and the units, C_P2 runs beside C_BU, C_P,LOW is
 # all that LOW sees but MID and the units, C_PBL runs beside C_BL.
 READ_BACK = {
-    "P": {"c_p1": 127.6, "c_p2": 13.0, "c_plow": 80.8, "c_pbl": 11.3},
-    "N": {"c_p1": 139.7, "c_p2": 12.8, "c_plow": 84.9, "c_pbl": 11.6},
+    "P": {"c_p1": 128.9, "c_p2": 11.8, "c_plow": 82.1, "c_pbl": 10.1},
+    "N": {"c_p1": 142.3, "c_p2": 12.0, "c_plow": 88.0, "c_pbl": 10.0},
 }
 
 # junction loads of the reset switches on MID and LOW, used only to size the bridges
@@ -34,8 +34,8 @@ LOW_SWITCH_FF = 4.0
 # M unit in the bit weights of benches/blocks/cdac.sp. Part of C_P1 and C_P,LOW is the
 # fringe of the units' own plates, which moves with them, so the formulas alone overshoot.
 TRIM = {
-    "P": {"upper": -0.7, "lower": -7.7},
-    "N": {"upper": -0.5, "lower": -7.7},
+    "P": {"upper": -0.7, "lower": -6.7},
+    "N": {"upper": -0.5, "lower": -6.7},
 }
 
 

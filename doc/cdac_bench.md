@@ -1,6 +1,6 @@
 # Drawn DAC array benches
 
-The drawn DAC array holds both sides, their bridges and C_C in one common-centroid layout. Its configuration signoff/cdac.toml simulates the extracted array on one bench, `cdac`, which measures the step of the upper bridge's weight between adjacent C_C codes and reads C_P1, C_P2 and the unit count back from the extraction.
+The drawn DAC array holds both sides, their bridges and C_C in one common-centroid layout. Its configuration signoff/cdac.toml simulates the extracted array on two benches. `cdac` measures the step of the upper bridge's weight between adjacent C_C codes and reads C_P1, C_P2 and the unit count back from the extraction. `hgroups` measures the weights of the H groups against their unit counts.
 
 ## C_C step bench
 
@@ -89,3 +89,34 @@ The drawn array as it now stands gives these figures at every corner, since the 
 | MIM units | 65 | 65 |
 
 mim_units is 130. About 42 fF of C_P1 runs to the M bottom plates, the capacitance that the extraction adds between the plates of every unit (about 5.7 fF a unit). The shields of the C_C trunks add about 30 fF to C_P1 against the first drawing (95.4 and 109.2 fF). Side N carries about 14 fF more, mostly on its longer MID strap (doc/layout.md).
+
+## H group bench
+
+scripts/hgroups.py is a command bench like the C_C step bench, and writes one ngspice deck a corner in the run folder. It holds each side in its state after sampling, steps the bottom plates of H9, H8, H7 and H6 up by VREF and back one group at a time, and reads the step of TOP.
+
+| Node | Held at | Through |
+|---|---|---|
+| H9, H8, H7, H6 | 0 V, stepping to VREF in turn | 100 ohm each |
+| SA and SB | VREF and VSS | 100 ohm each |
+| M, L and the dummy | the held pattern: side P M 011, L 111, dummy 1; side N M 100, L 000, dummy 0 | 100 ohm each |
+| C_C lines | code 16 through the real switches | 100 ohm each |
+| TOP and MID | VCM | 1 Gohm |
+| LOW | VREF on side P, VSS on side N | 1 Gohm |
+
+Each group has a 20 ns slot to rise and one to fall, side P first. Its weight W is the mean of the rise and the fall of TOP, read as in the C_C step bench, and the run fails on a step that has not settled, a step that is not up, or an ngspice error. With the lower part taken as calibrated to exactly W6, one LSB is (W9 + W8 + W7 + 2 W6) / 1024, and the DNL of the nominal array at the transitions of bits 9, 8 and 7 is:
+
+| Figure | Meaning |
+|---|---|
+| h9_p_lsb to h6_n_lsb | Weight of each group in LSB, nominally 512, 256, 128 and 64 |
+| dnl_511_p_lsb, dnl_511_n_lsb | (W9 - W8 - W7 - 2 W6) / LSB, at code 511 |
+| dnl_255_p_lsb, dnl_255_n_lsb | (W8 - W7 - 2 W6) / LSB, at codes 255 and 767 |
+| dnl_127_p_lsb, dnl_127_n_lsb | (W7 - 2 W6) / LSB, at code 127 and its copies |
+| weight_error_lsb | Largest magnitude of the six, the row h_group_weight_error (at most 0.1 LSB) |
+| top_plate_h9_p_ff to top_plate_h6_n_ff | TOP to each group's plates in the extracted netlist, per unit |
+| mid_plate_h9_p_ff to mid_plate_h6_n_ff | MID to each group's plates in the extracted netlist |
+
+Run it at one corner with
+
+    signoff sim signoff/cdac.toml hgroups --corner tt
+
+ngspice takes about 1 s. The figures before and after the H groups were drawn equal are in doc/dac.md (The H groups are not binary on the drawn array). On the array as drawn now the row reads 0.029 LSB at tt, 0.026 LSB at ss_cold and 0.034 LSB at ff_hot.

@@ -10,8 +10,8 @@ cells/cdac.sp is written by scripts/gen_cdac.py (`make cdac`). Change the genera
 |---|---|---|
 | Unit C | 130 fF, 7.91 um square | The kit's model gives 2 fF/um2 over the drawn side plus 0.15 um. The worst transition (511 to 512) carries 18 unit errors after calibration, and a sigma of 0.47 %·um over the square root of the area keeps three sigma of it inside 0.34 LSB (Design of a 12-bit 1 MSps SAR ADC Based on Capacitor Mismatch Analysis, section 3.1) |
 | C_S | two half units of 65 fF | One half goes to VREF and one to VSS after sampling, which cancels the 32 LSB that M, L and the dummy hold while sampling |
-| C_BL | (8 C + C_P,LOW) / 7 - C_PBL + trim = 141.7 fF (P), 142.0 fF (N) | Makes the lower section weigh one M unit on MID. C_P,LOW is read back from the extraction with 4 fF of reset switch added, C_PBL is the extracted wiring beside C_BL, and the trim (-7.7 fF) comes from the bit weights of the extracted array (below) |
-| C_BU | (8 C + C_P1 + C_C at code 16) / 7 - C_P2 + trim = 172.3 fF (P), 174.4 fF (N) | Makes M and the lower section weigh one unit on TOP with C_C near mid-range. C_P1 and C_P2 are read back, with 57.3 fF of reset and C_C switches added to C_P1, and the trim (-0.7 and -0.5 fF) comes from the codes that the bridge testbench stores with the real switches (Design review of the architecture, R9), centred so that the flips keep at least 8 codes from the ends of the range at every corner |
+| C_BL | (8 C + C_P,LOW) / 7 - C_PBL + trim = 144.1 fF (P), 145.0 fF (N) | Makes the lower section weigh one M unit on MID. C_P,LOW is read back from the extraction with 4 fF of reset switch added, C_PBL is the extracted wiring beside C_BL, and the trim (-6.7 fF) comes from the bit weights of the extracted array (below) |
+| C_BU | (8 C + C_P1 + C_C at code 16) / 7 - C_P2 + trim = 174.4 fF (P), 176.4 fF (N) | Makes M and the lower section weigh one unit on TOP with C_C near mid-range. C_P1 and C_P2 are read back, with 57.3 fF of reset and C_C switches added to C_P1, and the trim (-0.7 and -0.5 fF) comes from the codes that the bridge testbench stores with the real switches (Design review of the architecture, R9), centred so that the flips keep at least 8 codes from the ends of the range at every corner |
 | C_C unit | 5.15 fF (1.46 um square), 1, 2, 4, 8 and 16 copies | A step of 3 fF net of its switch, 0.12 to 0.13 LSB of bridge weight at tt on the drawn array, range about +/-2 LSB |
 
 The sizes of the two sides differ because MID_N carries 14 fF more wiring than MID_P in the drawn array (doc/layout.md).
@@ -22,15 +22,15 @@ scripts/parasitics.py reads the extracted netlist of the drawn array (build/extr
 
 | Read back | Side P | Side N | First estimate |
 |---|---|---|---|
-| C_P1 | 127.5 fF | 141.1 fF | 15 fF |
-| C_P2 | 12.9 fF | 12.7 fF | 2 fF |
-| C_P,LOW | 81.0 fF | 86.5 fF | 10 fF |
-| C_PBL | 11.3 fF | 11.6 fF | none |
+| C_P1 | 128.9 fF | 142.3 fF | 15 fF |
+| C_P2 | 11.8 fF | 12.0 fF | 2 fF |
+| C_P,LOW | 82.1 fF | 88.0 fF | 10 fF |
+| C_PBL | 10.1 fF | 10.0 fF | none |
 | MIM units | 65 | 65 | 65 |
 
 About 42 fF of C_P1 and 47 fF of C_P,LOW is the capacitance that the extraction adds between the top plate and the bottom plate of every unit (about 5.7 fF a unit). It moves with the plates, so it acts as part of the units, and the formulas count it as load. That is why the C_BL trim is large. The units of every group carry the same share, so the binary ratios hold.
 
-The resize was made in two steps on the extracted array at tt. First the bit weights of benches/blocks/cdac.sp (`signoff sim benches/long.toml weights --corner tt`) showed L, the dummy and C_BL weighing 8.48 LSB against 8.09 LSB for the M3 unit (4.8 % heavy) with the sizes of the schematic, and 8.32 against 8.33 LSB after the trim. Then the bridge testbench (`signoff sim signoff/ginkgo.toml bridge --corner tt --samples 2`) stored codes 22 to 23 with the upper trims at +5.3 and +5.6 fF, and 15 to 16 with -0.7 and -0.5 fF. Once the TOP reset was delayed (design failures below), those trims stored 16 to 17 at tt and 16 to 18 at ff_hot, where the nominal run raised CAL_ERR. The trims of -1.5 and -1.3 fF stored 14 or 15 at tt and 13 to 15 at ff_hot, which kept the flips of the first calibration, a trim code apart, off the ends of the range. Once the fine null took that spread away (doc/controller.md), the trims went back to -0.7 and -0.5 fF: in the sign-off run of README.md they store 16 or 17 on both sides at every corner, with every flip, fine and trim code at least 8 codes from an end (9 at tt and ff_hot).
+The resize was made in two steps on the extracted array at tt. First the bit weights of benches/blocks/cdac.sp (`signoff sim benches/long.toml weights --corner tt`) showed L, the dummy and C_BL weighing 8.48 LSB against 8.09 LSB for the M3 unit (4.8 % heavy) with the sizes of the schematic, and 8.32 against 8.33 LSB after the trim. The redrawn H groups (below) took the MID dummies away from the L units and moved C_PBL and C_P,LOW, and with the new read-back values and the old trim the same testbench gave 8.28 against 8.33 LSB. The trim is now -6.7 fF, which gives 8.32 against 8.32 LSB. Then the bridge testbench (`signoff sim signoff/ginkgo.toml bridge --corner tt --samples 2`) stored codes 22 to 23 with the upper trims at +5.3 and +5.6 fF, and 15 to 16 with -0.7 and -0.5 fF. Once the TOP reset was delayed (design failures below), those trims stored 16 to 17 at tt and 16 to 18 at ff_hot, where the nominal run raised CAL_ERR. The trims of -1.5 and -1.3 fF stored 14 or 15 at tt and 13 to 15 at ff_hot, which kept the flips of the first calibration, a trim code apart, off the ends of the range. Once the fine null took that spread away (doc/controller.md), the trims went back to -0.7 and -0.5 fF: in the sign-off run of README.md they store 16 or 17 on both sides at every corner, with every flip, fine and trim code at least 8 codes from an end (9 at tt and ff_hot).
 
 ## Block testbench
 
@@ -133,7 +133,54 @@ The `.ci/run` of commit deb4ee3 (and again that of 2174b10, in README.md) missed
 
 The extracted array gives each H unit a different share of wiring. Per unit, the fringe from TOP to the group's plates is 5.680 fF for bit 9, 5.710 fF for bit 8, 5.743 fF for bit 7 and 5.711 fF for bit 6, and the coupling from MID to the group's plates is 0.234, 0.173, 0.328 and 0.419 fF, which reaches TOP through C_BU at about an eighth. The units of bit 9 therefore weigh 0.06 to 0.08 fF less than those of bits 7 and 6, and eight of them less than the seven units and the lower part that code 511 holds: about -0.17 LSB of one side's weight at 511 and -0.08 LSB at 255, close to what the model shows. The random part (about 0.11 LSB sigma at code 511) takes the worst of 20 seeds past 0.5 LSB.
 
-Fix, not yet made: place the H units so that each has the same neighbours and the same length of MID wiring beside it (bit 6 sits at the centre beside the column of C_BU), and check the per-unit fringe and MID coupling of each group from the extraction. Once the VSS strip between the two sides took the coupling out of the calibration (next section), the worst of 20 seeds read 0.471 LSB at tt, 0.412 LSB at ss_cold and 0.412 LSB at ff_hot (`signoff sim signoff/ginkgo.toml model --corner tt --samples 20`, and ss_cold and ff_hot, in Verilator), so model_dnl is met again, by 0.03 LSB at tt. The systematic part at code 511 is still there, and the equal H units remain the fix that takes it out.
+Once the VSS strip between the two sides took the coupling out of the calibration (next section), the worst of 20 seeds read 0.471 LSB at tt, 0.412 LSB at ss_cold and 0.412 LSB at ff_hot on the previous drawing (`signoff sim signoff/ginkgo.toml model --corner tt --samples 20`, and ss_cold and ff_hot, in Verilator), so model_dnl was met again, by 0.03 LSB at tt, with the systematic part at code 511 still in it.
+
+A copy of the array with every H unit on its own net (not kept) showed where the differences came from. A bottom-plate lane picks up capacitance to TOP where it crosses a row gap, about 0.005 fF a gap, and about 0.02 fF a gap where it runs beside the spine. A lane ran from its group's highest unit down, so per unit H9 crossed 2.25 gaps and H7 and H6 crossed 5. The units of the bottom row lacked about 0.05 fF, because the spine of their column stopped at their tab. Units beside a MID dummy took about 0.42 fF from MID, and units beside the C_C block 0.17 to 0.32 fF from its outer MID line.
+
+The drawing now gives every H unit the same surroundings (doc/layout.md, H groups and Tracks):
+
+- The H lanes of a TOP column lie side by side, with a lane of the whole height at each end and a VSS filler above every shorter lane, so that every H lane has a neighbour on both sides over its whole height.
+- Every group's lanes cross five row gaps for each of its units. H9 has two lanes in each TOP column, the H9 and H8 lanes run the whole height, the H7 lanes start at their units (rows r and -r), and the H6 lane rises to the centre row.
+- The spine of a TOP column also crosses the gap below its lowest unit.
+- The dummies of the MID columns are tied to VSS, and C_S takes the two TOP slots beside the MID dummies of the C_C column, so no H unit faces a MID plate. Of the four H pairs beside the C_C block, two are H9, one H8 and one H7, which puts MID on the groups in proportion at codes 511 and 255.
+
+The H group testbench of signoff/cdac.toml (doc/cdac_bench.md) prints the capacitances from the extracted netlist and the weights from a transient. The figures before are from the same testbench on the previous drawing. The capacitances are the same at every corner (`signoff sim signoff/cdac.toml hgroups --corner tt`).
+
+| Group | TOP to plates a unit, P and N, before (fF) | After (fF) | MID to the group, P and N, before (fF) | After (fF) |
+|---|---|---|---|---|
+| H9 | 5.680, 5.664 | 5.711, 5.688 | 1.868, 1.938 | 0.645, 0.749 |
+| H8 | 5.710, 5.711 | 5.713, 5.688 | 0.693, 0.791 | 0.278, 0.388 |
+| H7 | 5.743, 5.709 | 5.720, 5.697 | 0.657, 0.806 | 0.227, 0.332 |
+| H6 | 5.711, 5.714 | 5.715, 5.690 | 0.419, 0.430 | 0.029, 0.036 |
+
+The weights at tt were 511.92, 256.00, 128.05 and 64.015 LSB (P) and 511.90, 256.02, 128.04 and 64.020 LSB (N) before, and are 512.00, 256.00, 128.01 and 63.998 LSB (P) and 511.99, 256.00, 128.02 and 63.995 LSB (N) now. The DNL at each transition, in LSB, from `signoff sim signoff/cdac.toml hgroups --corner C` at each corner:
+
+| Transition | tt before | tt | ss_cold before | ss_cold | ff_hot before | ff_hot |
+|---|---|---|---|---|---|---|
+| 511, side P | -0.156 | -0.003 | -0.136 | -0.001 | -0.179 | -0.005 |
+| 511, side N | -0.207 | -0.012 | -0.181 | -0.009 | -0.238 | -0.015 |
+| 255 and 767, side P | -0.080 | -0.009 | -0.070 | -0.008 | -0.091 | -0.010 |
+| 255 and 767, side N | -0.053 | -0.011 | -0.046 | -0.010 | -0.061 | -0.013 |
+| 127 and its copies, side P | +0.019 | +0.015 | +0.017 | +0.013 | +0.022 | +0.017 |
+| 127 and its copies, side N | -0.001 | +0.029 | -0.000 | +0.026 | -0.001 | +0.034 |
+| h_group_weight_error (limit 0.1) | 0.207 | 0.029 | 0.181 | 0.026 | 0.238 | 0.034 |
+
+What is left is largest at code 127 on side N. The H7 units carry 0.007 fF a unit more TOP than the others, and their pair beside the C_C block carries 0.33 fF of MID, which H6 cannot match with its single unit. The model and the converter testbenches were not run on this drawing, so the model's DNL at code 511 is not measured yet.
+
+The redraw moved C_P1 by +1.4 and +1.2 fF, C_P2 by -1.1 and -0.7 fF and C_PBL by -1.2 and -1.6 fF (P and N), mostly because the VSS dummies took MID plates away from C_BU and from the L units. With the old read-back values the balance codes of the C_C step testbench fell to 15.6 and 16.4 at tt. The read-back values in scripts/gen_cdac.py are now those of this drawing and the upper trims are unchanged, which put the balance codes back at 19.85 and 19.61 at tt, 18.76 and 18.98 at ss_cold and 21.48 and 20.06 at ff_hot (doc/layout.md). The lower trim was set again (Parasitics read back from the extraction).
+
+These drawings were tried on the way. Their figures were estimated from the extracted TOP and MID capacitances of each group, with MID counted at one eighth, which agreed with the testbench within 0.01 LSB on the first and the last drawing.
+
+| Drawing | DNL at 511, P and N | DNL at 255, P and N | Kept |
+|---|---|---|---|
+| The previous drawing | -0.163, -0.208 | -0.080, -0.053 | |
+| The spine over the gap below the lowest unit | -0.126, -0.173 | -0.087, -0.052 | yes |
+| As above, with VSS dummies in the MID columns | -0.125, -0.171 | -0.087, -0.051 | yes |
+| As above, with a VSS lane at each end of the H lanes, one lane a group in each column | -0.053, -0.118 | -0.053, -0.060 | no |
+| As above, with every H lane over the whole height | -0.105, -0.174 | -0.093, -0.103 | no, every lane then adds the same to its group whatever its units |
+| The drawing described above | -0.011, -0.013 | -0.009, -0.011 | yes |
+
+The first spine reached 0.3 um from the met4 of the bottom ring and gave four met4.5b errors (0.4 um from metal wider than 3 um). It now stops 0.4 um short.
 
 ### Coupling between the two sides spread the flips at ff_hot
 

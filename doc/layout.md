@@ -1,6 +1,6 @@
 # DAC array layout
 
-The DAC array of both sides is one hard layout of 130 cap_mim_m3_1 units, drawn by layout/cdac.py on klayout.db into build/layout/cdac.gds. The script reads the instances, their nets and their sizes from cells/cdac.sp each time it runs. When the bridges are resized you rerun it, and nothing else changes. With the bridges of cells/cdac.sp now (9.131 and 9.188 um upper, 8.267 and 8.275 um lower) it measures 125.40 x 107.68 um.
+The DAC array of both sides is one hard layout of 130 cap_mim_m3_1 units, drawn by layout/cdac.py on klayout.db into build/layout/cdac.gds. The script reads the instances, their nets and their sizes from cells/cdac.sp each time it runs. When the bridges are resized you rerun it, and nothing else changes. With the bridges of cells/cdac.sp now (9.189 and 9.240 um upper, 8.337 and 8.365 um lower) it measures 125.40 x 107.71 um.
 
 ![DAC array](cdac_layout.png)
 
@@ -20,7 +20,7 @@ The active units sit on a grid of 12 columns and 9 rows. The columns are 9.39 um
 | +-4.5 | MIDN | M5N, M4N, M3N, C_BU of N, C_C block of N |
 | +-5.5 | TOPN | H9N, H8N, H7N, H6N, SAN, SBN |
 
-Every group of two or more units is placed in pairs that are point-symmetric about the array's centre, a unit at (x, y) and its partner at (-x, -y). Its centroid is therefore the centre, and a linear gradient in any direction moves no group of either side. The single units (H6, M3, L0 and the dummy unit D) sit in the centre row or next to it. SA and SB of a side form one such pair, so C_S is centred as well. The N side is the mirror image of the P side in x, with its columns one section further out, so the two LOW columns face each other across a VSS strip (below). The inside of every left-half column (its tracks and spine) is mirrored too, which makes the drawing symmetric about the centre line. The C_C columns are the exception described below.
+Every group of two or more units is placed in pairs that are point-symmetric about the array's centre, a unit at (x, y) and its partner at (-x, -y). Its centroid is therefore the centre, and a linear gradient in any direction moves no group of either side. The single units (H6, M3, L0 and the dummy unit D) sit in the centre row or next to it. SA and SB sit in rows 0 and 1 of the same TOP column (next section), so the centroid of C_S lies half a row above the centre. C_S sets the offset after sampling, not the linearity. The N side is the mirror image of the P side in x, with its columns one section further out, so the two LOW columns face each other across a VSS strip (below). The inside of every left-half column (its tracks and spine) is mirrored too, which makes the drawing symmetric about the centre line. The C_C columns are the exception described below.
 
 The bridges sit in the centre row, each in the column of its bottom-plate net. Its top plate is reached by a met4 finger from the neighbouring column of its top net. A bridge larger than a unit grows towards that neighbour, whose centre-row slot holds a dummy that shrinks by as much, and the centre row is made taller by the largest growth (1.37 um now). A bridge may be up to 3 um larger than a unit. Beyond that the script stops with an error.
 
@@ -38,19 +38,46 @@ The two dummies are shorted to MID. They sit in the corners beside the C1 units,
 
 A C_C column is laid out from its TOP side on both sides of the array, so the N block is the P block moved, not mirrored. The met4 row strips join the pads of each block row, and met4 covers the pads of every sub-column up the whole block. Above the middle sub-column this cover is the column spine, which continues up to the strap. Every unit therefore has the same MID over its tab.
 
+### H groups
+
+Each H unit has the same surroundings, so that each group's extracted capacitance is its unit count times one unit. The TOP columns of side P hold these units (side N holds the same, with column +5.5 as column -0.5 and column -5.5 as column +0.5).
+
+| Row | Column -0.5 | Column +0.5 |
+|---|---|---|
+| 4 | H8 | H9 |
+| 3 | H9 | H7 |
+| 2 | H9 | H8 |
+| 1 | SB | H9 |
+| 0 | SA | VSS dummy, narrowed for C_BU |
+| -1 | H9 | H6 |
+| -2 | H8 | H9 |
+| -3 | H7 | H9 |
+| -4 | H9 | H8 |
+
+No H unit faces a MID plate. SA and SB take the two slots beside the MID dummies of the C_C column, and the other MID columns hold VSS dummies. The outer MID line of the C_C channels runs 0.46 um from the plates of the four H units beside the C_C block and puts 0.17 to 0.32 fF of MID on each. Their pairs are two of H9, one of H8 and one of H7, so that MID reaches the groups in proportion at codes 511 and 255.
+
+The lanes of the H groups lie side by side next to the spine, with a lane of the whole height at each end. A lane picks up capacitance to TOP where it crosses a row gap, so every group's lanes cross five row gaps for each of its units. H9 has two lanes in each TOP column, and the H9 and H8 lanes run from the gap under the top dummy row to the bottom. The H7 lanes start at their units, in rows r and -r, which add up to ten gaps. The H6 lane rises past its unit to the tab of the centre row, which makes five. Above a shorter lane a VSS filler runs up to the met2 line of the top dummies, so every H lane has a neighbour on both sides over its whole height. The lanes are counted from the edge of the column away from the spine, lane i at 0.25 + 0.5 i um.
+
+| Lane | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|
+| Column with C_S (-0.5 and +5.5) | | SA | H9 | H9 | H8 | H7 | SB |
+| Column with H6 (+0.5 and -5.5) | VSS | H9 | H9 | H8 | H7 | H6 | VSS |
+
+The SA, SB and VSS lanes at the ends run the whole height. The M lanes of the C_C block take lanes 13 and 14 of column -0.5 and lanes 0 and 1 of column +5.5.
+
 ## Dummies
 
 A ring of VSS dummies surrounds the active grid with the same 1.48 um and 1.79 um gaps as between units, so every active unit sees the same neighbours. The side and top dummies are 2 um wide, because only their facing edge matters. The bottom row is as tall as the channel described below (5.80 um for 14 rungs) and covers it. The ring's plates are tied by via3 to a met4 VSS strip along the sides and bottom. The top dummies are tied through a met2 line under their tabs, because the column spines rise between their pads.
 
-Free grid slots hold inner dummies. A slot with no bottom-plate track below it is shorted to its column's net (both plates), otherwise it is tied to VSS so that it shields the tracks under it. The C_C columns short all of theirs to MID, so that no VSS track has to cross the C_C block. LVS drops all dummies because both plates are on one net.
+Free grid slots hold inner dummies. A slot with no bottom-plate track below it is shorted to its column's net (both plates), otherwise it is tied to VSS so that it shields the tracks under it. The C_C columns short all of theirs to MID, so that no VSS track has to cross the C_C block. The other MID columns tie all of theirs to VSS, because each of them faces H units. LVS drops all dummies because both plates are on one net.
 
 A VSS strip separates the two sides where their LOW columns meet, on both halves of the array. It is drawn like a side of the ring: a 2 um dummy in every row, in the bottom row and in the top row, each tied by via3 to one met4 line that runs from the bottom strip up to the top dummies, under the straps. The N columns sit 3.48 um further out to make room for it. Without it LOWP and LOWN faced each other 1.48 um apart over the whole height, with 5.3 fF between them, and each LOW column also faced the other side's L plates and lower bridge. A calibration swings one side's LOW and MID while the other side floats, so at ff_hot without mismatch the other side's TOP moved by +0.172 mV in search A and -0.177 mV in search B against the offset null, which spread the two flips (doc/dac.md, Coupling between the two sides). The extraction now has no capacitance between a TOP, MID or LOW node of one side and those of the other (row cross_side_node_coupling).
 
 ## Tracks
 
-Top plates are joined on met4 only. Each column has a 1.4 um spine over its units, which rises through the top dummy row to its own strap. The spine of a C_C column is as wide as a C_C pad (0.755 um). The six straps are nested U shapes above the array, the innermost columns lowest. A 0.3 um VSS shield line runs between every two straps, so that straps of different nets and sides do not couple. The TOP and LOW straps are 0.5 um wide. The MID straps are 0.3 um wide and 0.4 um from their shields, which lowers what MID carries. Each shield drops to a top dummy's pad. The bridges' bottom plates are joined to their column spines by via3 on a tab above and below the bridge.
+Top plates are joined on met4 only. Each column has a 1.4 um spine over its units, which rises through the top dummy row to its own strap. In a TOP column the spine also crosses the gap below the lowest unit and stops 0.4 um short of the bottom ring's met4, so that the units of the bottom row see the same spine as the others. The spine of a C_C column is as wide as a C_C pad (0.755 um). The six straps are nested U shapes above the array, the innermost columns lowest. A 0.3 um VSS shield line runs between every two straps, so that straps of different nets and sides do not couple. The TOP and LOW straps are 0.5 um wide. The MID straps are 0.3 um wide and 0.4 um from their shields, which lowers what MID carries. Each shield drops to a top dummy's pad. The bridges' bottom plates are joined to their column spines by via3 on a tab above and below the bridge.
 
-Bottom plates are joined on met2 lanes of 0.14 um, which run down under their own column and widen only at vias. A lane runs under the column's own units and plates, which shield it from met4. Where it crosses a row gap, the spine above it is its own section's top net. The spine sits over lane positions that no lane uses. In the centre TOP columns the lanes keep to the side of the other TOP column, and in the outer TOP columns to the side of the ring. In the other columns they run in the middle of the column, away from foreign neighbours. Lanes of one net in several columns are joined by met1 rungs under the bottom dummy row. One lane of each net continues to the bottom edge, where its port label is.
+Bottom plates are joined on met2 lanes of 0.14 um, which run down under their own column and widen only at vias. A lane runs under the column's own units and plates, which shield it from met4. Where it crosses a row gap, the spine above it is its own section's top net. The spine sits over lane positions that no lane uses. In the TOP columns the lanes are laid out as described under H groups. In the other columns they run in the middle of the column, away from foreign neighbours. Lanes of one net in several columns are joined by met1 rungs under the bottom dummy row. One lane of each net continues to the bottom edge, where its port label is.
 
 The M units above a C_C block keep their lanes out of it. Below the lowest M unit both lanes turn on met2 into the two free lanes of the neighbouring TOP column nearest to the block, and run down under its H units. The lane that turns higher takes the farther lane, so the two do not cross.
 
@@ -83,12 +110,13 @@ Equal spacing still leaves each bit a little off its share of the units. Every t
 
 | Step | Command | Result | Time |
 |---|---|---|---|
-| Draw | `make layout` | 130 units, 36 inner dummies, 125.40 x 107.68 um | 0.4 s |
+| Draw | `make layout` | 130 units, 36 inner dummies, 125.40 x 107.71 um | 0.4 s |
 | Extract while working | `signoff extract signoff/cdac.toml cdac` | circuits match, build/extracted/cdac.spice | 1.4 s |
-| DRC, LVS and extraction | `signoff run signoff/cdac.toml --only drc,lvs,pex` | drc: no violation in the KLayout deck and Magic's full rules; lvs: 130 devices and 43 ports match; cdac.area_um2 = 13503 | 4.6 s |
-| C_C step bench | `signoff sim signoff/cdac.toml cdac --corner tt` | see below | 15 s |
+| DRC, LVS and extraction | `signoff run signoff/cdac.toml --only drc,lvs,pex` | drc: no violation in the KLayout deck and Magic's full rules; lvs: 130 devices and 43 ports match; cdac.area_um2 = 13507 | 5.6 s |
+| C_C step bench | `signoff sim signoff/cdac.toml cdac --corner tt` | see below | 18 s |
+| H group bench | `signoff sim signoff/cdac.toml hgroups --corner tt` | doc/dac.md, The H groups are not binary on the drawn array | 3 s |
 | Planted fault | `signoff run signoff/cdac.toml --only faults` | caught by lvs | 4.2 s |
-| Plot | `make layout-plot` | doc/cdac_layout.png, 50 kB | 0.6 s |
+| Plot | `make layout-plot` | doc/cdac_layout.png, 58 kB | 0.6 s |
 
 The targets run `$PYTHON_EXE`, or /opt/eda/bin/python3 when it is unset, because klayout.db and klayout.lay come with that interpreter.
 
@@ -96,30 +124,30 @@ The C_C step bench gives these figures on the extracted array, once at each corn
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cc_step_lsb (limit 0.25 LSB) | 0.163 | 0.207 | 0.128 |
-| Largest step, side P | 0.160 LSB, codes 23 to 24 | 0.204 LSB, codes 0 to 1 | 0.129 LSB, codes 23 to 24 |
-| Largest step, side N | 0.163 LSB, codes 0 to 1 | 0.207 LSB, codes 0 to 1 | 0.121 LSB, codes 0 to 1 |
-| balance_code_p and _n | 19.44 and 19.27 | 18.19 and 18.54 | 21.66 and 20.15 |
-| weight_error_code16_p and _n, LSB | 0.411 and 0.395 | 0.347 and 0.408 | 0.437 and 0.330 |
+| cc_step_lsb (limit 0.25 LSB) | 0.163 | 0.206 | 0.128 |
+| Largest step, side P | 0.160 LSB, codes 0 to 1 | 0.204 LSB, codes 0 to 1 | 0.128 LSB, codes 23 to 24 |
+| Largest step, side N | 0.163 LSB, codes 0 to 1 | 0.206 LSB, codes 0 to 1 | 0.121 LSB, codes 0 to 1 |
+| balance_code_p and _n | 19.85 and 19.61 | 18.76 and 18.98 | 21.48 and 20.06 |
+| weight_error_code16_p and _n, LSB | 0.457 and 0.430 | 0.441 and 0.480 | 0.426 and 0.321 |
 
-The weight falls at every code on both sides and at every corner, and cc_step_lsb is met at all three. The largest step lies where the schematic has it (codes 0 to 1), or, on side P at tt and ff_hot, at codes 23 to 24 within 0.003 LSB of that step. The balance codes lie 18 to 22 codes from the bottom of the range at every corner, which leaves the calibration its margin on both sides of them. These figures come from `signoff sim signoff/cdac.toml cdac --corner tt` (and ss_cold, ff_hot) on the array as drawn now, with the VSS strip between LOWP and LOWN.
+The weight falls at every code on both sides and at every corner, and cc_step_lsb is met at all three. The largest step lies where the schematic has it (codes 0 to 1), or, on side P at ff_hot, at codes 23 to 24 within 0.003 LSB of that step. The balance codes lie 18.8 to 21.5 codes from the bottom of the range at every corner, which leaves the calibration its margin on both sides of them. These figures come from `signoff sim signoff/cdac.toml cdac --corner tt` (and ss_cold, ff_hot) on the array as drawn now, with the H groups of the next sections and the bridges of cells/cdac.sp named above.
 
 The extraction gives these capacitances, in fF. Ground means VSS and the substrate together.
 
 | Net | Side P | Side N |
 |---|---|---|
-| TOP to ground | 13.4 | 42.6 |
-| TOP to MID, beside C_BU | 12.9 | 12.7 |
-| MID to ground | 33.5 | 47.1 |
-| MID to LOW, beside C_BL | 11.3 | 11.6 |
-| LOW to ground | 31.8 | 37.3 |
+| TOP to ground | 14.7 | 43.5 |
+| TOP to MID, beside C_BU | 11.8 | 12.0 |
+| MID to ground | 39.0 | 52.8 |
+| MID to LOW, beside C_BL | 10.1 | 10.0 |
+| LOW to ground | 32.9 | 38.8 |
 | LOWP to LOWN | 0 (5.3 before the VSS strip) | |
 | MID to the other side's bottom plates | 0.91 | 0.00 |
 | MID to the M bottom plates | 42.1 | 43.0 |
-| C_P1, from the bench | 127.5 | 141.1 |
-| C_P2, from the bench | 12.9 | 12.7 |
+| C_P1, from the bench | 128.9 | 142.3 |
+| C_P2, from the bench | 11.8 | 12.0 |
 
-The top plate to bottom plate capacitance that Magic adds to each unit (about 5.7 fF for a 130 fF unit, from the pad over the plate) scales with the units and moves no weight. It is 40 fF of the 42 fF between MID and the M bottom plates, and the M lanes add the rest. The LOW and bridge figures match between sides within 5.5 fF, which is what the uncalibrated lower bridge needs. The 0.91 fF between MIDP and side N's bottom plates is where the MID lines of side P's C_C channels cross the met1 rungs of side N under the bottom dummy row. Side N's plates swing the opposite way in search A and in search B, so this moves side P's TOP up in one search and down in the other, by about 0.08 mV at ff_hot. It spreads side N's two flips by about that much and drops out of their mean, which is the stored code. Stopping the MID lines above the rungs took it to 0.02 fF but raised the C_C step at tt from 0.163 to 0.222 LSB, because the trunk trims are fitted to the channel as drawn, so it is left. The C_C step bench prints it as cdac.cross_side_plate_ff (0.909 fF at tt). MID and TOP differ more between sides, because the N straps are longer. MID to VSS is 14 fF higher on side N, which is what the longer MIDN strap adds. The calibration absorbs MID, and TOP only scales the gain of its side.
+The top plate to bottom plate capacitance that Magic adds to each unit (about 5.7 fF for a 130 fF unit, from the pad over the plate) scales with the units and moves no weight. It is 40 fF of the 42 fF between MID and the M bottom plates, and the M lanes add the rest. The LOW and bridge figures match between sides within 6 fF, which is what the uncalibrated lower bridge needs. The 0.91 fF between MIDP and side N's bottom plates is where the MID lines of side P's C_C channels cross the met1 rungs of side N under the bottom dummy row. Side N's plates swing the opposite way in search A and in search B, so this moves side P's TOP up in one search and down in the other, by about 0.08 mV at ff_hot. It spreads side N's two flips by about that much and drops out of their mean, which is the stored code. Stopping the MID lines above the rungs took it to 0.02 fF but raised the C_C step at tt from 0.163 to 0.222 LSB, because the trunk trims are fitted to the channel as drawn, so it is left. The C_C step bench prints it as cdac.cross_side_plate_ff (0.909 fF at tt). MID and TOP differ more between sides, because the N straps are longer. MID to VSS is 14 fF higher on side N, which is what the longer MIDN strap adds. The calibration absorbs MID, and TOP only scales the gain of its side.
 
 The C_C channels put about 8 fF more on MID to ground than the earlier drawing and about 21 fF more between MID and the C_C plates. This is the price of shielding every trunk. At about 23 fF a LSB it lowers the weight at every code by about 1.3 LSB, which the upper bridge has to make up.
 
