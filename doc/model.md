@@ -149,6 +149,6 @@ Every conversion code of the controller is floor(512 + 512 (VINP - VINN) / VREF)
 
 ## Results
 
-In the sign-off run of README.md (20 seeds at each corner) the calibrated DNL was at most 0.53 LSB at tt, 0.41 LSB at ss_cold and 0.53 LSB at ff_hot, both 0.53 on mismatch seed 12, which is listed (doc/dac.md, The H groups are not binary on the drawn array). With C_C held at the codes nearest the noiseless balance the DNL was at most 0.47, 0.47 and 0.53 LSB, and the calibration's own loss (calibration_loss_lsb) at most 0.12, 0.18 and 0.12 LSB, figures that CI no longer computes (DNL at the noiseless balance); on some seeds the calibrated DNL is lower than at the balance, by up to 0.12 LSB, because the nearest code is not always the best one for the worst code. The uncalibrated DNL (C_C at 16) was at most 0.59, 0.53 and 0.53 LSB, and the SNDR at least 60.63 dB (tt). The stored codes were 15 to 20, within -2.51 to +2.15 C_C steps of the noiseless balance; 5, 2 and 11 of the 20 seeds lay more than one step away at tt, ss_cold and ff_hot (row model_stored_code_error, listed). One ff_hot run raised CAL_ERR, when noise put the two flips of a side 7 codes apart. The stretch row of 0.3 LSB is missed on 3, 4 and 5 of the 20 seeds.
+In the sign-off run of README.md (commit 56556e7, 20 seeds at each corner, DNL still from a ramp of 17 conversions a code) the calibrated DNL was at most 0.47 LSB at tt, 0.41 LSB at ss_cold and 0.41 LSB at ff_hot, and the uncalibrated DNL (C_C at 16) at most 0.47 LSB at every corner. The SNDR was at least 61.04, 60.92 and 60.60 dB. The stored codes were 15 to 20, within -3.10 to +2.14 C_C steps of the noiseless balance; 5, 0 and 12 of the 20 seeds lay more than one step away at tt, ss_cold and ff_hot (row model_stored_code_error, listed). One ff_hot run (seed 7) raised CAL_ERR, when noise put side N's flips at 11 and 18. The stretch row of 0.3 LSB is missed on 2, 3 and 2 of the 20 seeds.
 
 Without mismatch the model's flips were 14 and 18 (P) and 18 and 18 (N) at tt, 16 and 16, 17 and 18 at ss_cold, and 14 and 19, 16 and 20 at ff_hot, all with noise on every decision. The agreement testbench, which runs the model without noise, gave identical codes on all five inputs at every corner, and its flip spreads differed from the transistors' by at most 2 codes (row model_flip_spread_agreement, at ss_cold).
