@@ -36,7 +36,6 @@ model-build: build/model/model_bench
 # holds 160 MB of precompiled headers, and is removed so that the fault runs' copies of build/
 # stay small.
 build/model/model_bench build/model/agreement: build/model/%: rtl/ginkgo_ctrl.sv model/ginkgo_model.sv benches/model/%.sv
-build/model/model_bench: benches/model/transitions.sv
 	@mkdir -p build/model
 	@rm -f $@.sha256
 	$(VERILATOR) --binary --timing -Wno-fatal --build-jobs 3 --top-module $* \
@@ -45,6 +44,8 @@ build/model/model_bench: benches/model/transitions.sv
 	@grep -E '^%Warning' $@.log || true
 	@rm -rf $@.obj
 	sha256sum $^ > $@.sha256
+
+build/model/model_bench: benches/model/transitions.sv
 
 # Run the measurement tests
 test-python: setup

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and again later by reading the plan and the specification. Each finding is listed below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R1 to R10 are those of the design review of the architecture. C1 and C2 come from the second reading of the plan. V1 to V6 come from the review of the first circuit, and W1 to W5 from the review of the drawn array and the model.
+The plan was reviewed before design work by reviewers who had no part in it, and again later by reading the plan and the specification. Each finding is listed below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R1 to R10 are those of the design review of the architecture. C1 and C2 come from the second reading of the plan. V1 to V6 come from the review of the first circuit, W1 to W5 from the review of the drawn array and the model, and X0 to X5 from the review of the fine calibration.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - W1
      - The calibration resolved below the comparator's noise: the model's stored codes lay -2.1 to +2.2 C_C steps from the noiseless balance, and its worst calibrated DNL was 0.41 LSB against 0.29 LSB with C_C held at 16.
      - serious
-     - The fine null and the windowed search B (W2) take the trim's residual out of the flips. The model prints the DNL with C_C at the noiseless balance and the calibration's loss beside the calibrated DNL. Four attempts are recorded in doc/model.md (the fine null, an unbiased rounding, the comparator's noise halved in the model, search B's extra fine code); the stored code stays more than one step from the balance on some seeds until the comparator's noise is about halved, so the row is listed in signoff/pending with its figures. The model's worst DNL lies at code 511, where the drawn array's H groups leave a systematic -0.2 LSB that no calibration of the bridge reaches (doc/dac.md). Once the VSS strip between the sides (W2) took the coupling out of the calibration, model_dnl is met again at every corner over 20 seeds (worst 0.471 LSB at tt), with 0.03 LSB to spare; equal H units are still to be drawn.
+     - The fine null and the windowed search B (W2) take the trim's residual out of the flips. The model prints the DNL with C_C at the noiseless balance and the calibration's loss beside the calibrated DNL. Four attempts are recorded in doc/model.md (the fine null, an unbiased rounding, the comparator's noise halved in the model, search B's extra fine code); the stored code stays more than one step from the balance on some seeds until the comparator's noise is about halved, so the row is listed in signoff/pending with its figures. The model's worst DNL lies at code 511, where the drawn array's H groups leave a systematic -0.2 LSB that no calibration of the bridge reaches (doc/dac.md). Once the VSS strip between the sides (W2) took the coupling out of the calibration, model_dnl was met again at every corner over 20 seeds (worst 0.471 LSB at tt in the `.ci/run` of commit 56556e7), and with the H units drawn equal (X0) the systematic part at code 511 is gone.
      - The model testbench with noise on every decision, 20 seeds at every corner (row model_stored_code_error, the stretch row model_dnl_stretch printed). The logic testbench's noisy cases.
    * - W2
      - The offset null trimmed in steps of one LSB, so the two flips of a side straddled the balance by up to a trim code, and at ff_hot the nominal flips were 27 and 3.
@@ -127,3 +127,33 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - moderate
      - None yet. The next piece of work draws both blocks and simulates the converter with the three drawn blocks extracted.
      - The next piece of work: signoff/comparator.toml and signoff/bootstrap.toml on the extracted blocks, and the converter's rows with them. Not covered now.
+   * - X0
+     - The drawn H groups carried unequal fringe per unit (5.680, 5.710, 5.743 and 5.711 fF for bits 9 to 6) and unequal coupling to MID, which left a systematic -0.2 LSB at code 511 and -0.1 LSB at 255 and 767 that the bridge calibration cannot see. model_dnl read 0.53 LSB on seed 12 and was moved into signoff/pending, although a row once met must fail CI when it is missed.
+     - serious
+     - Every H unit now has the same neighbours, the same share of TOP's lanes and no MID plate beside it (doc/dac.md, doc/layout.md). The H group testbench reads the largest error 0.029, 0.026 and 0.034 LSB at tt, ss_cold and ff_hot against 0.207, 0.181 and 0.238 LSB on the previous drawing. The bridges were re-centred on the new read-back values. model_dnl is out of signoff/pending.
+     - Row h_group_weight_error of signoff/cdac.toml (scripts/hgroups.py on the extracted array, at most 0.1 LSB at every corner). Row model_dnl at every corner over 20 seeds.
+   * - X1
+     - CAL_ERR is raised when a side's two flips lie more than 6 codes apart, and the noise of the fine null's residual spreads them, so good parts raise it: 3 of the 20 ff_hot model runs of the reviewed sign-off run, and 1 of 60 (ff_hot seed 7, side N flips 11 and 18) in the `.ci/run` of commit 56556e7.
+     - serious
+     - Not mended here. The next piece of work makes the calibration's decisions quieter than one C_C step and keeps CAL_ERR to a trim or a flip at the end of its range.
+     - The next piece of work: a row on the runs that raise CAL_ERR, a logic testbench case at the extracted array's ratio of noise to C_C step, and model_stored_code_error and calibration_flip_spread met. Not covered now.
+   * - X2
+     - The datasheet's offset error is one nominal convert run, while the comparator's offset (2.56 mV sigma) passes into the transfer untrimmed: in the model a seed with +6.15 mV reads -2.31 LSB.
+     - moderate
+     - Not mended here. The next piece of work reports the offset error as its sigma and worst over the model's seeds at each corner beside the nominal transistor figure.
+     - The next piece of work: a model figure of offset error in the datasheet and its known-answer test. Not covered now.
+   * - X3
+     - The model found its transitions from a ramp of 17 conversions a code, so every DNL figure was a multiple of 1/17 LSB and a seed could pass or fail the 0.5 LSB limit on the ramp's grid alone.
+     - moderate
+     - The model testbench brackets every transition on a grid of 1 LSB and halves each bracket to 1/128 LSB (benches/model/transitions.sv), in about 8,700 conversions a transfer against 17,754 for the ramp. scripts/linearity.py takes the DNL and INL from the transitions and refuses a record with a transition missing, garbled, unresolved or known to worse than 1/64 LSB.
+     - tests/test_bisect.py: set transitions read back to 1/128 LSB, one code twice as wide, two codes swapped, a transfer wider than the search, and garbled or missing records. Rows model_dnl, model_dnl_uncal, model_dnl_nominal and model_dnl_stretch on the new measure.
+   * - X4
+     - CI took 52 minutes (3113 s at commit 2174b10) against its aim of 30. The model testbench's 63 runs cost about 8,500 CPU-seconds, of which 2,100 went to a ramp that feeds no row, and the agreement testbench started last.
+     - moderate
+     - The model runs in Verilator, built once with the other build products and reading its parameters at run time, the ramp at the noiseless balance moved to `make model-balance`, signoff/ginkgo.toml starts its longest testbenches first, and the transition search halves the model's conversions. No seed, corner, input or row was cut.
+     - README.md, Run times: the `.ci/run` of commit 56556e7 took 1664 s on 8 cores on a clean clone with an empty HOME, against 3113 s.
+   * - X5
+     - At ff, 85 C and 1.71 V the bridge testbench's seed 1 takes MID_N to -0.102 V in side N's calibration, with the C_C plates at -0.103 V, so both calibration floors are missed at this crossing, which is outside the corners of the specification.
+     - minor
+     - None yet. The edge that pulls MID_N down at the lower supply has not been looked for.
+     - Not covered now. The crossing is not among the corners that CI runs.

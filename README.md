@@ -128,7 +128,8 @@ signoff/pending lists every row that is missed, the parts not built yet (the dra
 | benches/comparator.sp | Comparator alone through 1 kohm and 2.2 pF a side, kit gate clock and kit buffer load, staircase ramps both ways | offset_mv |
 | benches/bootstrap.sp | Sampling switch with its real loads, slow input ramps at four levels, inputs to 1.7 V | track_tau_ns, lag_spread_ns, max_device_v |
 | scripts/cdac_steps.py (signoff/cdac.toml) | The extracted array through the real C_C switches at all 32 codes of each side | cc_step_lsb, balance codes, C_P1, C_P2 and mim_units read back from the extraction |
-| scripts/model_bench.py with benches/model/ | Block decks for the capacitors of the extracted array, the switch capacitance of MID and LOW, the comparator's offset and noise and the sampling lag, then the model through the controller in Verilator: calibration, a ramp over every code, a 499 kHz sine | dnl_lsb, dnl_uncal_lsb, sndr_db, enob_bits, trim, fine, flip and stored codes, and the stored codes' error against the noiseless balance (dnl_balance_lsb and calibration_loss_lsb only from `make model-balance`) |
+| scripts/hgroups.py (signoff/cdac.toml) | The extracted array with M, L and C_C in the conversion's condition, each H group's plate stepped by VREF in turn | the weights of H9 to H6, the DNL that they give at codes 511, 255 and 127, weight_error_lsb |
+| scripts/model_bench.py with benches/model/ | Block decks for the capacitors of the extracted array, the switch capacitance of MID and LOW, the comparator's offset and noise and the sampling lag, then the model through the controller in Verilator: calibration, a search of every transition to 1/128 LSB, a 499 kHz sine | dnl_lsb, dnl_uncal_lsb, sndr_db, enob_bits, trim, fine, flip and stored codes, and the stored codes' error against the noiseless balance (dnl_balance_lsb and calibration_loss_lsb only from `make model-balance`) |
 | scripts/agreement_bench.py with benches/agreement.sp | Calibration and five DC inputs on the transistors with the extracted array and on the model | code_error_lsb and the codes of both, spread_error_codes and the trim, fine, flip and stored codes of both |
 | benches/logic/logic.sh | The controller around the model, planted bridge errors, offsets and noise | failures, checks, unlisted_failures |
 | benches/logic/reset.sh | RTL reset test at fifteen release phases | unknown_outputs, reset_failures |

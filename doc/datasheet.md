@@ -126,7 +126,7 @@ The figure is the mean power of the VDDA and VREF sources of the convert testben
 
 | Part | Area | Source |
 |---|---|---|
-| DAC array | 125.40 x 107.68 um, 13503 um2 | Drawn by layout/cdac.py, DRC clean, LVS matched |
+| DAC array | 125.40 x 107.71 um, 13507 um2 | Drawn by layout/cdac.py, DRC clean, LVS matched |
 | Controller | 12277 um2 of cells on a 26903 um2 floorplan | Stock OpenROAD flow on sky130hd (doc/flow.md) |
 | Comparator, bootstrap switches, reset switches, drivers, C_C switches, kit buffers | about 6500 um2, an estimate | Not drawn yet. Three times the summed device area W (L + 1.2 um) with 0.6 um of diffusion per device, 2059 um2, plus 307 um2 of kit cells |
 | Fine trims, a bank of 31 units and a bridge unit on each side | about 700 um2, an estimate | Not drawn. 64 units of 5.15 fF at the 3.2 um pitch of the C_C units in the drawn array, and 20 small devices a side |

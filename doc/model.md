@@ -64,18 +64,20 @@ The parameters of a corner and seed are read at run time. The parameter file has
 
 `make model-compare` runs the model testbench, the transfer at the balance included, in Icarus and in Verilator on one parameter file, and the agreement testbench's model on its five inputs without comparator noise, and compares every record and every printed figure. It takes the parameter file of the tt run without mismatch from the last `make model`, and `make model-compare COMPARE_PARAMETERS=FILE` takes another. It fails when any record or figure differs.
 
-At commit 97ef939 on 2026-12-25, on the parameters of `make model` at the same commit, the two simulators gave the same codes and figures throughout.
+With the transition search, on the parameters of the ff_hot run without mismatch (`make model-compare COMPARE_PARAMETERS=build/signoff/ginkgo.sim.model/spec/model/ff_hot/model_parameters.txt` after `signoff sim signoff/ginkgo.toml model --corner ff_hot`, on the drawing with binary H groups), the two simulators gave the same records and figures throughout. The model testbench took 33.8 s in Icarus and 0.4 s in Verilator.
 
-| Record | Noise | Codes or figures | Icarus against Verilator |
+| Record | Noise | Lines or figures | Icarus against Verilator |
 |---|---|---|---|
-| Ramp after calibration | on every decision of the calibration, none in the ramp | 17754 codes | the same |
+| Transitions after calibration | on every decision of the calibration, none in the search | 1025 lines, 8684 conversions | the same |
 | Sine at 499 kHz | kT/C and comparator | 1024 codes | the same |
-| Ramp at the noiseless balance | none | 17754 codes | the same |
-| Ramp with C_C at 16 | none | 17754 codes | the same |
+| Transitions at the noiseless balance | none | 1025 lines, 8684 conversions | the same |
+| Transitions with C_C at 16 | none | 1025 lines, 8683 conversions | the same |
 | Figures printed by the model testbench | | 24 | the same |
 | Agreement's calibration and five codes | none | 16 | the same |
 
-The noise draws did not move with the simulator. Both calibrated with noise to flips 14 and 18 on side P and 18 and 18 on side N, storing 16 and 18, and the sine gave an SNDR of 61.298 dB in both. Without noise both found flips 16 and 17 (P) and 17 and 18 (N), stored 17 and 18, and converted the agreement's inputs to 150, 380, 575, 726 and 924. The Verilator testbench also repeats the Icarus testbench as it was before (commit 429426e). `signoff sim signoff/ginkgo.toml model --corner tt --samples 2 -j 1` at 429426e and at 97ef939 printed the same figures on seeds 1 and 2 and without mismatch, and wrote the same ramp, sine and ramp with C_C at 16. Only the counts of decisions, solves and iterations fell, by the ramp that no longer runs.
+Both calibrated with noise to flips 14 and 19 on side P and 14 and 18 on side N, storing 17 and 16. Without noise both found flips 16 and 17 (P) and 14 and 17 (N), stored 17 and 16, and converted the agreement's inputs to 150, 380, 575, 726 and 924.
+
+The same comparison with the ramps, at commit 97ef939 on the parameters of the tt run without mismatch, also gave the same codes and figures throughout (17754 codes in each ramp). The noise draws did not move with the simulator. The Verilator testbench also repeats the Icarus testbench as it was before (commit 429426e). `signoff sim signoff/ginkgo.toml model --corner tt --samples 2 -j 1` at 429426e and at 97ef939 printed the same figures on seeds 1 and 2 and without mismatch, and wrote the same ramp, sine and ramp with C_C at 16.
 
 ### Run time
 
@@ -87,18 +89,20 @@ One run of the model testbench at tt was timed before and after the change to Ve
 | Seed 2 | 129.5 s | 140.9 s | 0.8 s | 17.1 s |
 | No mismatch | 133.1 s | 145.1 s | 1.0 s | 16.6 s |
 
-With the same records, balance ramp included, `make model-compare` timed the model testbench at 126.6 s in Icarus and 2.0 s in Verilator. A run now takes 15 to 17 s, nearly all of it in the block decks, the comparator's offset and the sampling lag above all. The 63 runs that CI makes of this testbench should therefore take about 1,000 CPU-seconds, where the sign-off run of commit 2174b10 spent about 8,500, and the Verilator build adds about 20 s to `make test`. CI as a whole has not been timed since.
+With the same records, balance ramp included, `make model-compare` timed the model testbench at 126.6 s in Icarus and 2.0 s in Verilator. A run now takes 15 to 17 s, nearly all of it in the block decks, the comparator's offset and the sampling lag above all. The 63 runs that CI makes of this testbench should therefore take about 1,000 CPU-seconds, where the sign-off run of commit 2174b10 spent about 8,500, and the Verilator build adds about 20 s to `make test`. The `.ci/run` of commit 56556e7 then took 1664 s in all (README.md, Run times), with about 10 s a model run. The transition search in place of the ramps takes the model's own part of a run from 0.8 s to 0.2 to 0.4 s.
 
 ### DNL at the noiseless balance
 
-CI no longer computes dnl_balance_lsb and calibration_loss_lsb. They need a fourth ramp, which feeds no row and took 42 to 46 s of each 141 to 147 s run in the Icarus runs of Run time above. `make model-balance` runs the model testbench with that ramp (`python3 scripts/model_bench.py --balance-ramp`, the bench `model` of benches/long.toml) at tt on mismatch seeds 1 and 2, and `make model-balance BALANCE_CORNER=ff_hot` at another corner. It prints both figures with every other figure of the testbench.
+CI does not compute dnl_balance_lsb and calibration_loss_lsb. They need a fourth transfer, which feeds no row; as a ramp it took 42 to 46 s of each 141 to 147 s run in the Icarus runs of Run time above. `make model-balance` runs the model testbench with that transfer (`python3 scripts/model_bench.py --balance`, the bench `model` of benches/long.toml) at tt on mismatch seeds 1 and 2, and `make model-balance BALANCE_CORNER=ff_hot` at another corner. It prints both figures with every other figure of the testbench.
 
-`make model-balance` at commit 97ef939 on 2026-12-25 gave these figures, the same that the Icarus testbench of commit 429426e printed for the same seeds.
+`make model-balance` with the transition search, on the drawing with binary H groups, gave these figures.
 
 | Seed at tt | Stored C_C codes, P and N | C_C held at, P and N | dnl_lsb | dnl_balance_lsb | calibration_loss_lsb |
 |---|---|---|---|---|---|
-| 1 | 18 and 18 | 17 and 18 | 0.1178 | 0.1763 | -0.0585 |
-| 2 | 17 and 18 | 17 and 18 | 0.1763 | 0.1763 | 0.0000 |
+| 1 | 18 and 17 | 17 and 17 | 0.1097 | 0.1096 | 0.0001 |
+| 2 | 17 and 18 | 17 and 17 | 0.1116 | 0.1116 | 0.0000 |
+
+On these seeds the worst code does not lie at a 64-code boundary, so a C_C code more or less does not move the DNL. At commit 97ef939, with the ramps and the previous drawing, seed 1 read 0.1178 calibrated against 0.1763 at the balance, and seed 2 0.1763 in both.
 
 ### Stored code against the balance
 
