@@ -28,7 +28,8 @@ cp inp 0 2.2p
 rn srcn inn 1k
 cn inn 0 2.2p
 
-xdut inp inn clk q vdda 0 comparator
+* Measure the conversion mode, with CAL low
+xdut inp inn clk 0 q vdda 0 comparator
 xload q 0 0 vddd vddd qbuf sky130_fd_sc_hd__buf_2
 
 .control

@@ -1,6 +1,6 @@
 * StrongARM comparator
 
-.subckt comparator INP INN CLK Q VDDA VSS
+.subckt comparator INP INN CLK CAL Q VDDA VSS
 
 * Buffer the clock on VDDA
 Xclk1n clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 2 fF on the gate that drives CLK
@@ -56,5 +56,32 @@ Xqbn1 qb sp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 Xqbn2 qb Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xqbp1 qbmid sp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xqbp2 qb Q qbmid VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Buffer the calibration select on VDDA
+Xcal1n calb CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static between decisions, so minimum
+Xcal1p calb CAL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcal2n cali calb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcal2p cali calb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Join the calibration capacitance to dp and dn
+* Both halves of each gate are low-Vt. With standard devices the gate is dead
+* from 0.8 to 1.1 V at ss_cold (373 kohm at 0.9 V for 1 um), where dp passes
+* in mid-window.
+Xtgdpn dp cali fdp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ at most 26 kohm at ss_cold with its PMOS, 5.5 ns with 212 fF, a quarter of the window
+Xtgdpp dp calb fdp VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 long, 64 nA off at ff_hot against 400 nA at 0.35
+Xtgdnn dn cali fdn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtgdnp dn calb fdn VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcfdp1 fdp VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 4 x 53 fF, about 300 fF on dp, so phase 1 lasts about 7 ns at 36 uA a side
+Xcfdp2 fdp VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xcfdp3 fdp VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xcfdp4 fdp VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xcfdn1 fdn VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xcfdn2 fdn VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xcfdn3 fdn VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xcfdn4 fdn VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* Hold the far plates at VDDA in the conversion mode
+Xholddp fdp cali VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 10 kohm, refills 212 fF in 2 ns, 1 mV against 64 nA of leakage
+Xholddn fdn cali VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends comparator
