@@ -58,6 +58,8 @@ Xqbp1 qbmid sp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 Xqbp2 qb Q qbmid VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Buffer the calibration select on VDDA
+* The calibration devices stay last in the cell. Placed ahead of the latch they
+* shifted the mismatch values that the older devices draw for each seed.
 Xcal1n calb CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static between decisions, so minimum
 Xcal1p calb CAL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xcal2n cali calb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
