@@ -1,6 +1,6 @@
 * Analog top, both sides
 
-.subckt analog VINP VINN VREF VCM VDDA VDDD VSS CLK COMP SAMPLE DRV_ON RST_TOP CMP_EN H9P H8P H7P H6P SAP SBP M5P M4P M3P L2P L1P L0P DP CC4P CC3P CC2P CC1P CC0P MIDCMP MIDLOP MIDHIP LOWLOP LOWHIP FT4P FT3P FT2P FT1P FT0P H9N H8N H7N H6N SAN SBN M5N M4N M3N L2N L1N L0N DN CC4N CC3N CC2N CC1N CC0N MIDCMN MIDLON MIDHIN LOWLON LOWHIN FT4N FT3N FT2N FT1N FT0N
+.subckt analog VINP VINN VREF VCM VDDA VDDD VSS CLK COMP SAMPLE DRV_ON RST_TOP CMP_EN CMP_CAL H9P H8P H7P H6P SAP SBP M5P M4P M3P L2P L1P L0P DP CC4P CC3P CC2P CC1P CC0P MIDCMP MIDLOP MIDHIP LOWLOP LOWHIP FT4P FT3P FT2P FT1P FT0P H9N H8N H7N H6N SAN SBN M5N M4N M3N L2N L1N L0N DN CC4N CC3N CC2N CC1N CC0N MIDCMN MIDLON MIDHIN LOWLON LOWHIN FT4N FT3N FT2N FT1N FT0N
 
 * shared lines
 XBSMP SAMPLE VSS VSS VDDD VDDD smp sky130_fd_sc_hd__buf_4 $ two bootstrap generators, about 40 fF
@@ -12,12 +12,13 @@ XDRST RST_TOP VSS VSS VDDD VDDD rst_late sky130_fd_sc_hd__dlygate4sd3_1
 XBRST rst_late VSS VSS VDDD VDDD rsttop sky130_fd_sc_hd__buf_4 $ two 24 um TOP switches, one buffer so both sides sample together
 XBCLK CLK VSS VSS VDDD VDDD clkb sky130_fd_sc_hd__buf_2
 XBEN CMP_EN VSS VSS VDDD VDDD en_n sky130_fd_sc_hd__inv_2
+XBCAL CMP_CAL VSS VSS VDDD VDDD cal sky130_fd_sc_hd__buf_2
 
 * comparator clock, high only in the low half of an enabled cycle
 XGCLK clkb en_n VSS VSS VDDD VDDD cclk sky130_fd_sc_hd__nor2_2 $ cmp_en changes only while CLK is high, so no glitch
 
 * comparator and its output buffer
-XCMP TOPP TOPN cclk q VDDA VSS comparator
+XCMP TOPP TOPN cclk cal q VDDA VSS comparator
 XBQ q VSS VSS VDDD VDDD COMP sky130_fd_sc_hd__buf_2
 
 * DAC

@@ -6,7 +6,7 @@ module ginkgo_model (
   input  logic       clk,
   input  real        vinp, vinn,
   input  real        slope_p, slope_n,
-  input  logic       sample, drv_on, rst_top, cmp_en,
+  input  logic       sample, drv_on, rst_top, cmp_en, cmp_cal,
   input  logic [3:0] h_p, h_n,
   input  logic [1:0] cs_p, cs_n,
   input  logic [2:0] m_p, m_n,
@@ -57,8 +57,8 @@ module ginkgo_model (
   // Tracking lag of the sampling switch against input level, H groups and C_S
   real lag_h_ns [LEVELS], lag_s_ns [LEVELS];
 
-  // Comparator
-  real offset_v = 0.0, noise_v = 0.0;
+  // Comparator, one offset for both modes and the noise of each
+  real offset_v = 0.0, noise_v = 0.0, noise_cal_v = 0.0;
 
   // Noise switches and seeds. The seeds are public to Verilator, because Verilator 5.046 takes
   // the seed of $dist_normal for an output alone and made a seed that no other block reads a
@@ -163,6 +163,8 @@ module ginkgo_model (
       offset_v = value;
     else if (name == "noise_v" && in_range(i, j, k, 1, 1, 1))
       noise_v = value;
+    else if (name == "noise_cal_v" && in_range(i, j, k, 1, 1, 1))
+      noise_cal_v = value;
     else if (name == "comparator_seed" && in_range(i, j, k, 1, 1, 1))
       comparator_seed = $rtoi(value);
     else if (name == "ktc_seed" && in_range(i, j, k, 1, 1, 1))
@@ -742,7 +744,8 @@ module ginkgo_model (
         settle(P);
       if (stale[N])
         settle(N);
-      comp <= (v_top[P] - v_top[N] + (comparator_noise_on ? noise_v * comparator_draw() : 0.0)) > offset_v;
+      comp <= (v_top[P] - v_top[N] + (comparator_noise_on ? (cmp_cal ? noise_cal_v : noise_v) * comparator_draw() : 0.0))
+              > offset_v;
       decisions++;
     end
 

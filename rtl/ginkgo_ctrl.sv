@@ -6,7 +6,7 @@ module ginkgo_ctrl (
   input  logic       clk, rst_n, comp,
   output logic [9:0] dout,
   output logic       drdy, cal_done, cal_err,
-  output logic       sample, drv_on, rst_top, cmp_en,
+  output logic       sample, drv_on, rst_top, cmp_en, cmp_cal,
   output logic [3:0] h_p, h_n,
   output logic [1:0] cs_p, cs_n,
   output logic [2:0] m_p, m_n,
@@ -121,13 +121,12 @@ module ginkgo_ctrl (
     search_b_fine = (fine == 5'd31) ? fine : fine + 5'd1;
   endfunction
 
-  // The flips of a side fail when both end at the same end of the C_C range, where the
-  // balance lies outside it, or when they lie more than 6 codes apart, which the offset
-  // left by the fine null cannot do. A single flip at an end is a balance within a code
-  // of the end, which the stored code still holds.
+  // The flips of a side fail only when both end at the same end of the C_C range, where
+  // the balance lies outside it. A single flip at an end is a balance within about a code
+  // of the end, which the stored code still holds, and the distance between the flips is
+  // left to noise, so no rule may depend on it.
   function automatic logic flips_fail(input logic [4:0] flip_a, flip_b);
-    flips_fail = (flip_a == 5'd0 && flip_b == 5'd0) || (flip_a == 5'd31 && flip_b == 5'd31)
-              || (6'(flip_a) > 6'(flip_b) + 6'd6) || (6'(flip_b) > 6'(flip_a) + 6'd6);
+    flips_fail = (flip_a == 5'd0 && flip_b == 5'd0) || (flip_a == 5'd31 && flip_b == 5'd31);
   endfunction
 
   // Stored code, rounded mean of the two flip codes
@@ -171,7 +170,7 @@ module ginkgo_ctrl (
 
   // Next values of the other outputs
   logic [9:0] dout_next;
-  logic       drdy_next, cal_done_next, cal_err_next, drv_on_next, cmp_en_next;
+  logic       drdy_next, cal_done_next, cal_err_next, drv_on_next, cmp_en_next, cmp_cal_next;
   logic [3:0] h_p_next, h_n_next;
   logic [1:0] cs_p_next, cs_n_next;
   logic [2:0] m_p_next, m_n_next, l_p_next, l_n_next;
@@ -351,6 +350,9 @@ module ginkgo_ctrl (
     resets_n_next = RESET_CM_LO;
     drv_on_next = 1'b1;
     cmp_en_next = 1'b0;
+    // Calibration mode of the comparator until the first frame. It falls at the edge where
+    // CAL_DONE rises, when the comparator is in reset and cmp_en stays low for four cycles.
+    cmp_cal_next = (mode_next != CONVERT);
     h_p_next = 4'b0000;
     h_n_next = 4'b0000;
     cs_p_next = 2'b00;
@@ -474,6 +476,7 @@ module ginkgo_ctrl (
       cal_err <= 1'b0;
       drv_on <= 1'b1;
       cmp_en <= 1'b0;
+      cmp_cal <= 1'b1;
       rst_top_level <= 1'b1;
       resets_p_level <= RESET_CM_LO;
       resets_n_level <= RESET_CM_LO;
@@ -513,6 +516,7 @@ module ginkgo_ctrl (
       cal_err <= cal_err_next;
       drv_on <= drv_on_next;
       cmp_en <= cmp_en_next;
+      cmp_cal <= cmp_cal_next;
       rst_top_level <= rst_top_level_next;
       resets_p_level <= resets_p_next;
       resets_n_level <= resets_n_next;

@@ -88,7 +88,7 @@ def model_codes(env, levels):
                                  "offset_mv", "offset")
     curves.update(model_bench.lag_curves(model_bench.figures_of(model_bench.run_deck(env, "lag"), "lag")))
     folder = Path(env["dir"])
-    parameters = model_bench.parameter_file(env, caps, fine, curves, offset_mv * 1e-3, 0.0)
+    parameters = model_bench.parameter_file(env, caps, fine, curves, offset_mv * 1e-3, 0.0, 0.0)
     path = model_bench.write_parameters(folder, parameters)
     (folder / "levels.txt").write_text("".join(f"{level:.6f}\n" for level in levels))
 

@@ -265,6 +265,28 @@ def dnl_from_transitions(record, bits=10):
     )
 
 
+def offset_from_transitions(record, bits=10):
+    """Offset error in LSB: the code of the best-fit line through the transitions at 0 V, less the mid-scale code.
+
+    Transition k lies from code k - 1 up to k, so the line gives code k - 1/2 at transition k, and an
+    ideal transfer gives 2^(bits - 1) - 1/2 at 0 V. A positive offset means codes above the ideal at 0 V.
+    """
+    top = 2 ** check_bits(bits) - 1
+    levels = np.asarray(record.levels, dtype=float)
+    if levels.shape != (top + 1,):
+        raise LinearityError(f"the record holds {levels.size} entries, not {top + 1}")
+    inner = levels[1:]
+    if not np.all(np.isfinite(inner)):
+        raise LinearityError("a transition is missing or not finite")
+
+    # fit the codes against the levels
+    codes = np.arange(1, top + 1) - 0.5
+    slope, intercept = np.polyfit(inner, codes, 1)
+    if not slope > 0:
+        raise LinearityError("the best-fit line does not rise")
+    return float(intercept - (2 ** (bits - 1) - 0.5))
+
+
 def folded_bin(frequency_bin, samples):
     """Bin in 0 to samples/2 where a tone of frequency_bin lands after sampling."""
     remainder = frequency_bin % samples
@@ -387,12 +409,14 @@ def main(argv=None):
             raise LinearityError("sndr needs --cycles")
         if options.figure == "transfer":
             print(f"linearity: reading transitions from {options.file}")
-            transfer = dnl_from_transitions(read_transitions(options.file, options.bits), options.bits)
+            record = read_transitions(options.file, options.bits)
+            transfer = dnl_from_transitions(record, options.bits)
             show({
                 "dnl_lsb": transfer.dnl_lsb,
                 "inl_lsb": transfer.inl_lsb,
                 "missing_codes": len(transfer.missing_codes),
                 "contradictions": transfer.contradictions,
+                "offset_error_lsb": offset_from_transitions(record, options.bits),
             })
             return 0
         print(f"linearity: reading codes from {options.file}")

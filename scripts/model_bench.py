@@ -329,7 +329,7 @@ def lag_curves(found):
 
 # model run
 
-def parameter_file(env, caps, fine, curves, offset_v, noise_v):
+def parameter_file(env, caps, fine, curves, offset_v, noise_v, noise_cal_v):
     """The model's values of one corner and seed, one a line as NAME I J K VALUE, unused indices 0."""
     lines = []
 
@@ -342,6 +342,7 @@ def parameter_file(env, caps, fine, curves, offset_v, noise_v):
     put("temp_c", env["temp"])
     put("offset_v", offset_v)
     put("noise_v", noise_v)
+    put("noise_cal_v", noise_cal_v)
     put("comparator_seed", 1000 + env["seed"])
     put("ktc_seed", 2000 + env["seed"])
     for index, side in enumerate(SIDES):
@@ -461,20 +462,24 @@ def main():
         fine = fine_trim_parameters(capacitors)
         curves = switch_curves(run_deck(env, "switches"))
         offset_mv = need(figures_of(run_deck(env, "offset"), "offset"), "offset_mv", "offset")
-        noise_uv = need(figures_of(run_deck(env, "noise", {"input_dc": offset_mv * 1e-3}), "noise"), "noise_uv", "noise")
+        noise = figures_of(run_deck(env, "noise", {"input_dc": offset_mv * 1e-3}), "noise")
+        noise_uv = need(noise, "noise_uv", "noise")
+        noise_cal_uv = need(noise, "noise_cal_uv", "noise")
         curves.update(lag_curves(figures_of(run_deck(env, "lag"), "lag")))
         for side in SIDES:
             here = caps[side]
             say(f"side {side.upper()}: C_BU {here['c_bu'] * 1e15:.2f} fF, C_BL {here['c_bl'] * 1e15:.2f} fF, "
                 f"C_P1 {here['ground']['mid'] * 1e15:.2f} fF, C_P2 {here['c_p2'] * 1e15:.2f} fF, "
                 f"C_P,LOW {here['ground']['low'] * 1e15:.2f} fF, lumped to ground {here['lumped'] * 1e15:.2f} fF")
-        say(f"comparator offset {offset_mv:.3f} mV, input noise {noise_uv:.1f} uV rms (an estimate from .noise)")
+        say(f"comparator offset {offset_mv:.3f} mV, input noise {noise_uv:.1f} uV rms in conversion and "
+            f"{noise_cal_uv:.1f} uV rms in calibration (estimates from .noise)")
         print(f"offset_mv = {offset_mv:.4f}")
         print(f"noise_uv = {noise_uv:.2f}")
+        print(f"noise_cal_uv = {noise_cal_uv:.2f}")
 
         # Run the model through the controller
         cycles = linearity.coherent_cycles(SINE_SAMPLES, 1 / FRAME_S, 0.4999 / FRAME_S)
-        parameters = parameter_file(env, caps, fine, curves, offset_mv * 1e-3, noise_uv * 1e-6)
+        parameters = parameter_file(env, caps, fine, curves, offset_mv * 1e-3, noise_uv * 1e-6, noise_cal_uv * 1e-6)
         found = run_model(env, parameters, cycles, arguments.balance)
         for name in ("cal_err", "shorted_resets", "floating_cc_changes"):
             if need(found, name, "model") != 0:
@@ -482,7 +487,8 @@ def main():
 
         # Measure the records
         folder = Path(env["dir"])
-        calibrated = linearity.dnl_from_transitions(linearity.read_transitions(folder / "transitions.txt"))
+        calibrated_record = linearity.read_transitions(folder / "transitions.txt")
+        calibrated = linearity.dnl_from_transitions(calibrated_record)
         uncalibrated = linearity.dnl_from_transitions(linearity.read_transitions(folder / "transitions_uncalibrated.txt"))
         spectrum = linearity.sndr_from_codes(linearity.read_codes(folder / "sine.txt"), cycles)
         bits = linearity.enob(spectrum.sndr_db)
@@ -492,6 +498,7 @@ def main():
         print(f"dnl_lsb = {calibrated.dnl_lsb:.4f}")
         print(f"inl_lsb = {calibrated.inl_lsb:.4f}")
         print(f"worst_code = {worst_code(calibrated)}")
+        print(f"offset_error_lsb = {linearity.offset_from_transitions(calibrated_record):.4f}")
         if arguments.balance:
             at_balance = linearity.dnl_from_transitions(linearity.read_transitions(folder / "transitions_balance.txt"))
             print(f"dnl_balance_lsb = {at_balance.dnl_lsb:.4f}")

@@ -76,10 +76,12 @@ def main():
         out.mkdir(parents=True, exist_ok=True)
 
         # Take the agreement's parameters without comparator noise, as its testbench does
-        noise = re.compile(r"(?m)^noise_v 0 0 0 \S+$")
-        if not noise.search(parameters):
-            raise model_bench.BenchError(f"{arguments.parameters} has no line 'noise_v 0 0 0 VALUE'")
-        quiet = noise.sub("noise_v 0 0 0 0.000000000e+00", parameters)
+        quiet = parameters
+        for name in ("noise_v", "noise_cal_v"):
+            noise = re.compile(rf"(?m)^{name} 0 0 0 \S+$")
+            if not noise.search(quiet):
+                raise model_bench.BenchError(f"{arguments.parameters} has no line '{name} 0 0 0 VALUE'")
+            quiet = noise.sub(f"{name} 0 0 0 0.000000000e+00", quiet)
         quiet_path = out / "agreement_parameters.txt"
         quiet_path.write_text(quiet)
         levels = out / "levels.txt"

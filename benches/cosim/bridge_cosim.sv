@@ -5,17 +5,17 @@
 // The lines leave in three ports of at most 28 bits, in the order of q, because
 // the Icarus shim of ngspice keeps a port in one 32-bit word and hangs on a
 // wider one. Each port maps to its nodes most significant bit first.
-module bridge_cosim (input [2:0] din, output [16:0] q_status, output [27:0] q_side_p, output [27:0] q_side_n);
+module bridge_cosim (input [2:0] din, output [17:0] q_status, output [27:0] q_side_p, output [27:0] q_side_n);
 
   // Run the calibration through the conversion wrapper, which also reports it
-  wire [16:0] ctrl_status;
+  wire [17:0] ctrl_status;
   wire [27:0] ctrl_side_p, ctrl_side_n;
 
   ginkgo_cosim conversion (.din, .q_status(ctrl_status), .q_side_p(ctrl_side_p), .q_side_n(ctrl_side_n));
 
   wire clk = din[2];
-  wire cal_done = ctrl_status[5];
-  wire cal_err = ctrl_status[4];
+  wire cal_done = ctrl_status[6];
+  wire cal_err = ctrl_status[5];
   wire [4:0] cc_p = ctrl_side_p[14:10];
   wire [4:0] cc_n = ctrl_side_n[14:10];
 
@@ -126,7 +126,7 @@ module bridge_cosim (input [2:0] din, output [16:0] q_status, output [27:0] q_si
   wire [27:0] trial_n = side ? trial_s : trial_o;
 
   // Sample low, drivers on, comparator idle so that it does not kick TOP
-  wire [6:0] trial_flags = {1'b0, 1'b1, cal_err, 1'b0, 1'b1, resets_on, 1'b0};
+  wire [7:0] trial_flags = {1'b0, 1'b1, cal_err, 1'b0, 1'b1, resets_on, 1'b0, 1'b0};
 
   assign {q_status, q_side_p, q_side_n} = cal_done ? {10'd0, trial_flags, trial_p, trial_n}
                                                    : {ctrl_status, ctrl_side_p, ctrl_side_n};

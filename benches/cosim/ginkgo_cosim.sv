@@ -5,9 +5,9 @@
 // The lines leave in three ports of at most 28 bits, in the order of q, because
 // the Icarus shim of ngspice keeps a port in one 32-bit word and hangs on a
 // wider one. Each port maps to its nodes most significant bit first.
-module ginkgo_cosim (input [2:0] din, output [16:0] q_status, output [27:0] q_side_p, output [27:0] q_side_n);
+module ginkgo_cosim (input [2:0] din, output [17:0] q_status, output [27:0] q_side_p, output [27:0] q_side_n);
 
-  wire [72:0] q;
+  wire [73:0] q;
   assign {q_status, q_side_p, q_side_n} = q;
 
   wire clk = din[2];
@@ -26,7 +26,7 @@ module ginkgo_cosim (input [2:0] din, output [16:0] q_status, output [27:0] q_si
   wire rst_n = power_up | (din[1] & !power_reset);
 
   wire [9:0] dout;
-  wire drdy, cal_done, cal_err, sample, drv_on, rst_top, cmp_en;
+  wire drdy, cal_done, cal_err, sample, drv_on, rst_top, cmp_en, cmp_cal;
   wire [3:0] h_p, h_n;
   wire [1:0] cs_p, cs_n;
   wire [2:0] m_p, m_n, l_p, l_n;
@@ -42,7 +42,7 @@ module ginkgo_cosim (input [2:0] din, output [16:0] q_status, output [27:0] q_si
   wire [27:0] side_p = {h_p, cs_p, m_p, l_p, dmy_p, cc_p, mid_cm_p, mid_lo_p, mid_hi_p, low_lo_p, low_hi_p, ft_p};
   wire [27:0] side_n = {h_n, cs_n, m_n, l_n, dmy_n, cc_n, mid_cm_n, mid_lo_n, mid_hi_n, low_lo_n, low_hi_n, ft_n};
 
-  assign q = {dout, drdy, cal_done, cal_err, sample, drv_on, rst_top, cmp_en, side_p, side_n};
+  assign q = {dout, drdy, cal_done, cal_err, sample, drv_on, rst_top, cmp_en, cmp_cal, side_p, side_n};
 
   // Report each code
   always @(posedge drdy)

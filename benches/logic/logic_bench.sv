@@ -26,6 +26,16 @@ module logic_bench;
   // Comparator noise of the noisy cases (design review V2)
   localparam real NOISE_V = 0.2e-3;
 
+  // Noise of a calibration decision on the extracted array at ff_hot, in C_C steps of the
+  // TOP difference (0.11 mV near code 16): the comparator's calibration mode and the kT/C
+  // of the trial's TOP resets (65 uV between TOP_P and TOP_N at 85 C)
+  localparam real CAL_NOISE_FF_HOT_V = 131.3e-6;
+  localparam real KTC_FF_HOT_V = 65e-6;
+  localparam real STEP_FF_HOT_V = 0.11e-3;
+  localparam real CAL_NOISE_STEPS = $sqrt(CAL_NOISE_FF_HOT_V * CAL_NOISE_FF_HOT_V + KTC_FF_HOT_V * KTC_FF_HOT_V)
+                                    / STEP_FF_HOT_V;
+  localparam int CAL_NOISE_SEEDS = 50;
+
   // Tolerances with noise: a C_C step moves TOP by about 0.21 mV, so 0.2 mV rms of
   // noise can turn the last two decisions of a search and move a flip code by 2 steps
   localparam int NOISY_FLIP_STEPS = 2;
@@ -47,7 +57,7 @@ module logic_bench;
   logic comp, decision;
 
   logic [9:0] dout;
-  logic drdy, cal_done, cal_err, sample, drv_on, rst_top, cmp_en;
+  logic drdy, cal_done, cal_err, sample, drv_on, rst_top, cmp_en, cmp_cal;
   logic [3:0] h_p, h_n;
   logic [1:0] cs_p, cs_n;
   logic [2:0] m_p, m_n, l_p, l_n;
@@ -78,7 +88,7 @@ module logic_bench;
   wire [9:0] code_n = {h_n, m_n, l_n};
   wire [5:0] lower_p = {m_p, l_p};
   wire [5:0] lower_n = {m_n, l_n};
-  wire [72:0] all_outputs = {dout, drdy, cal_done, cal_err, sample, drv_on, rst_top, cmp_en,
+  wire [73:0] all_outputs = {dout, drdy, cal_done, cal_err, sample, drv_on, rst_top, cmp_en, cmp_cal,
                              h_p, cs_p, m_p, l_p, dmy_p, cc_p, resets_p, ft_p,
                              h_n, cs_n, m_n, l_n, dmy_n, cc_n, resets_n, ft_n};
 
@@ -334,8 +344,7 @@ module logic_bench;
 
   // CAL_ERR rule of the flips of one side
   function automatic bit flips_fail(input int flip_a, input int flip_b);
-    return (flip_a == 0 && flip_b == 0) || (flip_a == 31 && flip_b == 31)
-        || flip_a - flip_b > 6 || flip_b - flip_a > 6;
+    return (flip_a == 0 && flip_b == 0) || (flip_a == 31 && flip_b == 31);
   endfunction
 
   // Edge count and schedule
@@ -492,7 +501,7 @@ module logic_bench;
 
     if (n < CAL_START) begin
       note(idle_errors, {rst_top, resets_p, resets_n} !== {1'b1, RESET_CM_LO, RESET_CM_LO}, "idle resets");
-      note(idle_errors, {sample, drv_on, cmp_en, drdy, cal_done, cal_err} !== 6'b010000, "idle flags");
+      note(idle_errors, {sample, drv_on, cmp_en, cmp_cal, drdy, cal_done, cal_err} !== 7'b0101000, "idle flags");
       note(idle_errors, {code_p, code_n, cs_p, cs_n, dmy_p, dmy_n} !== 0, "idle codes");
       note(idle_errors, {cc_p, cc_n} !== {5'd16, 5'd16}, "idle C_C codes");
       note(idle_errors, {ft_p, ft_n} !== 10'b0, "idle fine trims");
@@ -518,6 +527,7 @@ module logic_bench;
       note(calibration_errors, {cs_p, cs_n} !== 4'b1010, "C_S levels");
       note(calibration_errors, {h_p[3:1], h_n[3:1]} !== 6'b0, "H bits 9..7");
       note(calibration_errors, cmp_en !== test, "comparator enable");
+      note(calibration_errors, cmp_cal !== 1'b1, "comparator mode");
       note(calibration_errors, rst_top !== !test, "TOP reset at the edge");
       begin
         logic [3:0] h_s, h_o;
@@ -582,6 +592,7 @@ module logic_bench;
       note(frame_errors, cal_done !== 1'b1, "CAL_DONE low in a frame");
       note(frame_errors, drdy !== (k == 0 && n > FIRST_FRAME), "DRDY");
       note(frame_errors, {drv_on, cmp_en} !== {2{k >= 4}}, "driver and comparator enables");
+      note(frame_errors, cmp_cal !== 1'b0, "comparator mode");
       note(frame_errors, {rst_top, resets_p, resets_n} !== (k <= 2 ? {1'b1, RESET_CM_HI, RESET_CM_LO} : 11'b0), "resets");
       note(frame_errors, {cs_p, cs_n, dmy_p, dmy_n} !== 6'b101010, "C_S and dummy levels");
       note(frame_errors, {cc_p, cc_n} !== {stored_p_seen, stored_n_seen}, "C_C codes");
@@ -658,6 +669,9 @@ module logic_bench;
   real case_residual_steps;
   int case_residual_side;
   bit case_noisy, case_ktc;
+  real case_noise_v;
+  real case_noise_steps;
+  real case_temp_c;
   int case_seed;
   real case_phase;
   bit case_expect_error;
@@ -673,6 +687,9 @@ module logic_bench;
     case_residual_side = P;
     case_noisy = 1'b0;
     case_ktc = 1'b0;
+    case_noise_v = NOISE_V;
+    case_noise_steps = 0.0;
+    case_temp_c = 27.0;
     case_seed = 1;
     case_phase = 0.5;
     case_expect_error = 1'b0;
@@ -720,8 +737,19 @@ module logic_bench;
     if (case_residual_steps != 0.0)
       planted_offset = (case_residual_side == P) ? search_step_at(P, balance[P] + case_residual_steps)
                                               : -search_step_at(N, balance[N] - case_residual_steps);
+    // Noise given in C_C steps: the comparator takes what the model's own kT/C at the case's
+    // temperature leaves of it, at the search step near the balance
+    if (case_noise_steps > 0.0) begin
+      real step, ktc;
+      step = (magnitude(search_step_at(P, balance[P]) - search_step_at(P, balance[P] + 1.0))
+              + magnitude(search_step_at(N, balance[N]) - search_step_at(N, balance[N] + 1.0))) / 2.0;
+      ktc = case_ktc ? KTC_FF_HOT_V * $sqrt((case_temp_c + 273.15) / (85.0 + 273.15)) : 0.0;
+      case_noise_v = $sqrt(case_noise_steps * case_noise_steps * step * step - ktc * ktc);
+    end
+    model.temp_c = case_temp_c;
     model.offset_v = case_offset;
-    model.noise_v = case_noisy ? NOISE_V : 0.0;
+    model.noise_v = case_noisy ? case_noise_v : 0.0;
+    model.noise_cal_v = case_noisy ? case_noise_v : 0.0;
     model.comparator_noise_on = case_noisy;
     model.ktc_noise_on = case_ktc;
     model.comparator_seed = case_seed;
@@ -729,7 +757,8 @@ module logic_bench;
     model.shorted_resets = 0;
     $display("  balance P %.3f, N %.3f (weight error at 16: %.3f and %.3f LSB), offset %.3f mV, residual %.3f mV in the searches%s%s",
              balance[P], balance[N], weight_error[P][16], weight_error[N][16], case_offset * 1e3,
-             planted_offset * 1e3, choose(case_noisy, ", comparator noise", ""), choose(case_ktc, ", kT/C noise", ""));
+             planted_offset * 1e3, choose(case_noisy, $sformatf(", comparator noise %.1f uV", case_noise_v * 1e6), ""),
+             choose(case_ktc, ", kT/C noise", ""));
     $display("  steps at C_C 16: trim %.4f and %.4f mV, fine %.4f and %.4f mV, search from 16 to 17 %.4f and %.4f mV",
              trim_step[P][16] * 1e3, trim_step[N][16] * 1e3, fine_step[P][16] * 1e3, fine_step[N][16] * 1e3,
              (search_step[P][16] - search_step[P][17]) * 1e3, (search_step[N][16] - search_step[N][17]) * 1e3);
@@ -759,8 +788,13 @@ module logic_bench;
     int below;
     real noise_codes, fine_noise_codes;
     int expect_trim, expect_fine, expect_a, expect_b;
+    int flip_steps;
     bit nulled;
     name = side_word(side);
+
+    // Flips and stored code with noise given in C_C steps: within three sigma of a decision,
+    // rounded up, since the last decisions of a search each turn on it
+    flip_steps = (case_noise_steps > 0.0) ? $rtoi($ceil(3.0 * case_noise_steps)) : NOISY_FLIP_STEPS;
     step_other = trim_step[1 - side][cc_other];
     fine_other = fine_step[1 - side][cc_other];
     threshold = case_offset;
@@ -770,7 +804,7 @@ module logic_bench;
     // Coarse trim against the code that nulls the offset with the fine trim at its start code
     null_code = 32.0 + (sign * threshold - FINE_START * fine_other) / step_other;
     expect_trim = noiseless_null(side, 6, -32.0 * step_other + FINE_START * fine_other, step_other, threshold);
-    noise_codes = case_noisy ? 3.0 * NOISE_V / step_other : 0.0;
+    noise_codes = case_noisy ? 3.0 * case_noise_v / step_other : 0.0;
     if (null_code < 0.0 || null_code > 63.0)
       check(trim == ((null_code < 0.0) ? 0 : 63), {"trim_", name, "_pinned"},
             $sformatf("trim %0d for a null at %.2f", trim, null_code));
@@ -787,7 +821,7 @@ module logic_bench;
     // Fine trim against the code that nulls what the coarse trim that was found leaves
     fine_null = (sign * threshold - (trim - 32) * step_other) / fine_other;
     expect_fine = noiseless_null(side, 5, (trim - 32) * step_other, fine_other, threshold);
-    fine_noise_codes = case_noisy ? 3.0 * NOISE_V / fine_other : 0.0;
+    fine_noise_codes = case_noisy ? 3.0 * case_noise_v / fine_other : 0.0;
     if (fine_null < 0.0 || fine_null > 31.0)
       check(fine == ((fine_null < 0.0) ? 0 : 31), {"fine_", name, "_pinned"},
             $sformatf("fine %0d for a null at %.2f", fine, fine_null));
@@ -810,7 +844,7 @@ module logic_bench;
     expect_a = noiseless_flip(side, 1'b0, 0, 5, other, search_threshold);
     expect_b = noiseless_flip(side, 1'b1, window_base(flip_a), 4, other_b, search_threshold);
     if (case_noisy)
-      check(magnitude(flip_a - expect_a) <= NOISY_FLIP_STEPS && magnitude(flip_b - expect_b) <= NOISY_FLIP_STEPS,
+      check(magnitude(flip_a - expect_a) <= flip_steps && magnitude(flip_b - expect_b) <= flip_steps,
             {"flips_", name, "_near_noiseless_search"},
             $sformatf("flips %0d and %0d, noiseless %0d and %0d", flip_a, flip_b, expect_a, expect_b));
     else
@@ -834,10 +868,10 @@ module logic_bench;
       below = (balance[side] < 0.0) ? 0 : (balance[side] > 30.0) ? 30 : $rtoi(balance[side]);
       lift = 0.5 * fine_other / magnitude(search_step[side][below] - search_step[side][below + 1]);
       if (case_noisy) begin
-        check(mean > balance[side] + lift - 1.0 - NOISY_FLIP_STEPS && mean <= balance[side] + lift + NOISY_FLIP_STEPS,
+        check(mean > balance[side] + lift - 1.0 - flip_steps && mean <= balance[side] + lift + flip_steps,
               {"flips_", name, "_around_balance"},
               $sformatf("mean of the flips %.1f, balance %.3f", mean, balance[side]));
-        check(magnitude(stored - balance[side]) <= NOISY_FLIP_STEPS, {"stored_", name, "_near_balance"},
+        check(magnitude(stored - balance[side]) <= flip_steps, {"stored_", name, "_near_balance"},
               $sformatf("stored %0d, balance %.3f", stored, balance[side]));
       end else begin
         check(mean > balance[side] + lift - 1.0 && mean <= balance[side] + lift + 0.02, {"flips_", name, "_around_balance"},
@@ -850,6 +884,10 @@ module logic_bench;
             {"flips_", name, "_pinned"},
             $sformatf("flips %0d and %0d for a balance at %.2f", flip_a, flip_b, balance[side]));
   endtask
+
+  // Results of the last calibration, for the summary of a case over many seeds
+  bit last_cal_err;
+  real last_stored_error;
 
   // Calibrate once and check every result
   task automatic calibrate;
@@ -879,6 +917,10 @@ module logic_bench;
     // Each side, with the other side's C_C code as it stood in the nulls
     check_side(P, trim_p, fine_p, flip_a_p, flip_b_p, stored_p, 16);
     check_side(N, trim_n, fine_n, flip_a_n, flip_b_n, stored_n, stored_p);
+    last_cal_err = cal_err;
+    last_stored_error = magnitude(stored_p - balance[P]);
+    if (magnitude(stored_n - balance[N]) > last_stored_error)
+      last_stored_error = magnitude(stored_n - balance[N]);
 
     // CAL_ERR from the end codes and the spread of the flips
     error = trim_p == 0 || trim_p == 63 || trim_n == 0 || trim_n == 63
@@ -1028,7 +1070,7 @@ module logic_bench;
     monitor_on = 1'b0;
     rst_n = 1'b0;
     #0.001;
-    check({rst_top, resets_p, resets_n, sample, drv_on, cmp_en, cal_done, drdy} === {1'b1, RESET_CM_LO, RESET_CM_LO, 5'b01000}
+    check({rst_top, resets_p, resets_n, sample, drv_on, cmp_en, cmp_cal, cal_done, drdy} === {1'b1, RESET_CM_LO, RESET_CM_LO, 6'b010100}
           && {code_p, code_n, cs_p, cs_n, dmy_p, dmy_n, ft_p, ft_n} === 0 && {cc_p, cc_n} === {5'd16, 5'd16},
           "idle_lines_at_once", "lines not idle one step after RST_N falls");
 
@@ -1199,6 +1241,33 @@ module logic_bench;
     add_boundary(512);
     convert(codes);
     finish_case();
+
+    // Calibration-mode noise over many seeds, the design bridges and a small offset
+    begin
+      int raised;
+      real largest;
+      int largest_seed;
+      raised = 0;
+      largest = 0.0;
+      largest_seed = 0;
+      for (int seed = 1; seed <= CAL_NOISE_SEEDS; seed++) begin
+        new_case($sformatf("calibration_noise_seed_%0d", seed), 2e-3);
+        case_noisy = 1'b1;
+        case_ktc = 1'b1;
+        case_temp_c = 85.0;
+        case_noise_steps = CAL_NOISE_STEPS;
+        case_seed = 100 + seed;
+        calibrate();
+        finish_case();
+        raised += last_cal_err;
+        if (last_stored_error > largest) begin
+          largest = last_stored_error;
+          largest_seed = seed;
+        end
+      end
+      $display("logic_bench: calibration noise of %.2f C_C steps a decision, kT/C included: %0d of %0d seeds raised CAL_ERR, largest stored-code error %.2f steps (seed %0d)",
+               CAL_NOISE_STEPS, raised, CAL_NOISE_SEEDS, largest, largest_seed);
+    end
 
     $display("logic_bench: done after %0d clock edges", edge_count);
     $display("checks = %0d", checks);

@@ -42,7 +42,7 @@ module reset_test;
   logic comp = 1'b0;
 
   logic [9:0] dout;
-  logic drdy, cal_done, cal_err, sample, drv_on, rst_top, cmp_en;
+  logic drdy, cal_done, cal_err, sample, drv_on, rst_top, cmp_en, cmp_cal;
   logic [3:0] h_p, h_n;
   logic [1:0] cs_p, cs_n;
   logic [2:0] m_p, m_n, l_p, l_n;
@@ -56,19 +56,19 @@ module reset_test;
 
   wire [4:0] resets_p = {mid_cm_p, mid_lo_p, mid_hi_p, low_lo_p, low_hi_p};
   wire [4:0] resets_n = {mid_cm_n, mid_lo_n, mid_hi_n, low_lo_n, low_hi_n};
-  wire [72:0] all_outputs = {dout, drdy, cal_done, cal_err, sample, drv_on, rst_top, cmp_en,
+  wire [73:0] all_outputs = {dout, drdy, cal_done, cal_err, sample, drv_on, rst_top, cmp_en, cmp_cal,
                              h_p, h_n, cs_p, cs_n, m_p, m_n, l_p, l_n, dmy_p, dmy_n,
                              cc_p, cc_n, resets_p, resets_n, ft_p, ft_n};
 
-  // Idle lines with the TOP reset high, MID to VCM, LOW to VSS, drivers on, C_C at 16
-  // and the fine trims at 0
+  // Idle lines with the TOP reset high, MID to VCM, LOW to VSS, drivers on, the comparator
+  // in its calibration mode, C_C at 16 and the fine trims at 0
   localparam logic [4:0] RESET_CM_LO = 5'b10010;
-  localparam logic [72:0] IDLE_LINES = {10'b0, 7'b0000110, 8'b0, 4'b0, 12'b0, 2'b0,
+  localparam logic [73:0] IDLE_LINES = {10'b0, 8'b00001101, 8'b0, 4'b0, 12'b0, 2'b0,
                                         5'd16, 5'd16, RESET_CM_LO, RESET_CM_LO, 5'd0, 5'd0};
 
   // Name of each bit of all_outputs
-  string line_name [73];
-  int unknown_by_line [73];
+  string line_name [74];
+  int unknown_by_line [74];
 
   task automatic name_lines(input string name, input int width, inout int index);
     for (int i = width - 1; i >= 0; i--) begin
@@ -82,7 +82,7 @@ module reset_test;
 
   initial begin
     int index;
-    index = 72;
+    index = 73;
     name_lines("dout", 10, index);
     name_lines("drdy", 1, index);
     name_lines("cal_done", 1, index);
@@ -91,6 +91,7 @@ module reset_test;
     name_lines("drv_on", 1, index);
     name_lines("rst_top", 1, index);
     name_lines("cmp_en", 1, index);
+    name_lines("cmp_cal", 1, index);
     name_lines("h_p", 4, index);
     name_lines("h_n", 4, index);
     name_lines("cs_p", 2, index);
@@ -165,9 +166,9 @@ module reset_test;
   // Idle lines are due while RST_N is low and until the edge after the synchronizer lets go
   int idle_until = 0;
 
-  function automatic int count_unknown(input logic [72:0] lines);
+  function automatic int count_unknown(input logic [73:0] lines);
     int count = 0;
-    for (int i = 0; i < 73; i++)
+    for (int i = 0; i < 74; i++)
       if (lines[i] !== 1'b0 && lines[i] !== 1'b1)
         count++;
     return count;
@@ -175,10 +176,10 @@ module reset_test;
 
   // Count unknown bits and check the idle lines at one sample point
   task automatic sample_point(input string where);
-    logic [72:0] lines;
+    logic [73:0] lines;
     lines = all_outputs;
     sample_points++;
-    for (int i = 0; i < 73; i++)
+    for (int i = 0; i < 74; i++)
       if (lines[i] !== 1'b0 && lines[i] !== 1'b1) begin
         unknown_outputs++;
         unknown_by_line[i]++;
@@ -282,8 +283,8 @@ module reset_test;
           check(dut.mode === 2'd1 && dut.side === 1'b1 && dut.cal_cycle === 6'd0,
                 $sformatf("side N's first calibration cycle at edge %0d", n));
         if (n < synchronizer_edge + DONE_AFTER_SYNCHRONIZER)
-          check({cmp_en, rst_top} === {k % 2 == 1, k % 2 == 0},
-                $sformatf("trial phase at edge %0d, calibration cycle %0d", n, k));
+          check({cmp_en, rst_top, cmp_cal} === {k % 2 == 1, k % 2 == 0, 1'b1},
+                $sformatf("trial phase and comparator mode at edge %0d, calibration cycle %0d", n, k));
       end
 
       // Check CAL_DONE and DRDY
@@ -296,6 +297,7 @@ module reset_test;
         check(cal_done === 1'b1, $sformatf("CAL_DONE stays high at edge %0d", n));
         check(drdy === (k == 0 && n > done), $sformatf("DRDY at edge %0d, frame cycle %0d", n, k));
         check(cmp_en === (k >= 4), $sformatf("comparator enable at edge %0d, frame cycle %0d", n, k));
+        check(cmp_cal === 1'b0, $sformatf("comparator in its conversion mode at edge %0d", n));
         if (drdy === 1'b1) begin
           drdy_count++;
           drdy_edges = {drdy_edges, drdy_count > 1 ? ", " : "", $sformatf("%0d", n)};
@@ -354,7 +356,7 @@ module reset_test;
 
   // Print the counts, withholding a passing count from a run that stopped short
   task automatic finish_test(input bit finished);
-    $display("%0d sample points of 73 outputs", sample_points);
+    $display("%0d sample points of 74 outputs", sample_points);
     foreach (unknown_by_line[i])
       if (unknown_by_line[i] > 0)
         $display("  %s unknown at %0d sample points", line_name[i], unknown_by_line[i]);
@@ -372,7 +374,7 @@ module reset_test;
     // Power up with RST_N unknown, then assert it before the first edge
     $display("power-up with RST_N unknown");
     #(0.37 * PERIOD);
-    $display("  %0d of 73 outputs unknown before RST_N falls", count_unknown(all_outputs));
+    $display("  %0d of 74 outputs unknown before RST_N falls", count_unknown(all_outputs));
     assert_reset("from power-up");
 
     // Releases at phases of CLK, each followed by an assertion elsewhere

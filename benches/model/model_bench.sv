@@ -19,7 +19,7 @@ module model_bench;
   logic clk = 1'b0, rst_n = 1'b0;
   logic comp;
   logic [9:0] dout;
-  logic drdy, cal_done, cal_err, sample, drv_on, rst_top, cmp_en;
+  logic drdy, cal_done, cal_err, sample, drv_on, rst_top, cmp_en, cmp_cal;
   logic [3:0] h_p, h_n;
   logic [1:0] cs_p, cs_n;
   logic [2:0] m_p, m_n, l_p, l_n;

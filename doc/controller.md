@@ -1,6 +1,6 @@
 # Controller
 
-The controller (rtl/ginkgo_ctrl.sv) is a synchronous SystemVerilog block on the 14 MHz clock. It contains a two-flop reset synchronizer, a sequencer that runs the start-up calibration and then the conversion frames, the SAR register, the trim and C_C code registers, and the output register. All state changes on the rising edge except two flops on the falling edge (SAMPLE and the reset cut, described below). Yosys reads it with `read_verilog -sv` and `synth -top ginkgo_ctrl` gives 146 flip-flops and no latch.
+The controller (rtl/ginkgo_ctrl.sv) is a synchronous SystemVerilog block on the 14 MHz clock. It contains a two-flop reset synchronizer, a sequencer that runs the start-up calibration and then the conversion frames, the SAR register, the trim and C_C code registers, and the output register. All state changes on the rising edge except two flops on the falling edge (SAMPLE and the reset cut, described below). Yosys reads it with `read_verilog -sv` and `synth -top ginkgo_ctrl` gives 147 flip-flops and no latch.
 
 Every output is a flip-flop output, except the eleven reset lines. Each reset line is the AND of a rising-edge level flop and the inverted falling-edge cut flop. The two inputs of that gate never switch on the same edge, so the reset lines are free of glitches.
 
@@ -74,19 +74,19 @@ The lower bits and the dummies hold 32 LSB on each side while sampling, which le
 
 ## Co-simulation
 
-benches/controller.sp holds the subcircuit `controller` for ngspice. Its ports are CLK, RST_N, COMP, Q72 to Q0, VDDD and VSS. The three inputs enter through an adc_bridge with its threshold at vddd/2 and a 10 ps delay. The outputs leave through a dac_bridge from 0 V to {vddd} with 100 ps edges. The bridges work against ground, so VDDD and VSS are not connected inside. The d_cosim instance uses the model name `ginkgo_ctl`, which each deck defines, for example:
+benches/controller.sp holds the subcircuit `controller` for ngspice. Its ports are CLK, RST_N, COMP, Q73 to Q0, VDDD and VSS. The three inputs enter through an adc_bridge with its threshold at vddd/2 and a 10 ps delay. The outputs leave through a dac_bridge from 0 V to {vddd} with 100 ps edges. The bridges work against ground, so VDDD and VSS are not connected inside. The d_cosim instance uses the model name `ginkgo_ctl`, which each deck defines, for example:
 
     .model ginkgo_ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ginkgo_cosim.vvp"]
 
 The model's `delay` parameter (1 ns by default) acts as the clock-to-output delay. A line therefore reaches its 50 % point 1.06 ns after the CLK crossing. Build both .vvp files with `make rtl`. A deck that you run by hand needs the absolute path in place of $ROOT.
 
-The lines leave the wrapper in three ports, in the order of q: q_status (17 bits), q_side_p (28 bits) and q_side_n (28 bits). The Icarus shim of ngspice holds a port in one 32-bit word, so one 73-bit port would hang the run. Each port maps to its nodes most significant bit first, which gives this node map.
+The lines leave the wrapper in three ports, in the order of q: q_status (18 bits), q_side_p (28 bits) and q_side_n (28 bits). The Icarus shim of ngspice holds a port in one 32-bit word, so one 74-bit port would hang the run. Each port maps to its nodes most significant bit first, which gives this node map.
 
 | Nodes | Signal |
 |---|---|
-| Q72 to Q63 | dout[9:0] |
-| Q62, Q61, Q60 | drdy, cal_done, cal_err |
-| Q59, Q58, Q57, Q56 | sample, drv_on, rst_top, cmp_en |
+| Q73 to Q64 | dout[9:0] |
+| Q63, Q62, Q61 | drdy, cal_done, cal_err |
+| Q60, Q59, Q58, Q57, Q56 | sample, drv_on, rst_top, cmp_en, cmp_cal |
 | Q55 to Q52 | h_p[3:0] |
 | Q51, Q50 | cs_p[1:0] |
 | Q49 to Q47, Q46 to Q44, Q43 | m_p[2:0], l_p[2:0], dmy_p |
@@ -179,7 +179,7 @@ At ff_hot a C_C step moves the TOP difference by only 0.11 mV near code 16 (0.23
 | ngspice hung about 1.3 us into the first run (1.5 us simulated in 10 minutes) | The Icarus shim keeps a port in one 32-bit word and shifts a mask by the port width. With the 63-bit q port, a change in an upper bit was never cleared, and the shim looped forever | The wrappers split q into three ports of 17, 23 and 23 bits in the same order. The nodes seen from ngspice are unchanged |
 | Every line was unknown (0.9 V) until the first clock edge | The shim sets the inputs to 0 before the Verilog processes wait on them, so RST_N starts low with no edge, and the asynchronous reset acts only on an edge | The wrappers pulse the controller's reset at 1 ps. rst_top now reads 1.8 V at 5 ns |
 | Reports were glued to the ngspice progress text | The progress count ends in a bare carriage return | Every report starts with a newline |
-| Inner nodes of controller.sp (q62, clk) would have merged with the ports Q62 and CLK | SPICE names are not case sensitive | The inner nodes are called line62 to line0, clk_line, rst_n_line and comp_line |
+| Inner nodes of controller.sp (q62, clk) would have merged with the ports Q62 and CLK | SPICE names are not case sensitive | The inner nodes are called line73 to line0, clk_line, rst_n_line and comp_line |
 | Icarus printed "constant selects in always_* processes are not fully supported" | Part-selects inside always_comb | The selects are moved into functions and arithmetic |
 | Testbench: the direction loop reused its first offset and balance | Variables declared with an initializer in a static initial block are set once | They are declared at the top and assigned in the loop |
 | Testbench: 3 frame errors at the start of a run | The monitor checked 0.5 ns after an edge at which the next run had already asserted RST_N | The monitor tests its enable after the delay |

@@ -19,7 +19,7 @@ where the sum runs over the unit capacitors of every plate group on the node, th
 | Parasitics | C_P1 on MID, C_P,LOW on LOW and TOP's own parasitic, to ground. Fringe between a node and the plates of its own groups adds to the group. Couplings between a node and the plates of another node's groups, and between TOP and LOW, are kept as such | extracted array |
 | Switch junctions | Capacitance of MID and of LOW against level, from 0 to 1.6 V in 0.2 V steps: the reset switches, and a C_C unit switch on and off. The MID curve is summed for the present C_C code, and its integral gives the charge (V1) | small-signal deck, benches/model/switches.sp |
 | Sampling | H and C_S follow the input while SAMPLE is high and the drivers are off, lagging it by the time constant that the bootstrap testbench measures at that level, v_plate = v_in - tau(v_in) dv_in/dt. The sample is taken when the TOP reset opens (C2) | benches/bootstrap.sp |
-| Comparator | COMP = (V_TOPP - V_TOPN + n > V_os), decided at the falling edge of an enabled cycle and held until the next. V_os is the offset of the comparator testbench at that seed, n a Gaussian draw for every decision, calibration included (V2) | benches/comparator.sp, benches/blocks/comparator_noise.sp |
+| Comparator | COMP = (V_TOPP - V_TOPN + n > V_os), decided at the falling edge of an enabled cycle and held until the next. V_os is the offset of the comparator testbench at that seed, the same in both modes, since the nulls and searches cancel whatever offset the calibration mode has and the conversion sees its own. n is a Gaussian draw for every decision (V2), with the calibration mode's noise while cmp_cal is high and the conversion mode's otherwise | benches/comparator.sp, benches/blocks/comparator_noise.sp |
 
 The noise of the comparator comes from .noise at three frozen points of the integration window, with the input set to the comparator's own offset so that the latch is balanced. ngspice has no periodic noise analysis, so the figure is an estimate. Every random draw has a fixed seed derived from the mismatch seed.
 
@@ -32,7 +32,7 @@ scripts/model_bench.py is the command testbench `model` of signoff/ginkgo.toml. 
 1. benches/model/capacitors.sp lists every capacitor of the extracted array with that seed's mismatch, and the script sorts them into the elements above by their nets.
 2. benches/model/switches.sp reads the switch capacitance of MID and LOW against level at 1 MHz.
 3. benches/comparator.sp gives the comparator's offset at that seed.
-4. benches/blocks/comparator_noise.sp gives the noise estimate, with the input at that offset.
+4. benches/blocks/comparator_noise.sp gives the noise estimate of each mode, with the input at that offset.
 5. benches/bootstrap.sp gives the tracking lag at nine input levels.
 6. The script writes these values into model_parameters.txt in the run's folder and runs build/model/model_bench, the Verilator build of the model with the controller and benches/model/model_bench.sv, with `+parameters=` naming that file.
 
@@ -45,6 +45,7 @@ The transitions are found by benches/model/transitions.sv. It converts DC levels
 | trim_p, fine_p, flip_a_p, flip_b_p, stored_p (and N), cal_err | The codes that the calibration found, as the controller holds them |
 | flip_spread_codes | The largest difference between the two flips of a side |
 | dnl_lsb, inl_lsb, worst_code | Largest DNL and end-point INL after calibration, every code, and the code of the largest DNL |
+| offset_error_lsb | Code of the best-fit line through the calibrated transitions at 0 V, less 511.5 (the convert testbench's definition); positive when the codes lie high |
 | dnl_balance_lsb | The same with C_C held at the codes nearest the noiseless balance, printed only by `make model-balance` |
 | calibration_loss_lsb | dnl_lsb less dnl_balance_lsb, what the calibration's own error costs, printed only by `make model-balance` |
 | dnl_uncal_lsb, inl_uncal_lsb | The same with C_C held at 16 |
@@ -52,7 +53,7 @@ The transitions are found by benches/model/transitions.sv. It converts DC levels
 | sndr_db, enob_bits, spur_dbc | Near-Nyquist sine with noise |
 | balance_p, balance_n | The fractional code where the weight error of bits 5 to 0 against bit 6 in the conversion's condition crosses zero, without noise |
 | stored_error_p_steps, stored_error_p_lsb (and N), stored_code_error_steps | The stored code less the balance, in C_C steps, the weight error left at the stored code, and the larger distance of the two sides (row model_stored_code_error) |
-| offset_mv, noise_uv | The comparator figures that the run used |
+| offset_mv, noise_uv, noise_cal_uv | The comparator figures that the run used: the offset, and the noise of the conversion mode and of the calibration mode |
 
 ### Building the model
 
