@@ -54,6 +54,7 @@ FIGURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.I)
 DROPPED_INCLUDE = re.compile(r"^\s*\.include\s+\S*cells/", re.I)
 # a deck's own mismatch switch would override the run's, which has mismatch only with a seed
 DROPPED_PARAM = re.compile(r"^\s*\.param\s+mc_mm_switch\s*=", re.I)
+MISMATCH_ON = re.compile(r"(?m)^\.param MC_MM_SWITCH=1$")
 
 
 class BenchError(Exception):
@@ -83,9 +84,21 @@ def environment():
 
 # block simulations
 
-def run_deck(env, name, params=None):
+def nominal_header(env):
+    """A copy of the run's header with the mismatch switched off, for an estimate of the nominal circuit."""
+    header = Path(env["header"])
+    text = header.read_text()
+    if len(MISMATCH_ON.findall(text)) != 1:
+        raise BenchError(f"{header} has no single line '.param MC_MM_SWITCH=1' to switch the mismatch off")
+    path = Path(env["dir"]) / "header_nominal.spice"
+    path.write_text(MISMATCH_ON.sub(".param MC_MM_SWITCH=0", text))
+    return path
+
+
+def run_deck(env, name, params=None, nominal=False):
     """One block deck with the run's models and cells put in place of its own copies, and
-    its .param lines of the given names set to the given values."""
+    its .param lines of the given names set to the given values. A nominal deck runs
+    without the sample's mismatch."""
     source = BLOCK_DECKS[name]
     lines = source.read_text().splitlines()
     body = [line for line in lines[1:] if not DROPPED_INCLUDE.match(line) and not DROPPED_PARAM.match(line)]
@@ -95,7 +108,8 @@ def run_deck(env, name, params=None):
         if len(places) != 1:
             raise BenchError(f"{name}: the deck has {len(places)} lines '.param {key} = ...', not one")
         body[places[0]] = f".param {key} = {value:.6e}"
-    deck = [lines[0], f'.include "{env["header"]}"', f'.include "{env["netlist"]}"'] + body
+    header = nominal_header(env) if nominal and env["seed"] else env["header"]
+    deck = [lines[0], f'.include "{header}"', f'.include "{env["netlist"]}"'] + body
     folder = Path(env["dir"])
     path = folder / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")
@@ -462,7 +476,9 @@ def main():
         fine = fine_trim_parameters(capacitors)
         curves = switch_curves(run_deck(env, "switches"))
         offset_mv = need(figures_of(run_deck(env, "offset"), "offset"), "offset_mv", "offset")
-        noise = figures_of(run_deck(env, "noise", {"input_dc": offset_mv * 1e-3}), "noise")
+        # Estimate each mode's noise on the nominal comparator, balanced at 0 V. With the sample's
+        # mismatch the two modes need inputs at their own offsets, which differ by up to 1.4 mV.
+        noise = figures_of(run_deck(env, "noise", nominal=True), "noise")
         noise_uv = need(noise, "noise_uv", "noise")
         noise_cal_uv = need(noise, "noise_cal_uv", "noise")
         curves.update(lag_curves(figures_of(run_deck(env, "lag"), "lag")))

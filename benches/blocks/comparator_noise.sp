@@ -5,7 +5,8 @@ comparator input noise estimate
 
 * Supplies and ideal inputs, so no source noise is counted
 * The input sits at input_dc, the offset of the comparator, so that it is balanced.
-.param input_dc = 0 calmode = 0
+.param input_dc = 0
+.param calmode = 0
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vin inp common dc {input_dc} ac 1
