@@ -63,7 +63,7 @@ Other targets run one testbench while you work: `make model` (the model on two s
 | DOUT[9:0] | out | | Offset binary code, 0 at -VREF |
 | DRDY | out | | High for one cycle when DOUT is new |
 | CAL_DONE | out | | High once both bridges are calibrated |
-| CAL_ERR | out | | High if a trim or fine code of the offset null ended at the edge of its range, or the two flips of a side lie at one end of the C_C range or more than 6 codes apart |
+| CAL_ERR | out | | High if a trim or fine code of the offset null ended at the edge of its range, or both flips of a side lie at the same end of the C_C range |
 
 ## Results
 

@@ -16,7 +16,7 @@ Edges are counted as the rising CLK edges after RST_N rises. RST_N asserts every
 | Side N's code is stored, CAL_DONE rises, cycle 0 of the first frame | 83 |
 | First DRDY | 97 |
 
-A release that falls inside the synchronizer's setup window can move all of these one edge later. While RST_N is low, and until edge 3, the lines sit at a safe idle level. The idle level has the TOP reset high, MID reset to VCM and LOW reset to VSS on both sides, SAMPLE low, the drivers on, both fine trims at 0, and every code 0 except C_C, which is 16 on both sides. Calibration takes 80 cycles, 5.7 us.
+A release that falls inside the synchronizer's setup window can move all of these one edge later. While RST_N is low, and until edge 3, the lines sit at a safe idle level. The idle level has the TOP reset high, MID reset to VCM and LOW reset to VSS on both sides, SAMPLE low, the drivers on, the comparator in its calibration mode (cmp_cal high), both fine trims at 0, and every code 0 except C_C, which is 16 on both sides. Calibration takes 80 cycles, 5.7 us.
 
 ## Conversion frame
 
@@ -58,7 +58,7 @@ The controller keeps the trial bit when comp equals the level in this table. Oth
 | Search A (bit of S's C_C code) | 1 | 0 |
 | Search B (bit of the window offset) | 0 | 1 |
 
-A larger trim code and a larger fine code both raise O's TOP, so the two nulls share a level. A larger C_C code lowers the weight of the lower part. Each search returns the last code before the decision flips, which is floor(balance + r) in one search and floor(balance - r) in the other, with r the offset left after the fine null, in C_C steps. The stored code is (c_A + c_B + 1) >> 1. CAL_ERR rises with CAL_DONE if any trim code ended at 0 or 63, any fine code at 0 or 31, both flips of a side at the same end of the C_C range (0 and 0, or 31 and 31), or the two flips of a side more than 6 codes apart. Both flips at one end mean a balance outside the range; flips far apart mean an offset that the nulls did not take away or a wrong direction in the table above (design review R5). A single flip at an end, with the other within 6 codes, is a balance within about a code of that end, which the stored code still holds.
+A larger trim code and a larger fine code both raise O's TOP, so the two nulls share a level. A larger C_C code lowers the weight of the lower part. Each search returns the last code before the decision flips, which is floor(balance + r) in one search and floor(balance - r) in the other, with r the offset left after the fine null, in C_C steps. The stored code is (c_A + c_B + 1) >> 1. CAL_ERR rises with CAL_DONE if any trim code ended at 0 or 63, any fine code at 0 or 31, or both flips of a side at the same end of the C_C range (0 and 0, or 31 and 31). Both flips at one end mean a balance outside the range. A single flip at an end is a balance within about a code of that end, which the stored code still holds, as in the logic testbench's case of -2 LSB of bridge error on side P (balance 2.1, flips 0 and 1). The distance between the two flips raises nothing, since the noise of the nulls spreads it (design review X1). A wrong direction in the table above is caught by the logic testbench, not by CAL_ERR.
 
 ### Offset left by the nulls
 
@@ -67,6 +67,32 @@ The coarse null steps one LSB of the lower part, 1.40 mV at TOP on the transisto
 ### Rounding of the stored code
 
 With r that small, both searches often return the same code, the floor of the balance, and the rounded mean (c_A + c_B + 1) >> 1 then truncates the balance: the stored code lay on average half a step below it and up to a whole step. In search B the other side's fine code is therefore one above the null. That lifts search B's flip by one fine step, f, about half a C_C step, and leaves search A's, so the mean of the flips lies between balance + f/2 - 1 and balance + f/2, and the stored code within about 0.8 step of the balance without noise, rounded rather than truncated. The rounding cases of the logic testbench keep their codes (balance 10.01 stores 10 with flips 10 and 10, balance 15.55 with 2.5 steps of residual offset stores 16 with flips 18 and 13).
+
+### Comparator mode
+
+The controller holds cmp_cal high from RST_N low until the edge at which CAL_DONE rises, and low from then on, so every decision of the nulls and of both searches is taken in the comparator's calibration mode (doc/comparator.md) and every conversion decision in its conversion mode. The two modes have different offsets (up to 1.4 mV apart on the same seed), and the searches cancel the offset of the mode in which the nulls were taken. cmp_cal falls at edge 83, when the comparator is in reset and cmp_en stays low until cycle 4 of the first frame.
+
+### Noise of the stored code
+
+Each decision of a calibration trial carries the comparator's noise and the kT/C of the trial's own TOP resets, about 65 uV between TOP_P and TOP_N at 85 C, 59 uV at 27 C and 52 uV at -40 C. Against the search step of the TOP difference near the balance, that gives this noise a decision.
+
+| Corner | C_C step | Comparator, conversion mode | Comparator, calibration mode | Decision with kT/C, conversion mode | Decision with kT/C, calibration mode |
+|---|---|---|---|---|---|
+| tt | 0.16 mV | 152 uV | 110 uV | 1.03 steps | 0.78 step |
+| ss_cold | 0.23 mV | 122 uV | 92 uV | 0.58 step | 0.46 step |
+| ff_hot | 0.11 mV | 187 uV | 131 uV | 1.79 steps | 1.33 steps |
+
+The stored code rests on the last two or three decisions of each search, and it is an integer, which adds up to half a step. The budget was taken from the model itself. The 60 parameter files of the sign-off run of commit aa24d5c (20 seeds at each corner) were run in the model testbench with the comparator's noise scaled, each with five sets of noise draws, and the table gives the mean over the five sets of the largest error of the 20 seeds (row model_stored_code_error, at most one step).
+
+| Comparator noise | tt | ss_cold | ff_hot | Runs over one step, of 300 |
+|---|---|---|---|---|
+| Conversion mode's, as before | 1.92 | 1.29 | 2.73 | 109 |
+| 0.7 of it, about the calibration mode's | 1.35 | 1.10 | 2.27 | 74 |
+| Half of it | 1.11 | 1.09 | 1.99 | 53 |
+| None, kT/C kept | 0.92 | 0.95 | 1.68 | 29 |
+| None, and no kT/C | 0.82 | 0.70 | 1.16 | 3 of 60 |
+
+So the row cannot be met at ff_hot within this schedule by a quieter comparator. Even without any comparator noise the kT/C of the trials' resets moves the stored code more than a step on a quarter of the ff_hot runs, and without any noise at all the two floors of the searches and their bias (design review V1) leave 1.16 steps, because one fine code of search B's lift is about a whole C_C step at ff_hot, where it is half a step at tt. Meeting the row would take about 15 decisions near each flip at ff_hot (a standard deviation of about 0.2 step for the mean of the two searches) in place of the two or three that the 40 cycles a side leave after the nulls. The attempts are recorded in doc/model.md.
 
 ### Centring the transfer
 
@@ -119,6 +145,7 @@ The logic testbench, benches/logic/logic_bench.sv, runs the controller around th
 | Balance 15.55 with +/-2.5 steps of residual offset | Flips 18 and 13 (or mirrored), stored 16 |
 | Offsets of +/-20 mV with bridge errors of +/-1 and +/-2 LSB on each side, with and without comparator noise | Coarse trim within one code of the null, fine code within one code of what the coarse trim leaves (plus 3 sigma of noise in fine codes), both equal to the noiseless nulls (within one coarse code and 3 sigma of fine codes with noise), flips around the balance, stored code within one step (two with noise), no CAL_ERR |
 | Bridge error beyond the C_C range, offset beyond the trim range | CAL_ERR, trims pinned at an end |
+| Calibration noise at ff_hot's ratio to the C_C step on the extracted array (1.33 steps a decision, the calibration mode's 131 uV and 65 uV of kT/C against 0.11 mV), design bridges, 2 mV of offset, 50 seeds | The checks of the noisy cases with the flips and the stored code within three sigma of a decision, rounded up (4 steps), and no CAL_ERR. It prints how many seeds raised CAL_ERR and the largest stored-code error |
 | DC inputs at 64-code boundaries, the six convert inputs, +1.37 V and near full scale | Codes equal to the model's transfer, floor(512 + 512 (VINP - VINN) / VREF) |
 
 Without noise the mean of the two flips must lie in the one-step interval that ends half of search B's fine step, in C_C steps, above the balance (Rounding of the stored code), and the follower expects search B's trials with the other side's fine code one above the null. The two rounding cases need searches without a residual. The nulls stop short of their flip by up to one fine code, so side P's case sets its comparator threshold 1 uV beyond a null of the codes it finds (trim 31 and the fine code nearest one trim step); side N's +1 uV leaves its nulls under 0.02 C_C step. With an offset beyond the trims' range (+/-60 mV) the offset is left in the searches and moves both flips the same way, so the flips are held to the noiseless searches and not to the balance.
@@ -189,4 +216,4 @@ At ff_hot a C_C step moves the TOP difference by only 0.11 mV near code 16 (0.23
 | Testbench: the balance of -4 failed a check that its code be 0 | The trim residual lifts one flip code above 0. Only CAL_ERR is required | The check asks for CAL_ERR and one flip code at 0 |
 | The sign-off run of the fine null gave bridge_error 0.288 LSB at ss_cold on one seed against 0.25 LSB, and every one of the 30 sides of the 15 bridge runs read a positive mean of its search A and search B weight errors (+0.006 to +0.229 LSB) | Both flips of a side fell on one code, so the stored code truncated the balance (see Rounding of the stored code); the coupling of the side under test into the other side's TOP moves both flips down by a further 0.3 to 1.5 steps against the single-ended trials (see The stored code against the transistors' balance) | Search B runs with the other side's fine code one above the null |
 | The flow stopped in Yosys with "Static cast with zero or negative size" at the update of search B's window offset, while Icarus compiled the same line | Yosys does not take the size cast 4'(mask) of a variable inside always_comb | The four-bit mask comes from a function, as the five-bit mask of the other searches does |
-| Calibration at ±2 LSB of bridge error raised CAL_ERR | The coarse null left up to one trim code, 12 to 17 C_C steps, so one flip reached an end of the C_C range (see Flip spread of the first calibration) | A fine null on a fine trim bank below the coarse null, and CAL_ERR from both flips at one end or flips far apart rather than from a single flip at an end |
+| Calibration at ±2 LSB of bridge error raised CAL_ERR | The coarse null left up to one trim code, 12 to 17 C_C steps, so one flip reached an end of the C_C range (see Flip spread of the first calibration) | A fine null on a fine trim bank below the coarse null, and CAL_ERR from both flips at one end rather than from a single flip at an end |

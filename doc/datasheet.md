@@ -17,7 +17,7 @@ ginkgo-bridge is a 10-bit, 1 MS/s fully differential successive-approximation AD
 | DOUT[9:0] | out | | Offset binary code, 0 at -VREF |
 | DRDY | out | | High for one cycle when DOUT is new |
 | CAL_DONE | out | | High once both bridges are calibrated |
-| CAL_ERR | out | | High if a trim or fine code of the offset null ended at the end of its range, or the two flips of a side lie at one end of the C_C range or more than 6 codes apart |
+| CAL_ERR | out | | High if a trim or fine code of the offset null ended at an end of its range, or both flips of a side lie at the same end of the C_C range |
 
 ## Operating conditions
 
@@ -39,7 +39,8 @@ The corners of every figure below are tt (typical devices, 1.8 V, 27 C), ss_cold
 | Conversion rate | 1 MS/s, one conversion each 14 cycles (1.0 us) |
 | Sampling instant | The fall of the TOP reset at the rising edge of cycle 3 of a frame |
 | Latency | DOUT and DRDY change at the rising edge of cycle 0 of the next frame, 11 cycles (786 ns) after the sampling instant |
-| Calibration | 40 cycles a side, 80 in all (5.7 us). CAL_DONE rises at the 83rd rising CLK edge after RST_N rises, and the first DRDY comes at edge 97 |
+| Calibration | 40 cycles a side, 80 in all (5.7 us). CAL_DONE rises at the 83rd rising CLK edge after RST_N rises, and the first DRDY comes at edge 97. The comparator's calibration mode adds no cycle |
+| Calibration energy | The comparator's calibration mode takes 2.16 pJ a decision against 0.77 pJ in conversion at tt (2.18 and 0.73 pJ at ss_cold, 2.19 and 0.87 pJ at ff_hot, comparator_delay testbench), so the 40 decisions of a calibration cost about 56 pJ more than they would in the conversion mode |
 | Reset | RST_N low sets every line at once to its idle level. A release inside the synchronizer's setup window can move the schedule one edge later |
 
 ## Performance
@@ -138,7 +139,7 @@ layout/plot_cdac.py drew the layout plot (`make layout-plot`).
 
 ## Calibration
 
-After the release of RST_N the controller calibrates side P and then side N, 40 cycles each. It first nulls the comparator offset with a 6-bit coarse trim on the other side's lower bits, one LSB a code, and then with a 5-bit fine trim on the other side's TOP, about 0.1 mV a code, a fraction of one C_C step. It then searches the C_C code of the side twice, with MID and LOW reset to VSS (search A, 5 trials) and to VREF (search B, 4 trials over 16 codes around search A's flip). The stored code is the rounded mean of the two flip codes, (c_A + c_B + 1) >> 1. CAL_ERR rises with CAL_DONE when a trim or fine code ended at an end of its range, when both flips of a side lie at one end of the C_C range, or when they lie more than 6 codes apart, which means that the offset or the bridge error lies beyond what the calibration can take. Outside calibration the fine trims stay at 0, except that side N's holds a centring code through the conversion cycles, which puts the 511/512 transition near 0 V.
+After the release of RST_N the controller calibrates side P and then side N, 40 cycles each. It first nulls the comparator offset with a 6-bit coarse trim on the other side's lower bits, one LSB a code, and then with a 5-bit fine trim on the other side's TOP, about 0.1 mV a code, a fraction of one C_C step. It then searches the C_C code of the side twice, with MID and LOW reset to VSS (search A, 5 trials) and to VREF (search B, 4 trials over 16 codes around search A's flip). The stored code is the rounded mean of the two flip codes, (c_A + c_B + 1) >> 1. Every calibration decision is taken in the comparator's calibration mode, which joins four more MIM units to each integration node and has about 0.72 of the conversion mode's noise. CAL_ERR rises with CAL_DONE when a trim or fine code ended at an end of its range, or when both flips of a side lie at the same end of the C_C range, which means that the offset or the bridge error lies beyond what the calibration can take. Noise cannot raise it on a part whose flips keep the 8 codes of range margin that the bridge testbench shows. Outside calibration the fine trims stay at 0, except that side N's holds a centring code through the conversion cycles, which puts the 511/512 transition near 0 V.
 
 ## Known limitations
 
