@@ -32,7 +32,7 @@ benches/sweep.sp runs like the convert testbench with a staircase of 17 differen
 
 ## Model
 
-The model testbench (scripts/model_bench.py, command testbench `model`) simulates its blocks at the corner and seed of the run, writes their values into a parameter file, and runs the model through the controller in Verilator, built once by `make model-build`: a calibration with noise, a search of every transition to 1/128 LSB without noise (benches/model/transitions.sv), a near-Nyquist sine with noise, and the same search with C_C held at 16. The search with C_C held at the codes nearest the noiseless balance runs only in `make model-balance`, outside CI. doc/model.md describes the model, the blocks it takes its values from, and the figures. The DNL and SNDR are computed by scripts/linearity.py. The known-answer tests of the search and of the DNL from its transitions are in tests/test_bisect.py, and those of the SNDR in tests/test_linearity.py.
+The model testbench (scripts/model_bench.py, command testbench `model`) simulates its blocks at the corner and seed of the run, writes their values into a parameter file, and runs the model through the controller in Verilator, built once by `make model-build`: a calibration with noise, a search of every transition to 1/128 LSB without noise (benches/model/transitions.sv), a near-Nyquist sine with noise, and the same search with C_C held at 16. The search with C_C held at the codes nearest the noiseless balance runs only in `make model-balance`, outside CI. The comparator's noise of each mode comes from benches/blocks/comparator_noise.sp on the nominal comparator at the run's corner, and its offset from the offset testbench at the run's seed. doc/model.md describes the model, the blocks it takes its values from, and the figures, offset_error_lsb among them, whose known-answer tests are in tests/test_offset.py. The DNL and SNDR are computed by scripts/linearity.py. The known-answer tests of the search and of the DNL from its transitions are in tests/test_bisect.py, and those of the SNDR in tests/test_linearity.py.
 
 ## Agreement
 
