@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and again later by reading the plan and the specification. Each finding is listed below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R1 to R10 are those of the design review of the architecture. C1 and C2 come from the second reading of the plan. V1 to V6 come from the review of the first circuit, W1 to W5 from the review of the drawn array and the model, and X0 to X5 from the review of the fine calibration.
+The plan was reviewed before design work by reviewers who had no part in it, and again later by reading the plan and the specification. Each finding is listed below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Findings R1 to R10 are those of the design review of the architecture. C1 and C2 come from the second reading of the plan. V1 to V6 come from the review of the first circuit, W1 to W5 from the review of the drawn array and the model, X0 to X5 from the review of the fine calibration, and Y1 to Y6 from the review of the plan for the comparator's calibration mode, which worked its cases through the plan before the mode was built.
 
 .. list-table::
    :header-rows: 1
@@ -135,13 +135,13 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - X1
      - CAL_ERR is raised when a side's two flips lie more than 6 codes apart, and the noise of the fine null's residual spreads them, so good parts raise it: 3 of the 20 ff_hot model runs of the reviewed sign-off run, and 1 of 60 (ff_hot seed 7, side N flips 11 and 18) in the `.ci/run` of commit 56556e7.
      - serious
-     - Not mended here. The next piece of work makes the calibration's decisions quieter than one C_C step and keeps CAL_ERR to a trim or a flip at the end of its range.
-     - The next piece of work: a row on the runs that raise CAL_ERR, a logic testbench case at the extracted array's ratio of noise to C_C step, and model_stored_code_error and calibration_flip_spread met. Not covered now.
+     - The rule on flips far apart is removed. CAL_ERR rises only for a trim or fine code at an end of its range or both flips of a side at the same end of the C_C range (Y1). Every calibration decision is taken in the comparator's calibration mode, at about 0.72 of the conversion mode's noise. The stored code still lies more than a step from the balance on some seeds (row model_stored_code_error, listed with its attempts and budget in doc/model.md and doc/controller.md).
+     - Row model_cal_err (runs of the model testbench that raise CAL_ERR, 0 of 20 seeds at every corner). The logic testbench's case of calibration noise at the extracted array's ratio to the C_C step at ff_hot, 50 seeds. Rows calibration_flip_spread and model_stored_code_error.
    * - X2
      - The datasheet's offset error is one nominal convert run, while the comparator's offset (2.56 mV sigma) passes into the transfer untrimmed: in the model a seed with +6.15 mV reads -2.31 LSB.
      - moderate
-     - Not mended here. The next piece of work reports the offset error as its sigma and worst over the model's seeds at each corner beside the nominal transistor figure.
-     - The next piece of work: a model figure of offset error in the datasheet and its known-answer test. Not covered now.
+     - The model testbench prints offset_error_lsb, the code of the best-fit line through the calibrated transitions at 0 V less 511.5, and the datasheet gives its sigma and worst over the 20 seeds at each corner beside the nominal transistor figure.
+     - tests/test_offset.py: an ideal transfer, shifted transfers, a gain error about 0 V, gain and shift together, one wide code, and a missing transition, a falling transfer and a short record that fail.
    * - X3
      - The model found its transitions from a ramp of 17 conversions a code, so every DNL figure was a multiple of 1/17 LSB and a seed could pass or fail the 0.5 LSB limit on the ramp's grid alone.
      - moderate
@@ -150,10 +150,40 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - X4
      - CI took 52 minutes (3113 s at commit 2174b10) against its aim of 30. The model testbench's 63 runs cost about 8,500 CPU-seconds, of which 2,100 went to a ramp that feeds no row, and the agreement testbench started last.
      - moderate
-     - The model runs in Verilator, built once with the other build products and reading its parameters at run time, the ramp at the noiseless balance moved to `make model-balance`, signoff/ginkgo.toml starts its longest testbenches first, and the transition search halves the model's conversions. No seed, corner, input or row was cut.
+     - The model runs in Verilator, built once with the other build products and reading its parameters at run time, the ramp at the noiseless balance moved to `make model-balance`, and the transition search halves the model's conversions. No seed, corner, input or row was cut. signoff starts the runs in the order of the rows that use them, the locked rows first, so the agreement testbench, whose row stands late in the locked list, still starts after the model's runs. The note that the configuration starts its longest testbenches first was wrong and is corrected.
      - README.md, Run times: the `.ci/run` of commit 56556e7 took 1664 s on 8 cores on a clean clone with an empty HOME, against 3113 s.
    * - X5
      - At ff, 85 C and 1.71 V the bridge testbench's seed 1 takes MID_N to -0.102 V in side N's calibration, with the C_C plates at -0.103 V, so both calibration floors are missed at this crossing, which is outside the corners of the specification.
      - minor
      - None yet. The edge that pulls MID_N down at the lower supply has not been looked for.
      - Not covered now. The crossing is not among the corners that CI runs.
+   * - Y1
+     - The planned rule raised CAL_ERR for any flip at an end of the C_C range. The logic testbench's case noisy_offset_20_mv_bridge_p_minus_2_n_plus_2_lsb has side P's balance at 2.10 and flips 0 and 1, a usable part, and raised CAL_ERR under that rule, so the check calibrates_without_cal_err failed. A Monte Carlo of a part at balance 2.1 flagged 7 to 16 % of such parts at 0.96 to 1.8 steps of noise a decision.
+     - serious
+     - CAL_ERR rises for a trim or fine code at an end of its range, or for both flips of a side at the same end of the C_C range, as before. Only the rule on flips more than 6 codes apart was removed.
+     - The logic testbench's cases with +/-2 LSB of bridge error and +/-20 mV calibrate without CAL_ERR (row logic_bench). Row model_cal_err.
+   * - Y2
+     - Without the rule on flips far apart, CAL_ERR no longer flags a wrong search direction: with the planted fault that flips search B's direction on side N, side N ends with flips 16 and 8, 10 and 2 or 18 and 25, all with CAL_ERR low. The fault's header and the argument of R5 said that CAL_ERR rises.
+     - moderate
+     - A wrong direction is a design error, which the logic testbench catches (118 failed checks with the fault), not a defect of a part. The fault's header and doc/controller.md now say so.
+     - The planted fault tests/faults/sign_table_search_b_side_n.patch, which row logic_unlisted_failures must fail.
+   * - Y3
+     - A lone PMOS switch (gate at 0, bulk at VDDA) between dp and the calibration capacitor stops conducting once dp falls below about 1 V (1/0.15 um at ss_cold: 4.7 kohm at 1.7 V, 26 kohm at 1.2 V, 775 kohm at 1.0 V), so the far plate stopped at 1.00 V at ss_cold and the planned mode read 310, 274 and 197 uV at ss_cold, tt and ff_hot, noisier than the conversion mode. Five-fold ideal capacitors gave only 0.66 to 0.73 of today's noise, not 1/sqrt(5).
+     - serious
+     - Transmission gates of low-Vt devices (NMOS 1/0.15, PMOS 1/0.5) join four MIM units to dp and dn. The flicker noise of the input pair sets the floor, so the mode reaches about 0.72 of the conversion mode's noise (doc/comparator.md).
+     - benches/blocks/comparator_noise.sp prints noise_uv and noise_cal_uv at every corner, and the model testbench takes both in every run.
+   * - Y4
+     - The noise testbench could give neither mode's figure on the new cell. In the calibration mode its 12 ns transient ended before the window did ("integration window not found"), and in the conversion mode at tt the floating far plates gave one frozen point 3.3e9 V^2 (noise_uv = 3.3e10), which the model would have taken.
+     - serious
+     - The deck holds the far plates at their frozen levels, runs 108 ns of reset and a 35.7 ns evaluation, and prints an error line, not a figure, for a point that is not sound. The model testbench estimates each mode's noise on the nominal comparator, since with a sample's mismatch the two modes need inputs at their own offsets.
+     - The model testbench fails a run whose noise deck prints no figure.
+   * - Y5
+     - The plan's budget of the stored code quoted the median of the largest error over 120 draws, while the row takes the worst of 20 seeds at each corner, left out the bias of the searches (V1), implied that only ff_hot would miss, and claimed that the mode would halve the error.
+     - moderate
+     - The budget in doc/controller.md (Noise of the stored code) comes from the model itself, with the worst of 20 seeds at each corner over five sets of noise draws, the noiseless floor included.
+     - doc/controller.md and doc/model.md, row model_stored_code_error.
+   * - Y6
+     - The plan said that the far plate of an off switch stays near VDDA. Its junction only clamps it above VDDA, so when CAL fell it was left at 0.65 to 1.0 V.
+     - minor
+     - A 0.42/0.15 PMOS holds each far plate at VDDA while CAL is low.
+     - The comparator_delay testbench runs the conversion mode after the calibration mode (doc/comparator.md).

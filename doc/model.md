@@ -123,7 +123,15 @@ A fourth attempt was made on the controller after the sign-off run showed the st
 |---|---|---|
 | 4. Search B with the other side's fine code one above its null, so that the two flips straddle the balance by half a fine step more and the mean rounds instead of truncating | 2.513 steps at ff_hot, 11 of 20 seeds over one step | Kept: it centres the stored code on the transistors (bridge_error 0.288 to 0.168 LSB at ss_cold), but the noise still dominates |
 
-The row stays listed in signoff/pending with these attempts and the figures of the sign-off run. The ways left are a quieter comparator, which belongs with the drawn comparator, and repeated decisions of the last trials, which need more cycles than the 40 a side that the specification allows for the present schedule.
+Three more attempts followed with the comparator's calibration mode (doc/comparator.md), which takes every decision of the nulls and searches at about 0.72 of the conversion mode's noise. Attempts 6 and 7 ran the model testbench's binary on the 60 parameter files of the sign-off run of commit aa24d5c, with the comparator's noise scaled by 0.7 and five sets of noise draws a file, and give the mean over the five sets of the worst of 20 seeds (doc/controller.md, Noise of the stored code).
+
+| Attempt | Largest stored-code error, tt, ss_cold, ff_hot | Result |
+|---|---|---|
+| 5. Every calibration decision in the comparator's calibration mode (`signoff sim signoff/ginkgo.toml model --corner C` at commit daf083f, 20 seeds) | 1.219, 1.107 and 1.965 steps; 4, 2 and 11 of 20 seeds over one step, against 1.863, 1.204 and 1.645 with 6, 2 and 8 over in the run of commit aa24d5c | Kept. The error falls at tt and ss_cold, while at ff_hot the new noise draws land worse than the old ones. The mean of the worst over five sets of draws falls from 1.92, 1.29 and 2.73 to 1.35, 1.10 and 2.27 |
+| 6. As 5, with no extra fine code in search B and the stored code (c_A + c_B + 2) >> 1, since one fine code is about a whole C_C step at ff_hot and half a step at tt | 1.38, 1.12 and 2.55; without any noise 0.82, 0.64 and 0.73, against 0.82, 0.70 and 1.16 | Not kept: it takes the bias away without noise, but the noise of the last decisions weighs more without the lift |
+| 7. As 5, with the comparator's noise taken away in the model, kT/C kept, to learn how far the noise must fall | 0.92, 0.95 and 1.68; 29 of 300 runs over one step | Not a design. The kT/C of each trial's own resets, about 0.6 step at ff_hot, alone misses the row there |
+
+The row stays listed in signoff/pending with these attempts. The budget in doc/controller.md shows why: each search ends on two or three decisions with 0.5 to 1.3 steps of noise each, and about 15 decisions near each flip would be needed at ff_hot, where the 40 cycles a side leave room for none beyond the present schedule.
 
 ## Agreement testbench
 
