@@ -146,6 +146,8 @@ The targets are a decision within 10 ns for 0.3 mV and no internal node above 1.
 | ff_rc_high_high | 2.52 | 1.927 | 0.93 | `signoff sim -j 1 benches/blocks/crossings.toml comparator_delay --corner ff_rc_high_high` |
 | ss_rc_high_hot | 4.79 | 1.738 | 0.74 | `signoff sim -j 1 benches/blocks/crossings.toml comparator_delay --corner ss_rc_high_hot` |
 
+The delays in this table were taken with the delay testbench's former maximum step of 1 ns, which stepped across the flip of the output latch (doc/comparator.md, Design failures). With steps of at most 50 ps the same testbench reads 4.5 ns at tt and 6.3 ns at ss_cold for the same circuit. The crossings were not run again with the new step.
+
 Every run made its four decisions with the right sign. The offset limit of the specification is 6 mV of sigma. Five seeds cannot test that limit, but they show that the offset of each seed hardly moves with the corner.
 
 | Corner | Offset of seeds 1 to 5 (mV) | Sigma (mV) | Command |

@@ -39,7 +39,7 @@ CLK runs at 14 MHz, a period of 71.4 ns. The two falling-edge flops (the reset c
 | Port | Constraint | Reason |
 |---|---|---|
 | CLK | 71.4 ns, uncertainty 0.25 ns setup and 0.1 ns hold, driven by a buf_4 | |
-| COMP | Valid within 25 ns of the falling edge, no change within 0.5 ns after it, driven by a buf_2 | The comparator decides in the low half and holds its result in its SR latch. It settles 5.4 ns after its clock at ss_cold (Comparator, Timing), so 25 ns leaves a wide margin and the logic still has 10.7 ns to the next rising edge |
+| COMP | Valid within 25 ns of the falling edge, no change within 0.5 ns after it, driven by a buf_2 | The comparator decides in the low half and holds its result in its SR latch. It settles 6.4 ns after its clock at ss_cold in the conversion mode, and 16.8 ns (20.9 ns for a 1 uV input) in the calibration mode (Comparator, Timing), so 25 ns holds in both and the logic still has 10.7 ns to the next rising edge |
 | RST_N | Between 1 ns and 35.7 ns after the rising edge, driven by a buf_4 | The synchronizer takes a release at any time, but timing RST_N against CLK makes OpenSTA check recovery and removal at both synchronizer flops and, behind them, at every flop that the synchronizer resets |
 | Every output | Settled within 10 ns of either clock edge, no change within 0.5 ns after it, load 30 fF | The lines drive kit buffers of the analog top, which then need the remaining 25.7 ns of the half cycle to move the DAC and the switches. SAMPLE and the cut of the reset lines move on the falling edge and the other lines on the rising one, so the budget holds against both edges. cmp_en gates the comparator clock behind the analog top's own buffer of CLK, so no line may move before the edge has passed that buffer |
 
