@@ -184,6 +184,8 @@ The plate settles slowest at ss_cold, in the dead band of the transmission gate 
 - The compensation switch residue (2.15 fF at 0.8 V) is close to the 3 fF step. It is carried by one switch a unit and a larger MIM unit, but its variation with the MID level differs between the calibration searches and the conversion.
 - A full-scale input step between frames kicks the floating plates and TOP when the switches turn on, since TOP is held by a finite resistance. An earlier version of the bootstrap testbench, which switched on into a plate code far from the input, took the SA plate to 2.28 V and TOP to 1.52 V at tt for about 1 ns. That is reverse bias on the plate junctions, not gate stress, and tracking recovers from it.
 
+- The gate of the compensation switch's ground device, driven by the 0.42/4 um NMOS of its slow inverter, is kicked above VDDA as ON falls and under VSS as ON rises by the channel charge of that device. An ngspice deck of one 16-unit bit, whose ON and MID followed the bridge testbench and which was not kept, read 0.4 to 0.6 V above VDDA and about 0.7 V under VSS (2.31 V and -0.63 V at ff_hot) on that node in a variant of the switch where it drove only an inverter. The same node drives the ground device's gate in the kept switch, and no row checks device voltage in this cell.
+
 ## Design failures
 
 | What failed | Cause | Fix |
@@ -203,5 +205,4 @@ The plate settles slowest at ss_cold, in the dead band of the transmission gate 
 | A regular transmission gate sized for 48 fF reaches about 1 Mohm near 0.85 V at ss_cold | Both devices are near threshold at mid-range on 1.71 V | One switch for each 3 fF unit. The estimate is then a 5 to 10 ns time constant at the worst point (1 to 2 Mohm against 3 fF and the plate node), against 35 ns of settling |
 | Leakage read as 4.3 pA at tt | gmin of 1e-12 S across each junction | gmin 1e-15 S in the leakage testbenches |
 | Regular devices could not reset TOP to VCM in a few hundred ohm at ss_cold | 44 kohm um for the NMOS and far more for the PMOS at 0.8 V on 1.71 V | Low-threshold NMOS. At L = 0.15 um it leaked 29 pA/um at ff_hot, so L = 0.25 um (4.5 pA/um, same on-resistance) |
-
-No target was missed in the runs made, so no attempts at a missed target are recorded.
+| MID_N fell to -0.1007 V and the C_C plates of side N to -0.1011 V in side N's calibration, with ff devices at 85 C and both supplies at 1.71 V (bridge testbench, seed 1), past the -0.1 V of calibration_node_floor and calibration_plate_floor | At a pre edge of search A, bit 4 turned off while MID_N stood at 1.13 V and the lower part fell. Its link closed with ON while the slow gate still held the ground device on, so about 89 fC of MID's charge, C x V_MID for the bit, ran through its 16 units to VSS and MID ended under VSS. The VSS reset of MID pulls it back through a gate that rises over about 2 ns, and at 1.71 V that gate had reached only 1.08 V when MID bottomed out | Tried: the link closes, and one gate later the ground device opens, from two full-swing inverters on the slow node, about half a nanosecond after ON falls. MID_N then bottomed at -0.022 V and the plates at -0.075 V at the same corner and seed, and ss_cold's plate floor was -0.079 V. In the sign-off run of commit 5a9aae2, though, the flip spread at ff_hot rose to 4 codes on seed 1 (row calibration_flip_spread, at most 3), and each transistor run took about 40 % longer than in the run of commit aa24d5c, so the change was taken out again. The crossing's two floor rows are listed in signoff/pending |
