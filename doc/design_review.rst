@@ -151,12 +151,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - CI took 52 minutes (3113 s at commit 2174b10) against its aim of 30. The model testbench's 63 runs cost about 8,500 CPU-seconds, of which 2,100 went to a ramp that feeds no row, and the agreement testbench started last.
      - moderate
      - The model runs in Verilator, built once with the other build products and reading its parameters at run time, the ramp at the noiseless balance moved to `make model-balance`, and the transition search halves the model's conversions. No seed, corner, input or row was cut. signoff starts the runs in the order of the rows that use them, the locked rows first, so the agreement testbench, whose row stands late in the locked list, still starts after the model's runs. The note that the configuration starts its longest testbenches first was wrong and is corrected.
-     - README.md, Run times: the `.ci/run` of commit 56556e7 took 1664 s on 8 cores on a clean clone with an empty HOME, against 3113 s.
+     - README.md, Run times: the `.ci/run` of commit 56556e7 took 1664 s on 8 cores on a clean clone with an empty HOME, against 3113 s. The `.ci/run` of commit 013fead, with the crossing rows and the calibration mode, took 1848 s, 48 s over the aim, with one helper's simulation beside it.
    * - X5
      - At ff, 85 C and 1.71 V the bridge testbench's seed 1 takes MID_N to -0.102 V in side N's calibration, with the C_C plates at -0.103 V, so both calibration floors are missed at this crossing, which is outside the corners of the specification.
      - minor
-     - None yet. The edge that pulls MID_N down at the lower supply has not been looked for.
-     - Not covered now. The crossing is not among the corners that CI runs.
+     - The edge was found: bit 4 turns off at a pre edge of search A while MID_N stands at 1.13 V, and its link closes while the ground device still holds the plate at VSS, which takes about 89 fC out of MID (doc/switches.md, Design failures). A switch that closes the link first and opens the ground device one gate later met both floors at the crossing (-0.022 V and -0.075 V), but widened the flip spread at ff_hot to 4 codes in the sign-off run of commit 5a9aae2, so it was taken out. The two floors at the crossing are listed in signoff/pending.
+     - Rows calibration_node_floor_ff_1v71, calibration_plate_floor_ff_1v71 and bridge_error_ff_1v71 of signoff/ginkgo.toml, the bridge testbench at ff_hot with VDDA and VDDD at 1.71 V on seeds 1 and 2 (doc/crossings.md).
    * - Y1
      - The planned rule raised CAL_ERR for any flip at an end of the C_C range. The logic testbench's case noisy_offset_20_mv_bridge_p_minus_2_n_plus_2_lsb has side P's balance at 2.10 and flips 0 and 1, a usable part, and raised CAL_ERR under that rule, so the check calibrates_without_cal_err failed. A Monte Carlo of a part at balance 2.1 flagged 7 to 16 % of such parts at 0.96 to 1.8 steps of noise a decision.
      - serious

@@ -67,31 +67,31 @@ Other targets run one testbench while you work: `make model` (the model on two s
 
 ## Results
 
-Every figure below was made by `signoff run` through `.ci/run` in a clean clone of main at commit 56556e7 on 2026-12-25, next to a read-only copy of the shared folder, with an empty HOME. `signoff run signoff/cdac.toml` ended SIGNOFF PASS and `signoff run signoff/ginkgo.toml` SIGNOFF OPEN, with only the row listed in signoff/pending failing. The convert, bridge and agreement testbenches simulate the DAC as the extracted array and every other block as its schematic. The comparator and bootstrap rows are on the schematic. The model rows run the real-number model with the values that its testbench takes from the extracted array and the block schematics at the same corner and seed (doc/model.md). The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high) and ff_hot (1.89 V, 85 C, passives low). doc/datasheet.md lists every row with its worst figure.
+Every figure below was made by `signoff run` through `.ci/run` in a clean clone of main at commit 013fead on 2026-12-25, next to a read-only copy of the shared folder, with an empty HOME. `signoff run signoff/cdac.toml` ended SIGNOFF PASS and `signoff run signoff/ginkgo.toml` SIGNOFF OPEN, with only the three rows listed in signoff/pending failing. The convert, bridge and agreement testbenches simulate the DAC as the extracted array and every other block as its schematic. The comparator and bootstrap rows are on the schematic. The model rows run the real-number model with the values that its testbench takes from the extracted array and the block schematics at the same corner and seed (doc/model.md). The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high) and ff_hot (1.89 V, 85 C, passives low). doc/datasheet.md lists every row with its worst figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | dc_fit_typical, fit error of six DC inputs | 1 LSB at tt | 0.21 LSB | | | extracted array | met |
-| dc_fit | 1.5 LSB | 0.21 LSB | 0.21 LSB | 0.61 LSB | extracted array | met |
-| bridge_error, worst of 6 conditions and 5 seeds | 0.25 LSB | 0.153 LSB | 0.130 LSB | 0.113 LSB | extracted array | met |
-| offset_sigma, 30 seeds | 6 mV | 2.56 mV | 2.55 mV | 2.57 mV | schematic | met |
-| power, VDDA and VREF at 1 MS/s | 100 uW at tt | 29.7 uW | | | extracted array | met |
+| dc_fit | 1.5 LSB | 0.21 LSB | 0.44 LSB | 0.21 LSB | extracted array | met |
+| bridge_error, worst of 6 conditions and 5 seeds | 0.25 LSB | 0.123 LSB | 0.154 LSB | 0.107 LSB | extracted array | met |
+| offset_sigma, 30 seeds | 6 mV | 2.57 mV | 2.55 mV | 2.56 mV | schematic | met |
+| power, VDDA and VREF at 1 MS/s | 100 uW at tt | 30.2 uW | | | extracted array | met |
 | cc_step, drawn array alone | 0.25 LSB | 0.163 LSB | 0.207 LSB | 0.128 LSB | extracted array | met |
-| model_dnl, worst of 20 seeds | 0.5 LSB | 0.47 LSB | 0.41 LSB | 0.41 LSB | model | met |
-| model_dnl_uncal (printed) | | 0.47 LSB | 0.47 LSB | 0.47 LSB | model | printed |
-| model_sndr, 499 kHz at -0.5 dBFS, worst of 20 seeds | 56 dB | 61.04 dB | 60.92 dB | 60.60 dB | model | met |
-| model_dnl_stretch | 0.3 LSB | 0.47 LSB | 0.41 LSB | 0.41 LSB | model | missed on 2, 3 and 2 of 20 seeds (stretch) |
-| model_sndr_stretch | 59 dB | 61.04 dB | 60.92 dB | 60.60 dB | model | met |
-| model_agreement, five DC inputs | 1 LSB | 1 | 0 | 0 | model and extracted array | met |
+| model_dnl, worst of 20 seeds | 0.5 LSB | 0.250 LSB | 0.282 LSB | 0.297 LSB | model | met |
+| model_dnl_uncal (printed) | | 0.270 LSB | 0.312 LSB | 0.156 LSB | model | printed |
+| model_sndr, 499 kHz at -0.5 dBFS, worst of 20 seeds | 56 dB | 61.08 dB | 61.06 dB | 60.86 dB | model | met |
+| model_dnl_stretch | 0.3 LSB | 0.250 LSB | 0.282 LSB | 0.297 LSB | model | met (stretch) |
+| model_sndr_stretch | 59 dB | 61.08 dB | 61.06 dB | 60.86 dB | model | met |
+| model_agreement, five DC inputs | 1 LSB | 0 | 0 | 0 | model and extracted array | met |
 | logic_bench, failed checks | 0 | 0 | | | RTL and model | met |
 | reset_test, unknown outputs | 0 | 0 | | | RTL | met |
 | flow_violations | 0 | 0 | | | routed controller | met |
-| slack_slow, 5 % derate | 0 ns | 0.385 ns | | | routed controller | met |
-| slack_fast, 5 % derate | 0 ns | 0.095 ns | | | routed controller | met |
+| slack_slow, 5 % derate | 0 ns | 0.387 ns | | | routed controller | met |
+| slack_fast, 5 % derate | 0 ns | 0.105 ns | | | routed controller | met |
 
-The six inputs convert to 54, 233, 419, 585, 771 and 950 at tt and ss_cold, and to 54, 233, 418, 585, 771 and 950 at ff_hot. The fit gives 320.04 LSB/V at tt and ss_cold and 320.09 LSB/V at ff_hot against 320, and an offset error of +0.10, +0.10 and -0.06 LSB. The bridge testbench stores C_C codes of 17 to 19 on side P and 15 to 17 on side N, with flips 14 to 19, and no run raises CAL_ERR. In the agreement testbench at tt the transistors convert 0.2 V, which lies half an LSB under the step from 575 to 576, to 576 and the model to 575. The model's DNL is still measured from a ramp of 17 conversions a code in this run, so it is a multiple of 1/17 LSB. The controller takes 12277 um2 of cells in the flow, and the drawn array is 125.40 x 107.68 um, with zero DRC errors in the KLayout deck and Magic's full rules and an LVS match.
+The six inputs convert to 54, 233, 419, 585, 771 and 950 at tt and ff_hot, and to 53, 233, 419, 585, 771 and 950 at ss_cold. The fit gives 320.04 LSB/V at tt and ff_hot and 320.30 LSB/V at ss_cold against 320, and an offset error of +0.10, -0.06 and +0.10 LSB. The bridge testbench stores C_C codes of 17 to 18 on side P and 15 to 18 on side N, with flips 14 to 19, and no run raises CAL_ERR. The agreement testbench gives the same five codes on the transistors and the model at every corner. The model's DNL is found by bisection of every transition to 1/128 LSB. The controller takes 12277 um2 of cells in the flow, and the drawn array is 125.40 x 107.71 um, with zero DRC errors in the KLayout deck and Magic's full rules and an LVS match.
 
-One row is missed and listed in signoff/pending with its attempts. model_stored_code_error reads up to 1.67, 0.94 and 3.10 C_C steps at tt, ss_cold and ff_hot, with 5, 0 and 12 of the 20 seeds over one step, because every decision that ends a null or a search carries the comparator's noise and the kT/C of its reset (doc/model.md). One ff_hot model run (seed 7) raised CAL_ERR, when noise put side N's flips 7 codes apart.
+Three rows are missed and listed in signoff/pending with their attempts. model_stored_code_error reads up to 1.22, 1.11 and 1.97 C_C steps at tt, ss_cold and ff_hot, with 4, 2 and 11 of the 20 seeds over one step, with every calibration decision in the comparator's calibration mode (doc/model.md, doc/controller.md). No model run raises CAL_ERR. The two calibration floors at the crossing of ff devices, 85 C and 1.71 V read -0.103 and -0.104 V on seeds 1 and 2 (doc/crossings.md).
 
 The project's own rows cover findings of the design review (doc/design_review.rst) and the parts that the locked rows do not reach.
 
@@ -99,19 +99,23 @@ The project's own rows cover findings of the design review (doc/design_review.rs
 |---|---|---|---|---|---|---|
 | convert_node_floor, lowest MID or LOW in conversion | -0.1 V | -0.057 V | -0.057 V | -0.058 V | extracted array | met |
 | convert_node_headroom, VDDA less the highest | 0 V | 0.142 V | 0.053 V | 0.231 V | extracted array | met |
-| convert_offset_error, offset of the fit against 511.5 at 0 V | 0.5 LSB | 0.101 LSB | 0.101 LSB | 0.064 LSB | extracted array | met |
-| calibration_node_floor, lowest MID or LOW in calibration | -0.1 V | -0.094 V | -0.081 V | -0.091 V | extracted array | met |
-| calibration_node_headroom | 0 V | 0.117 V | 0.038 V | 0.204 V | extracted array | met |
-| calibration_plate_floor, lowest C_C plate in calibration | -0.1 V | -0.094 V | -0.086 V | -0.092 V | extracted array | met |
-| calibration_range_margin, least distance of a trim, fine or flip code from its range's ends | 8 codes | 8 | 8 | 10 | extracted array | met |
-| calibration_flip_spread, largest difference of the two flips of a side | 3 codes | 2 | 1 | 3 | extracted array | met |
+| convert_offset_error, offset of the fit against 511.5 at 0 V | 0.5 LSB | 0.101 LSB | 0.058 LSB | 0.101 LSB | extracted array | met |
+| calibration_node_floor, lowest MID or LOW in calibration | -0.1 V | -0.075 V | -0.079 V | -0.093 V | extracted array | met |
+| calibration_node_headroom | 0 V | 0.126 V | 0.038 V | 0.204 V | extracted array | met |
+| calibration_plate_floor, lowest C_C plate in calibration | -0.1 V | -0.091 V | -0.085 V | -0.093 V | extracted array | met |
+| calibration_range_margin, least distance of a trim, fine or flip code from its range's ends | 8 codes | 10 | 8 | 8 | extracted array | met |
+| calibration_flip_spread, largest difference of the two flips of a side | 3 codes | 2 | 2 | 3 | extracted array | met |
 | sampling_lag, tracking lag at 0.1 to 1.6 V | 2 ns | 0.71 ns | 1.05 ns | 0.54 ns | schematic | met |
 | bootstrap_device_voltage | 1.95 V | 1.83 V | 1.76 V | 1.91 V | schematic | met |
 | layout_unit_count, MIM units in the extracted array | 130 | 130 | 130 | 130 | extracted array | met |
 | cross_side_node_coupling, TOP, MID or LOW of one side to those of the other | 0.1 fF | 0 fF | 0 fF | 0 fF | extracted array | met |
-| model_stored_code_error, worst of 20 seeds | 1 C_C step | 1.67 | 0.94 | 3.10 | model | missed, listed in signoff/pending |
-| model_flip_spread_agreement, model against transistors | 2 codes | 1 | 0 | 1 | model and extracted array | met |
-| model_dnl_nominal, model DNL without mismatch | 0.5 LSB | 0.24 LSB | 0.18 LSB | 0.24 LSB | model | met |
+| model_stored_code_error, worst of 20 seeds | 1 C_C step | 1.22 | 1.11 | 1.97 | model | missed, listed in signoff/pending |
+| model_cal_err, runs that raise CAL_ERR | 0 of 20 | 0 | 0 | 0 | model | met |
+| calibration_node_floor_ff_1v71, ff devices, 85 C, 1.71 V, seeds 1 and 2 | -0.1 V | | | -0.103 V | extracted array | missed, listed in signoff/pending |
+| calibration_plate_floor_ff_1v71, the same crossing | -0.1 V | | | -0.104 V | extracted array | missed, listed in signoff/pending |
+| bridge_error_ff_1v71, the same crossing | 0.25 LSB | | | 0.168 LSB | extracted array | met |
+| model_flip_spread_agreement, model against transistors | 2 codes | 1 | 1 | 1 | model and extracted array | met |
+| model_dnl_nominal, model DNL without mismatch | 0.5 LSB | 0.112 LSB | 0.128 LSB | 0.093 LSB | model | met |
 | logic_unlisted_failures | 0 | 0 | | | RTL and model | met |
 | reset_failures | 0 | 0 | | | RTL | met |
 
@@ -140,21 +144,15 @@ The block testbenches in benches/blocks/ are run by hand while designing, at the
 
 ## Run times
 
-Each ngspice, Icarus and Verilator run uses one thread. The times below were measured on 8 cores in two `.ci/run` on a clean clone with an empty HOME and nothing else running, at commit 2174b10 on 2026-12-24 and at commit 56556e7 (the results above) on 2026-12-25.
+Each ngspice, Icarus and Verilator run uses one thread. The times below were measured on 8 cores in `.ci/run` on a clean clone with an empty HOME, at commit 2174b10 on 2026-12-24, and at commits 56556e7, aa24d5c and 013fead (the results above) on 2026-12-25. Nothing else ran beside the first two. Beside the run of aa24d5c a review ran ngspice and Icarus jobs of its own, and beside the run of 013fead one helper's ngspice run at a time, so those two are somewhat long.
 
-| Run | 2174b10 | 56556e7 |
-|---|---|---|
-| convert testbench, one corner | about 11 minutes | 621 to 651 s |
-| bridge testbench, one seed at one corner | about 7 minutes | 302 to 478 s |
-| model testbench, one seed at one corner | about 2 minutes, of which the model takes 98 s at tt | about 10 s, of which the model takes 0.8 s at tt |
-| agreement testbench, one corner | about 15 minutes, 800 to 830 s of them on the transistors | about 7.5 minutes, 435 to 445 s of them on the transistors |
-| logic testbench | 16 s | 16 s |
-| converter rows, signoff/ginkgo.toml spec | 2867 s | 1490 s |
-| the faults of signoff/ginkgo.toml | 227 s | 136 s |
-| `make test` as a whole (`.ci/run`) | 51 minutes 53 s (3113 s) | 27 minutes 44 s (1664 s) |
+| Run | 2174b10 | 56556e7 | aa24d5c | 013fead |
+|---|---|---|---|---|
+| convert testbench, one corner | about 11 minutes | 621 to 651 s | 545 to 577 s | 539 to 549 s |
+| bridge testbench, one seed at one corner | about 7 minutes | 302 to 478 s | 339 to 476 s | about 6 to 8 minutes |
+| agreement testbench, one corner | about 15 minutes | about 7.5 minutes | 509 to 555 s | about 8.5 minutes |
+| converter rows, signoff/ginkgo.toml spec | 2867 s | 1490 s | 1644 s | 1569 s |
+| the faults of signoff/ginkgo.toml | 227 s | 136 s | 210 s | 237 s |
+| `make test` as a whole (`.ci/run`) | 3113 s | 1664 s | 1896 s | 1848 s (30 minutes 48 s) |
 
-The model testbench runs the model in Verilator since commit 97ef939 and no longer converts the ramp at the noiseless balance in CI, and signoff/ginkgo.toml starts its longest testbenches first, so no long run is left to start near the end. The transistor testbenches were not timed alone at both commits, so how much of their shorter times comes from the lighter load on the cores, once the model runs no longer share them, is not known.
-
-Before the fine calibration, the convert testbench was timed old against new at tt, both started together on one machine while an earlier sign-off run and two input sweeps shared it: the circuit and testbench as they were before the drawn array took 1472 s, and the present ones on the extracted array 711 s, 48 %. The bridges were trimmed by 0.8 fF after that pair, which does not change the run time. Two changes made the difference. One C_C switch a bit, with its unit devices repeated by m on the kit devices, took 643 s against 851 s for the 62 repeated switch instances in an earlier pair, and the convert testbench now converts each input once and releases RST_N 7 cycles earlier. The ccswitch block testbench shows the charge of one `units=16` switch equal to that of 16 unit switches within 1e-7 % (doc/switches.md), and the bridge testbench of the earlier circuit gave the same trims, flips and stored codes (16 on both sides) for its 5 seeds at tt with both forms, and weight errors within 0.006 LSB.
-
-The input sweep (`make sweep`) took about 20 minutes a corner before these changes and has not been run since.
+signoff starts the runs in the order of the rows that use them, the locked rows first, so the agreement testbench, whose row stands late in the locked list, starts only once the bridge, convert, comparator and model runs have started, at about 1100 s, and its run sets the end of the converter rows. The run of 013fead also holds the two bridge runs of the crossing rows and the logic testbench's 50 seeds of calibration noise, and it missed the aim of 30 minutes by 48 s. A run of commit 5a9aae2, with a C_C switch that was then taken out again, took about 35 minutes, its transistor runs about 40 % longer.

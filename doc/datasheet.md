@@ -45,63 +45,70 @@ The corners of every figure below are tt (typical devices, 1.8 V, 27 C), ss_cold
 
 ## Performance
 
-Every row of the specification is listed with the worst figure over its corners and seeds, where that figure came from, and its status. The transistor rows simulate the drawn and extracted DAC array with every other block as its schematic. The model rows run the real-number model (doc/model.md) with the values that its testbench takes from these blocks at the same corner and seed. Every figure comes from `signoff run signoff/ginkgo.toml` and `signoff run signoff/cdac.toml` in the `.ci/run` of commit 56556e7 on a clean clone, unless the row names another run.
+Every row of the specification is listed with the worst figure over its corners and seeds, where that figure came from, and its status. The transistor rows simulate the drawn and extracted DAC array with every other block as its schematic. The model rows run the real-number model (doc/model.md) with the values that its testbench takes from these blocks at the same corner and seed. Every figure comes from `signoff run signoff/ginkgo.toml` and `signoff run signoff/cdac.toml` in the `.ci/run` of commit 013fead on a clean clone, unless the row names another run.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | dc_fit_typical | at most 1 LSB | 0.211 LSB | tt | transistors, extracted array | met |
-| dc_fit | at most 1.5 LSB | 0.610 LSB | ff_hot | transistors, extracted array | met |
-| bridge_error | at most 0.25 LSB | 0.153 LSB | tt, seed 4 (worst of 15 runs, 5 seeds a corner) | transistors, extracted array | met |
-| offset_sigma | at most 6 mV | 2.567 mV | ff_hot (sigma of 30 seeds) | comparator schematic | met |
-| power | at most 100 uW | 29.69 uW | tt | transistors, extracted array | met |
-| model_dnl | at most 0.5 LSB | 0.4706 LSB | tt, seed 1 (worst of 60 runs, 20 seeds a corner) | model | met |
-| model_dnl_uncal | printed, stretch | 0.4709 LSB | ff_hot, seed 17 (worst of 60 runs) | model | printed |
-| model_sndr | at least 56 dB | 60.60 dB | ff_hot, seed 4 (worst of 60 runs) | model | met |
-| model_dnl_stretch | at most 0.3 LSB, stretch | 0.4706 LSB | tt, seed 1 (worst of 60 runs) | model | missed on 7 of 60 runs, stretch |
-| model_sndr_stretch | at least 59 dB, stretch | 60.60 dB | ff_hot, seed 4 (worst of 60 runs) | model | met |
-| model_agreement | at most 1 LSB | 1 LSB | tt | model and transistors, extracted array | met |
+| dc_fit | at most 1.5 LSB | 0.444 LSB | ss_cold | transistors, extracted array | met |
+| bridge_error | at most 0.25 LSB | 0.154 LSB | ss_cold, seed 5 (worst of 15 runs, 5 seeds a corner) | transistors, extracted array | met |
+| offset_sigma | at most 6 mV | 2.572 mV | tt (sigma of 30 seeds) | comparator schematic, conversion mode | met |
+| power | at most 100 uW | 30.22 uW | tt | transistors, extracted array | met |
+| model_dnl | at most 0.5 LSB | 0.2966 LSB | ff_hot, seed 17 (worst of 60 runs, 20 seeds a corner) | model | met |
+| model_dnl_uncal | printed, stretch | 0.3121 LSB | ss_cold, seed 9 (worst of 60 runs) | model | printed |
+| model_sndr | at least 56 dB | 60.86 dB | ff_hot, seed 17 (worst of 60 runs) | model | met |
+| model_dnl_stretch | at most 0.3 LSB, stretch | 0.2966 LSB | ff_hot, seed 17 (worst of 60 runs) | model | met |
+| model_sndr_stretch | at least 59 dB, stretch | 60.86 dB | ff_hot, seed 17 (worst of 60 runs) | model | met |
+| model_agreement | at most 1 LSB | 0 LSB | every corner | model and transistors, extracted array | met |
 | logic_bench | at most 0 | 0 | no corner | RTL and model | met |
 | reset_test | at most 0 | 0 | no corner | RTL | met |
 | flow_violations | at most 0 | 0 | no corner | routed controller | met |
-| slack_slow | at least 0 ns | 0.385 ns | no corner | routed controller | met |
-| slack_fast | at least 0 ns | 0.095 ns | no corner | routed controller | met |
-| cc_step | at most 0.25 LSB | 0.2068 LSB | ss_cold | extracted array | met |
-| convert_node_floor (project row) | at least -0.1 V | -0.0580 V | ff_hot | transistors, extracted array | met |
-| convert_node_headroom (project row) | at least 0 V | 0.0529 V | ss_cold | transistors, extracted array | met |
-| convert_offset_error (project row) | at most 0.5 LSB | 0.101 LSB | tt | transistors, extracted array | met |
-| calibration_node_floor (project row) | at least -0.1 V | -0.0938 V | tt, seed 4 (worst of 15 runs) | transistors, extracted array | met |
-| calibration_node_headroom (project row) | at least 0 V | 0.0383 V | ss_cold, seed 5 (worst of 15 runs) | transistors, extracted array | met |
-| calibration_plate_floor (project row) | at least -0.1 V | -0.0940 V | tt, seed 4 (worst of 15 runs) | transistors, extracted array | met |
-| calibration_range_margin (project row) | at least 8 codes | 8 | tt and ss_cold (worst of 15 runs) | transistors, extracted array | met |
-| calibration_flip_spread (project row) | at most 3 codes | 3 | ff_hot, seed 2 (worst of 15 runs) | transistors, extracted array | met |
+| slack_slow | at least 0 ns | 0.387 ns | no corner | routed controller | met |
+| slack_fast | at least 0 ns | 0.105 ns | no corner | routed controller | met |
+| cc_step | at most 0.25 LSB | 0.2063 LSB | ss_cold | extracted array | met |
+| h_group_weight_error (project row) | at most 0.1 LSB | 0.034 LSB | ff_hot | extracted array | met |
+| convert_node_floor (project row) | at least -0.1 V | -0.0581 V | ff_hot | transistors, extracted array | met |
+| convert_node_headroom (project row) | at least 0 V | 0.0538 V | ss_cold | transistors, extracted array | met |
+| convert_offset_error (project row) | at most 0.5 LSB | 0.101 LSB | tt and ff_hot | transistors, extracted array | met |
+| calibration_node_floor (project row) | at least -0.1 V | -0.0928 V | ff_hot, seed 2 (worst of 15 runs) | transistors, extracted array | met |
+| calibration_node_headroom (project row) | at least 0 V | 0.0384 V | ss_cold, seed 4 (worst of 15 runs) | transistors, extracted array | met |
+| calibration_plate_floor (project row) | at least -0.1 V | -0.0934 V | ff_hot, seed 2 (worst of 15 runs) | transistors, extracted array | met |
+| calibration_range_margin (project row) | at least 8 codes | 8 | ss_cold and ff_hot (worst of 15 runs) | transistors, extracted array | met |
+| calibration_flip_spread (project row) | at most 3 codes | 3 | ff_hot, seeds 1, 2 and 4 (worst of 15 runs) | transistors, extracted array | met |
+| calibration_node_floor_ff_1v71 (project row) | at least -0.1 V | -0.1032 V | ff devices, 85 C, 1.71 V, seed 2 | transistors, extracted array | missed, listed |
+| calibration_plate_floor_ff_1v71 (project row) | at least -0.1 V | -0.1036 V | ff devices, 85 C, 1.71 V, seed 2 | transistors, extracted array | missed, listed |
+| bridge_error_ff_1v71 (project row) | at most 0.25 LSB | 0.168 LSB | ff devices, 85 C, 1.71 V, seed 1 | transistors, extracted array | met |
 | sampling_lag (project row) | at most 2 ns | 1.05 ns | ss_cold | schematic | met |
 | bootstrap_device_voltage (project row) | at most 1.95 V | 1.915 V | ff_hot | schematic | met |
 | layout_unit_count (project row) | 130 | 130 | every corner | extracted array | met |
 | cross_side_node_coupling (project row) | at most 0.1 fF | 0 fF | every corner | extracted array | met |
 | logic_unlisted_failures (project row) | at most 0 | 0 | no corner | logic | met |
 | reset_failures (project row) | at most 0 | 0 | no corner | logic | met |
-| model_stored_code_error (project row) | at most 1 C_C step | 3.097 | ff_hot, seed 13 (worst of 60 runs) | model | missed, listed |
-| model_flip_spread_agreement (project row) | at most 2 codes | 1 | tt and ff_hot | model and transistors, extracted array | met |
-| model_dnl_nominal (project row) | at most 0.5 LSB | 0.2356 LSB | ff_hot | model | met |
+| model_stored_code_error (project row) | at most 1 C_C step | 1.965 | ff_hot, seed 17 (worst of 60 runs) | model | missed, listed |
+| model_cal_err (project row) | 0 runs of 20 | 0 | every corner | model | met |
+| model_flip_spread_agreement (project row) | at most 2 codes | 1 | every corner | model and transistors, extracted array | met |
+| model_dnl_nominal (project row) | at most 0.5 LSB | 0.1278 LSB | ss_cold | model | met |
 
-One row is missed and listed in signoff/pending. The stored code lies up to 3.1 C_C steps from the noiseless balance at ff_hot, and more than one step on 5, 0 and 12 of the 20 seeds at tt, ss_cold and ff_hot, because the comparator's noise (0.12 to 0.19 mV rms, an estimate) and the kT/C of each trial's reset are about one step at every decision that ends a null or a search (doc/model.md). One ff_hot run raised CAL_ERR, when noise put side N's two flips 7 codes apart, although its stored code was usable. In this run the model's DNL came from a ramp of 17 conversions a code, so each DNL figure is a multiple of 1/17 LSB (0.4706 is 8/17).
+Three rows are missed and listed in signoff/pending. The stored code lies up to 1.97 C_C steps from the noiseless balance at ff_hot, and more than one step on 4, 2 and 11 of the 20 seeds at tt, ss_cold and ff_hot, because each search ends on two or three decisions that carry 0.5 to 1.3 steps of noise each, the comparator's calibration mode and the kT/C of each trial's resets together (doc/controller.md, Noise of the stored code). No run raises CAL_ERR. At the crossing of ff devices, 85 C and 1.71 V the lowest MID and C_C plate fall to -0.103 and -0.104 V in calibration (doc/crossings.md).
 
 ## Static and dynamic figures
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Gain error, transistors | +0.01 % | +0.01 % | +0.03 % | convert testbench, extracted array |
-| Offset error, transistors | +0.10 LSB | +0.10 LSB | -0.06 LSB | convert testbench, extracted array |
-| Fit error of six DC inputs | 0.21 LSB | 0.21 LSB | 0.61 LSB | convert testbench, extracted array |
-| DNL after calibration, worst of 20 seeds | 0.47 LSB | 0.41 LSB | 0.41 LSB | model |
-| DNL with C_C held at 16, worst of 20 seeds | 0.47 LSB | 0.47 LSB | 0.47 LSB | model |
-| SNDR at 499 kHz, -0.5 dBFS, worst of 20 seeds | 61.04 dB | 60.92 dB | 60.60 dB | model |
-| ENOB, worst of 20 seeds | 9.85 bits | 9.83 bits | 9.77 bits | model |
-| Largest spur | -75.7 dBc | -76.4 dBc | -75.0 dBc | model |
-| Comparator input noise (estimate from .noise) | 152 to 154 uV rms | 121 to 123 uV rms | 185 to 193 uV rms | comparator schematic, in the model testbench |
-| Stored C_C code less its noiseless balance | -1.67 to +0.99 steps | -0.94 to +0.59 steps | -3.10 to +2.14 steps | model |
-| Stored C_C codes on the transistors, 5 seeds | 17 to 18 (P), 16 to 17 (N) | 17 and 17 | 18 to 19 (P), 15 to 17 (N) | bridge testbench, extracted array |
-| Walden figure of merit | 32.2 fJ/step | | | convert power at tt, model ENOB at tt |
+| Gain error, transistors | +0.01 % | +0.09 % | +0.01 % | convert testbench, extracted array |
+| Offset error, transistors, nominal | +0.10 LSB | -0.06 LSB | +0.10 LSB | convert testbench, extracted array, no mismatch |
+| Offset error over 20 mismatch seeds, sigma and worst | 0.90 LSB, +2.05 LSB | 0.89 LSB, +2.11 LSB | 0.90 LSB, -2.00 LSB | model, offset_error_lsb, with each seed's comparator offset |
+| Fit error of six DC inputs | 0.21 LSB | 0.44 LSB | 0.21 LSB | convert testbench, extracted array |
+| DNL after calibration, worst of 20 seeds, transitions to 1/128 LSB | 0.250 LSB | 0.282 LSB | 0.297 LSB | model |
+| DNL with C_C held at 16, worst of 20 seeds | 0.270 LSB | 0.312 LSB | 0.156 LSB | model |
+| SNDR at 499 kHz, -0.5 dBFS, worst of 20 seeds | 61.08 dB | 61.06 dB | 60.86 dB | model |
+| ENOB, worst of 20 seeds | 9.85 bits | 9.85 bits | 9.82 bits | model |
+| Largest spur | -78.0 dBc | -76.5 dBc | -75.9 dBc | model |
+| Comparator input noise, conversion mode (estimate from .noise) | 152 uV rms | 122 uV rms | 187 uV rms | comparator schematic without mismatch, in the model testbench |
+| Comparator input noise, calibration mode | 110 uV rms | 92 uV rms | 131 uV rms | the same |
+| Stored C_C code less its noiseless balance | -1.22 to +1.07 steps | -1.11 to +0.88 steps | -1.56 to +1.97 steps | model |
+| Stored C_C codes on the transistors, 5 seeds | 17 to 18 (P), 17 (N) | 17 to 18 (P), 17 to 18 (N) | 17 to 18 (P), 15 to 16 (N) | bridge testbench, extracted array |
+| Walden figure of merit | 32.7 fJ/step | | | convert power at tt, model ENOB at tt |
 
 CI does not compute the DNL with C_C at the noiseless balance or the calibration loss. `make model-balance` gives them for two seeds at one corner (Real-number model, DNL at the noiseless balance).
 
@@ -119,7 +126,7 @@ scripts/plots.py drew these three plots from the model runs of the sign-off run 
 
 | Supply | tt |
 |---|---|
-| VDDA and VREF together, 1 MS/s | 29.7 uW |
+| VDDA and VREF together, 1 MS/s | 30.2 uW |
 
 The figure is the mean power of the VDDA and VREF sources of the convert testbench over its six conversion frames at tt, with the extracted array. VDDD, which feeds the controller and the kit buffers, is not included. The specification binds power at tt alone.
 
@@ -143,6 +150,8 @@ After the release of RST_N the controller calibrates side P and then side N, 40 
 
 ## Known limitations
 
-- The stored C_C code lies more than one step from its noiseless balance on some seeds of the model, because the comparator's noise is about one C_C step (doc/model.md). The row model_stored_code_error is listed as missed.
+- The stored C_C code lies more than one step from its noiseless balance on some seeds of the model, because each calibration decision carries 0.5 to 1.3 C_C steps of noise even in the comparator's calibration mode (doc/controller.md). The row model_stored_code_error is listed as missed.
+- At ff devices, 85 C and 1.71 V the calibration takes MID and the C_C plates to about -0.104 V, past the -0.1 V floor (doc/crossings.md).
+- The gate of each C_C switch's ground device is kicked above VDDA and under VSS by its slow inverter (doc/switches.md). No row checks device voltage in that cell.
 - The comparator's noise is an estimate from .noise at frozen points of its integration window, since ngspice has no periodic noise analysis.
 - Only the DAC array and the controller are drawn. The other blocks, the fine trims among them, are simulated as schematics with estimated junction areas.

@@ -162,6 +162,6 @@ Every conversion code of the controller is floor(512 + 512 (VINP - VINN) / VREF)
 
 ## Results
 
-In the sign-off run of README.md (commit 56556e7, 20 seeds at each corner, DNL still from a ramp of 17 conversions a code) the calibrated DNL was at most 0.47 LSB at tt, 0.41 LSB at ss_cold and 0.41 LSB at ff_hot, and the uncalibrated DNL (C_C at 16) at most 0.47 LSB at every corner. The SNDR was at least 61.04, 60.92 and 60.60 dB. The stored codes were 15 to 20, within -3.10 to +2.14 C_C steps of the noiseless balance; 5, 0 and 12 of the 20 seeds lay more than one step away at tt, ss_cold and ff_hot (row model_stored_code_error, listed). One ff_hot run (seed 7) raised CAL_ERR, when noise put side N's flips at 11 and 18. The stretch row of 0.3 LSB is missed on 2, 3 and 2 of the 20 seeds.
+In the sign-off run of README.md (commit 013fead, 20 seeds at each corner, transitions found to 1/128 LSB) the calibrated DNL was at most 0.250 LSB at tt, 0.282 LSB at ss_cold and 0.297 LSB at ff_hot, and the uncalibrated DNL (C_C at 16) at most 0.270, 0.312 and 0.156 LSB. The SNDR was at least 61.08, 61.06 and 60.86 dB. The stored codes lay within -1.56 to +1.97 C_C steps of the noiseless balance; 4, 2 and 11 of the 20 seeds lay more than one step away at tt, ss_cold and ff_hot (row model_stored_code_error, listed). No run raised CAL_ERR (row model_cal_err). The offset error of the calibrated transfer had a sigma of 0.90, 0.89 and 0.90 LSB over the 20 seeds and a worst of +2.05, +2.11 and -2.00 LSB, set by each seed's comparator offset in the conversion mode. The noise figures changed once with the move to Verilator, whose $dist_normal draws other numbers than Icarus for the same seed.
 
-Without mismatch the model's flips were 14 and 18 (P) and 18 and 18 (N) at tt, 16 and 16, 17 and 18 at ss_cold, and 14 and 19, 16 and 20 at ff_hot, all with noise on every decision. The agreement testbench, which runs the model without noise, gave identical codes on all five inputs at every corner, and its flip spreads differed from the transistors' by at most 2 codes (row model_flip_spread_agreement, at ss_cold).
+The agreement testbench, which runs the model without noise, gave identical codes on all five inputs at every corner, and its flip spreads differed from the transistors' by at most 1 code (row model_flip_spread_agreement).
