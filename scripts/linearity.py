@@ -227,6 +227,18 @@ def read_transitions(path, bits=10):
     return TransitionRecord(levels, brackets, counts["conversions"], counts["contradictions"])
 
 
+def inner_transitions(record, bits):
+    """Transitions 1 to 2^bits - 1 of a record, each known and finite."""
+    top = 2 ** check_bits(bits) - 1
+    levels = np.asarray(record.levels, dtype=float)
+    if levels.shape != (top + 1,):
+        raise LinearityError(f"the record holds {levels.size} entries, not {top + 1}")
+    inner = levels[1:]
+    if not np.all(np.isfinite(inner)):
+        raise LinearityError("a transition is missing or not finite")
+    return top, inner
+
+
 def dnl_from_transitions(record, bits=10):
     """DNL and end-point INL from the transitions of a static transfer, as dnl_from_ramp gives them.
 
@@ -235,13 +247,7 @@ def dnl_from_transitions(record, bits=10):
     codes, and a code whose two transitions coincide is missing. Every transition must be known to
     COARSEST_BRACKET_LSB of that width or better.
     """
-    top = 2 ** check_bits(bits) - 1
-    levels = np.asarray(record.levels, dtype=float)
-    if levels.shape != (top + 1,):
-        raise LinearityError(f"the record holds {levels.size} entries, not {top + 1}")
-    inner = levels[1:]
-    if not np.all(np.isfinite(inner)):
-        raise LinearityError("a transition is missing or not finite")
+    top, inner = inner_transitions(record, bits)
     width = (inner[-1] - inner[0]) / (top - 1)
     if not width > 0:
         raise LinearityError("the last transition does not lie above the first")
@@ -271,13 +277,7 @@ def offset_from_transitions(record, bits=10):
     Transition k lies from code k - 1 up to k, so the line gives code k - 1/2 at transition k, and an
     ideal transfer gives 2^(bits - 1) - 1/2 at 0 V. A positive offset means codes above the ideal at 0 V.
     """
-    top = 2 ** check_bits(bits) - 1
-    levels = np.asarray(record.levels, dtype=float)
-    if levels.shape != (top + 1,):
-        raise LinearityError(f"the record holds {levels.size} entries, not {top + 1}")
-    inner = levels[1:]
-    if not np.all(np.isfinite(inner)):
-        raise LinearityError("a transition is missing or not finite")
+    top, inner = inner_transitions(record, bits)
 
     # fit the codes against the levels
     codes = np.arange(1, top + 1) - 0.5
