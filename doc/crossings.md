@@ -217,8 +217,8 @@ The cell now uses the high-threshold device, which adds less junction to MID tha
 
 The bridge testbench was run outside CI at ff, 85 C and 1.71 V on VDDA and VDDD with its five seeds. On seed 1, MID_N fell to -0.102 V at 5.03 us in side N's calibration and the C_C plates to -0.103 V, past the -0.1 V of calibration_node_floor and calibration_plate_floor, while bridge_error read 0.213 LSB. At 1.89 V the plate floor read -0.094 V. The edge is a pre edge of search A, where bit 4 of the C_C array turns off while MID_N stands at 1.13 V, and the cause and the attempt at a fix are recorded in doc/switches.md (Design failures). The change was taken out again after it widened the flip spread at ff_hot in the sign-off run.
 
-signoff/ginkgo.toml keeps the crossing as three project rows on the bridge testbench at ff_hot with VDDA and VDDD at 1.71 V (`at = {vdd = 1.71, vddd = 1.71}`), on seeds 1 and 2, since signoff takes at least two samples: calibration_node_floor_ff_1v71, calibration_plate_floor_ff_1v71 and bridge_error_ff_1v71, with the limits of the rows at the sign-off corners. You run them alone with
+signoff/ginkgo.toml keeps the crossing as three project rows on the bridge testbench at ff_hot with VDDA and VDDD at 1.71 V (`at = {vdd = 1.71, vddd = 1.71}`), on seeds 1 and 2, since signoff takes at least two samples (a comma in one --at makes a sweep, so each supply takes its own): calibration_node_floor_ff_1v71, calibration_plate_floor_ff_1v71 and bridge_error_ff_1v71, with the limits of the rows at the sign-off corners. You run them alone with
 
-    signoff sim signoff/ginkgo.toml bridge --corner ff_hot --samples 2 --at vdd=1.71,vddd=1.71
+    signoff sim signoff/ginkgo.toml bridge --corner ff_hot --samples 2 --at vdd=1.71 --at vddd=1.71
 
 The two floors are listed in signoff/pending. The figures of the present design come from the sign-off run in README.md.

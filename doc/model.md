@@ -158,6 +158,8 @@ Every conversion code of the controller is floor(512 + 512 (VINP - VINN) / VREF)
 | The model's C_C step at code 16 was 2.04 fF against 2.85 fF in an AC deck of the extracted array with the real switches, and the steps of bits 0 to 2 were half those of bits 3 and 4 | The wiring between the plates of two C_C bits had been counted as capacitance of one plate to ground. It is shorted when both bits are off and grounded when both are on | Each pair of plates is a capacitance of its own, which joins MID only while one bit is on and the other off. The model then gives 2.84 fF, and the MID capacitance at code 16 agrees with the AC deck to 0.1 fF |
 | The noise estimate read 645 uV rms at tt with mismatch, against 153 uV without | With the comparator's offset at the input, the latch left its balance inside the window and the last frozen point had almost no gain | The noise deck sets its input to the comparator's offset |
 | The first sine clipped at +1.6 dBFS | The amplitude was taken from the peak-to-peak full scale | The amplitude is VREF times 10^(-0.5/20), differential peak |
+| The first model runs with the calibration mode stopped in the noise deck with "Undefined parameter [calmode]" | The deck held input_dc and calmode on one .param line, and the testbench replaces the whole line that sets input_dc | The deck gives each parameter its own line |
+| Then 19 of the 20 tt runs stopped with "calibration mode has no sound estimate" (variances of 7.8e-6 and 33 V^2 at frozen points) | The input sat at the conversion mode's offset of the seed, and the calibration mode's offset differs by up to 1.4 mV, so its latch left balance inside the window, as in the failure of 645 uV above | The noise of both modes is estimated on the nominal comparator at the run's corner, balanced at 0 V |
 | In the first Verilator build every comparator decision drew the same noise, and the calibration's codes differed from Icarus on the same parameters | Verilator 5.046 takes the seed of $dist_normal as an output alone, so it turned comparator_seed, which no other block reads, into a local variable that starts at zero on every call | The two seeds are declared public to Verilator, which keeps them module variables. Both simulators then give the same draws |
 
 ## Results
